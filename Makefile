@@ -1,0 +1,44 @@
+# sahel-peak: build, main job and tests
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+VVP := build/rtl/sahel_cal.vvp
+
+.PHONY: all build generated channel test unit signoff pending clean
+
+all: channel
+
+build: $(VVP) generated
+
+$(VVP): rtl/sahel_cal.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# regenerate the committed stimulus files and fail if they drifted
+generated:
+	$(PYTHON) tools/make_pulses.py
+	$(PYTHON) tools/make_burst.py
+	git diff --exit-code -- benches/crrc2_pulse.inc benches/burst_stimulus.inc
+
+# the main job: the whole channel at typical
+channel: build
+	signoff sim signoff/sahel_peak.toml channel --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: build unit signoff pending
+
+clean:
+	rm -rf build

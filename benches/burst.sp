@@ -1,0 +1,48 @@
+Burst bench: calibration, then five pulses of 0.3 to 0.7 V at irregular times
+.include $ROOT/circuits/sahel_channel.spice
+.include $ROOT/benches/cal_logic.inc
+.include $ROOT/benches/crrc2_pulse.inc
+.include $ROOT/benches/burst_stimulus.inc
+
+* reset is released after the minimum settling time of the bias and reference
+.param tsettle=10u trel={tsettle} tfirst={trel+10.5u} tstop={tfirst+tburst}
+
+* supply and references
+Vdd vdd 0 {vdd}
+Vref vref_src 0 0.8
+Rref vref_src vref 1k
+Vth vth_src 0 0.25
+Rth vth_src vth 1k
+Cth vth 0 1p
+
+* pulses through 1 kOhm from a 0.2 V baseline
+Vbase base 0 0.2
+Rsrc src in 1k
+
+* logic inputs through 100 Ohm with 1 ns edges
+Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+Rclk clk_src clk 100
+Vrst rst_src 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
+Rrst rst_src rst_n 100
+Rrreq rreq_src rreq 100
+
+* calibration logic and the channel
+Xcal clk rst_n cmp trim0 trim1 trim2 trim3 trim4 cal cal_run cal_rst done vdd 0 sahel_cal_logic
+Xchan in vth vref clk rst_n rreq pdout tacout found cmp cal cal_run cal_rst done
++ trim0 trim1 trim2 trim3 trim4 vdd 0 sahel_channel
+
+* next stages
+Cpdout pdout 0 2p
+Ctacout tacout 0 0.2p
+Cfound found 0 10f
+
+.tran 1n {tstop} 0 2n
+.save v(src) v(in) v(pdout) v(tacout) v(found) v(rreq) v(done)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata burst.dat v(src) v(in) v(pdout) v(tacout) v(found) v(rreq) v(done)
+.endc
+.end

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan of the channel was reviewed against its requirements before design work began, and a second time by reading the plan and the specification. Each row below is a case that fails the plan as first written, the fix that the design carries, and the run that shows it. Severity is fatal (the channel does not work), serious (a limit of the specification is missed) or minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - After a read, H returns to VTH and OUTA rises only when arm begins, so PK rises after FOUND's clear ends and sets FOUND with no pulse. A pulse tail above VTH at arm is held as a peak.
+     - fatal
+     - Reset uses the write configuration with G at VDD and H at VTH, so OUTA is high inside reset. Arm is entered only after PK has been high for one whole clock period.
+     - ``channel`` and ``burst`` print ``found_edges`` against ``pulses``. The burst has a read request with no pulse, followed by more than 2 us with no pulse.
+   * - DR2
+     - A replica at 1 uA trips PK 75 ns before a 0.3 V peak and holds H 17.6 mV short.
+     - serious
+     - The replica of M1 in ``pk_comp`` runs at about 50 nA.
+     - ``peak`` prints ``trip_ns`` and ``error_mv`` at 0.3, 0.5 and 0.7 V.
+   * - DR3
+     - A write loop with 45 degrees at 1 uA has 15 to 21 degrees at 0.1 uA, where every peak is captured.
+     - serious
+     - The compensation zero (series R and C from G to VDD) lies below the crossover at 0.1 uA.
+     - ``write_pm`` prints the margin at 0.1, 1 and 10 uA.
+   * - DR4
+     - Reading a 0.3 V peak puts OUTA near the output floor, where lost gain turns the phase-to-phase output shift into error.
+     - serious
+     - Wide-swing cascode output with its floor near 0.2 V.
+     - ``read_pm`` prints ``gain_db`` at OUTA = 0.3 V, and ``peak`` runs at 0.3 V.
+   * - DR5
+     - The controller had no reset or clock, so FOUND powered up at random, and a delay-chain reset varied by a factor of 2.6 over corners.
+     - serious
+     - RST_N and CAL hold the reset phase, and the reset is timed by two clock periods.
+     - ``channel`` starts from a supply ramp and prints ``found_at_done``.
+   * - DR6
+     - Keeping the largest code below VREF leaves the slope error in (-1 LSB, 0], up to -1.95 %.
+     - serious
+     - A half-LSB cell is switched on after calibration, which centres the residual at +-0.75 %.
+     - ``channel`` (``ramp_slope``) and ``cal`` (``ramp_slope_mismatch``, 10 seeds).
+   * - DR7
+     - Near the end of the search the ramp stops within one LSB of VREF, so a linear comparator gives CMP an in-between level that the logic can sample as unknown.
+     - serious
+     - The calibration comparator is a preamplifier and a latch clocked by CLK, and the bridge into the logic has one threshold.
+     - ``cal`` and ``channel``.
+   * - DR8
+     - Detection latency, a one-sided slope error and comparator offset add to 51 ns against the +-50 ns time limit.
+     - serious
+     - Centred search, a latency target of 20 ns at 0.3 V and 5 ns for start and stop skew.
+     - ``channel_time`` and ``burst_time``.
+   * - DR9
+     - In arm, H floats up on M1's drain leakage until no pulse is found.
+     - serious
+     - A keeper of at most 100 pA holds H at VTH in arm and is off in hold and read.
+     - ``droop`` prints ``arm_drift_mv_per_ms`` and ``arm_offset_mv`` at ff_hot.
+   * - DR10
+     - A peak deck that times the hold itself leaves out the charge that M1 adds until FOUND.
+     - serious
+     - The peak and droop decks hold pd_core with pk_comp, chan_ctrl and bias_gen and time only RREQ.
+     - ``peak`` and ``droop`` decks.
+   * - DR11
+     - Five trials of 20 cycles take exactly 100 cycles, so a reset synchronizer breaks the limit.
+     - minor
+     - 18-cycle trials, at most 95 cycles with the synchronizer.
+     - ``channel`` prints ``cal_cycles``.
+   * - DR12
+     - Trim units near 15 nA have about 4 % sigma, and the channel rows carry no mismatch.
+     - serious
+     - Trim units sized for 0.3 LSB 3-sigma DNL, and a fixed-seed mismatch row on the calibration path.
+     - ``cal`` over 10 seeds.
+   * - R1
+     - In hold the op-amp buffer drives only about 0.25 pF, because S_g removes the write compensation and S_out the 2 pF load, so a buffer compensated by its load can ring.
+     - serious
+     - See the margin in hold below; the read buffer is checked in both loads.
+     - ``read_pm`` prints the worse margin of hold and read (``pm_hold_deg``, ``pm_read_deg``).
+   * - R2
+     - PK is asynchronous to CLK. A synchronized arm decision made on a stale PK lets the channel arm while a pulse is already rising, and hold its tail.
+     - serious
+     - Live PK low clears the one-period count asynchronously and blocks the move to arm. FOUND is held clear until S_g has closed.
+     - ``chan_ctrl`` structure. A sweep of pulse arrival across re-arming is not built yet and stands on the pending list.
+   * - R3
+     - A read request before the peak runs the hold sequence on a rising input and gives a FOUND with a short amplitude.
+     - serious
+     - A read request is accepted only in hold. A request made before FOUND is ignored, including its falling edge.
+     - ``chan_ctrl`` structure. A bench with an early read request is not built yet and stands on the pending list.
+   * - R4
+     - Calibration that starts before the bias and reference settle keeps a wrong MSB and reports done with the slope 10 % high.
+     - serious
+     - Reset must be released no earlier than a minimum time after the supply is valid with the clock running (see the README).
+     - ``channel`` releases reset at exactly that minimum at every corner.

@@ -1,0 +1,1 @@
+"""Figures of each bench, one module a bench."""

@@ -1,0 +1,26 @@
+"""Figures of the peak bench: held amplitude against the true peak."""
+
+import pathlib
+
+from sahel.measure import first_logic_edge, option, supply, true_peak
+from sahel.waves import need, read_wrdata, value_at
+
+
+def figures(run_dir, options):
+    vdd = supply(options)
+    settle = float(option(options, "--settle", "4e-7"))
+    vectors = read_wrdata(pathlib.Path(run_dir) / "peak.dat")
+    time, pin, pdout, pk, rreq = need(vectors, "time", "v(in)", "v(pdout)", "v(pk)", "v(rreq)")
+
+    # true peak, then the PK trip that ends the write
+    read_start = first_logic_edge(time, rreq, vdd, "rise")
+    peak_time, peak_value = true_peak(time, pin, stop=read_start)
+    pk_fall = first_logic_edge(time, pk, vdd, "fall")
+    trip = first_logic_edge(time, pk, vdd, "rise", after=pk_fall)
+
+    held = value_at(time, pdout, read_start + settle)
+    return {
+        "error_mv": 1e3 * (held - peak_value),
+        "trip_ns": 1e9 * (trip - peak_time),
+        "peak_v": peak_value,
+    }

@@ -1,0 +1,93 @@
+"""Measurements shared by the benches' figure modules."""
+
+import os
+
+import numpy as np
+
+from sahel.waves import crossing, edges
+
+NOMINAL_SLOPE = 0.5e6
+
+
+def supply(options=None):
+    """Supply voltage of the run, from the environment or --vdd."""
+    value = option(options or [], "--vdd", os.environ.get("SIGNOFF_VDD"))
+    if value is None:
+        raise ValueError("the supply voltage is unknown")
+    return float(value)
+
+
+def option(options, name, default=None):
+    """Value that follows a --name in the option list."""
+    if name in options:
+        index = options.index(name)
+        if index + 1 >= len(options):
+            raise ValueError(f"{name} has no value")
+        return options[index + 1]
+    return default
+
+
+def true_peak(time, value, start=None, stop=None):
+    """Time and value of the maximum, refined by a parabola through three samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    window = np.ones_like(time, dtype=bool)
+    if start is not None:
+        window &= time >= start
+    if stop is not None:
+        window &= time <= stop
+    indices = np.nonzero(window)[0]
+    if indices.size < 3:
+        raise ValueError("too few samples for a peak")
+    index = indices[np.argmax(value[indices])]
+    if index in (indices[0], indices[-1]):
+        raise ValueError("the maximum lies on the edge of the window")
+    t = time[index - 1:index + 2]
+    v = value[index - 1:index + 2]
+    coefficients = np.polyfit(t - t[1], v, 2)
+    if coefficients[0] >= 0:
+        return float(time[index]), float(value[index])
+    vertex = -coefficients[1] / (2 * coefficients[0])
+    vertex = float(np.clip(vertex, t[0] - t[1], t[2] - t[1]))
+    return float(t[1] + vertex), float(np.polyval(coefficients, vertex))
+
+
+def logic_edges(time, value, vdd, edge="rise"):
+    """Times where a logic signal crosses half supply on the given edge."""
+    return edges(time, value, vdd / 2, edge)
+
+
+def first_logic_edge(time, value, vdd, edge="rise", after=None):
+    return crossing(time, value, vdd / 2, edge, after)
+
+
+def ramp_slope(time, value, start, stop, share=0.6):
+    """Slope of a straight-line fit over the middle share of a window."""
+    if stop <= start:
+        raise ValueError("the ramp window is empty")
+    middle = 0.5 * (start + stop)
+    half = 0.5 * share * (stop - start)
+    time = np.asarray(time, dtype=float)
+    keep = (time >= middle - half) & (time <= middle + half)
+    if np.count_nonzero(keep) < 5:
+        raise ValueError("too few samples on the ramp")
+    slope, _ = np.polyfit(time[keep], np.asarray(value, dtype=float)[keep], 1)
+    return float(slope)
+
+
+def mean_over(time, value, start, stop):
+    """Time average of a waveform between two times, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise ValueError("the averaging window is empty or outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside],
+                        [np.interp(stop, time, value)]])
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def count_in(times, start, stop):
+    times = np.asarray(times)
+    return int(np.count_nonzero((times > start) & (times < stop)))

@@ -1,0 +1,45 @@
+import numpy as np
+import pytest
+
+from sahel.benches import peak
+from sahel.pulses import crrc2
+
+
+def write(path, time, columns):
+    names = " ".join(["time"] + list(columns))
+    rows = "\n".join(" ".join(f"{x:.12e}" for x in row)
+                     for row in np.column_stack([time] + list(columns.values())))
+    path.write_text(f" {names}\n{rows}\n")
+
+
+def case(tmp_path, held, trip):
+    time = np.linspace(0, 3e-6, 30001)
+    pin = 0.2 + 0.3 * crrc2((time - 1e-6) / 200e-9)
+    pk = np.where((time > 1.05e-6) & (time < 1.2e-6 + trip), 0.0, 1.8)
+    rreq = np.where(time > 2.2e-6, 1.8, 0.0)
+    pdout = np.where(time > 2.2e-6, held, 0.0)
+    write(tmp_path / "peak.dat", time, {"v(in)": pin, "v(pdout)": pdout, "v(pk)": pk, "v(rreq)": rreq})
+    return peak.figures(tmp_path, ["--vdd", "1.8"])
+
+
+def test_known_error_and_trip(tmp_path):
+    result = case(tmp_path, 0.503, 30e-9)
+    assert result["error_mv"] == pytest.approx(3.0, abs=0.05)
+    assert result["trip_ns"] == pytest.approx(30, abs=0.2)
+
+
+def test_low_hold_and_early_trip_have_negative_signs(tmp_path):
+    result = case(tmp_path, 0.497, -20e-9)
+    assert result["error_mv"] == pytest.approx(-3.0, abs=0.05)
+    assert result["trip_ns"] == pytest.approx(-20, abs=0.2)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        peak.figures(tmp_path, ["--vdd", "1.8"])
+
+
+def test_missing_vector_fails(tmp_path):
+    (tmp_path / "peak.dat").write_text(" time v(in)\n 0 0.2\n 1 0.3\n")
+    with pytest.raises(ValueError):
+        peak.figures(tmp_path, ["--vdd", "1.8"])
