@@ -37,12 +37,12 @@ Ctacout tacout 0 0.2p
 Cfound found 0 10f
 
 .tran 1n {tstop} 0 2n
-.save v(src) v(in) v(pdout) v(tacout) v(found) v(rreq) v(done)
+.save v(src) v(in) v(pdout) v(tacout) v(found) v(rreq) v(done) v(xchan.wr)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata burst.dat v(src) v(in) v(pdout) v(tacout) v(found) v(rreq) v(done)
+wrdata burst.dat v(src) v(in) v(pdout) v(tacout) v(found) v(rreq) v(done) v(xchan.wr)
 .endc
 .end

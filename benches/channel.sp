@@ -41,12 +41,12 @@ Ctacout tacout 0 0.2p
 Cfound found 0 10f
 
 .tran 1n {tstop} 0 2n
-.save v(clk) v(rst_n) v(done) v(cal_run) v(tacout) v(in) v(pdout) v(found) v(rreq) i(vdd)
+.save v(clk) v(rst_n) v(done) v(cal_run) v(tacout) v(in) v(pdout) v(found) v(rreq) v(xchan.wr) i(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata channel.dat v(clk) v(rst_n) v(done) v(cal_run) v(tacout) v(in) v(pdout) v(found) v(rreq) i(vdd)
+wrdata channel.dat v(clk) v(rst_n) v(done) v(cal_run) v(tacout) v(in) v(pdout) v(found) v(rreq) v(xchan.wr) i(vdd)
 .endc
 .end

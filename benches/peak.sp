@@ -44,12 +44,12 @@ Chalf half 0 5f
 Cfound found 0 10f
 
 .tran 0.5n {tstop} 0 1n
-.save v(in) v(pdout) v(pk) v(rreq)
+.save v(in) v(pdout) v(pk) v(rreq) v(wr)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata peak.dat v(in) v(pdout) v(pk) v(rreq)
+wrdata peak.dat v(in) v(pdout) v(pk) v(rreq) v(wr)
 .endc
 .end

@@ -27,8 +27,14 @@ def option(options, name, default=None):
     return default
 
 
-def true_peak(time, value, start=None, stop=None):
-    """Time and value of the maximum, refined by a parabola through three samples."""
+def true_peak(time, value, start=None, stop=None, exclude=None, bridge=10e-9):
+    """Time and value of the maximum.
+
+    The maximum is refined by a parabola through three samples. exclude is a
+    (start, stop) pair of times left out, such as the kick of a switch on the
+    node. Where it cuts into the top of the pulse, a parabola fitted to the
+    samples within bridge on either side of the gap stands in for them.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     window = np.ones_like(time, dtype=bool)
@@ -36,12 +42,29 @@ def true_peak(time, value, start=None, stop=None):
         window &= time >= start
     if stop is not None:
         window &= time <= stop
-    indices = np.nonzero(window)[0]
+    kept = window.copy()
+    if exclude is not None:
+        kept &= (time < exclude[0]) | (time > exclude[1])
+    indices = np.nonzero(kept)[0]
     if indices.size < 3:
         raise ValueError("too few samples for a peak")
     index = indices[np.argmax(value[indices])]
-    if index in (indices[0], indices[-1]):
+    if index in (np.nonzero(window)[0][0], np.nonzero(window)[0][-1]):
         raise ValueError("the maximum lies on the edge of the window")
+
+    # bridge a gap that touches the top
+    if not (kept[index - 1] and kept[index + 1]):
+        near = kept & (time > exclude[0] - bridge) & (time < exclude[1] + bridge)
+        if np.count_nonzero(near & (time < exclude[0])) < 3 or \
+                np.count_nonzero(near & (time > exclude[1])) < 3:
+            raise ValueError("too few samples round the excluded stretch")
+        center = 0.5 * (exclude[0] + exclude[1])
+        coefficients = np.polyfit(time[near] - center, value[near], 2)
+        if coefficients[0] >= 0:
+            raise ValueError("no maximum round the excluded stretch")
+        vertex = -coefficients[1] / (2 * coefficients[0])
+        return float(center + vertex), float(np.polyval(coefficients, vertex))
+
     t = time[index - 1:index + 2]
     v = value[index - 1:index + 2]
     coefficients = np.polyfit(t - t[1], v, 2)
@@ -50,6 +73,12 @@ def true_peak(time, value, start=None, stop=None):
     vertex = -coefficients[1] / (2 * coefficients[0])
     vertex = float(np.clip(vertex, t[0] - t[1], t[2] - t[1]))
     return float(t[1] + vertex), float(np.polyval(coefficients, vertex))
+
+
+def kick_window(time, write_enable, vdd, after=None):
+    """Times round the opening of the input switch, whose charge kicks the pin."""
+    opening = crossing(time, write_enable, vdd / 2, "fall", after)
+    return opening - 1e-9, opening + 15e-9
 
 
 def logic_edges(time, value, vdd, edge="rise"):

@@ -41,6 +41,7 @@ def channel_record(events, stop=None, precal_slope=0.505e6):
     tacout = ramp(time, 2.35e-6, 3.95e-6, precal_slope) * (time < 4.05e-6)
     src = 0.2 + 0 * time
     found = 0 * time
+    wr = VDD + 0 * time
     rreq = 0 * time
     pdout = 0 * time
     for start, peak, held, found_delay, read_delay, slope in events:
@@ -50,6 +51,7 @@ def channel_record(events, stop=None, precal_slope=0.505e6):
         found_at = peak_time + found_delay
         read_at = peak_time + read_delay
         found += square(time, found_at, read_at + 1e-6)
+        wr -= square(time, found_at + 5e-9, read_at + 1e-6)
         rreq += square(time, read_at, read_at + 1e-6)
         window = (time >= found_at) & (time < read_at + 1e-6)
         tacout = np.where(window, ramp(time, found_at, read_at, slope), tacout)
@@ -58,5 +60,5 @@ def channel_record(events, stop=None, precal_slope=0.505e6):
     return time, {
         "v(clk)": clk, "v(rst_n)": rst_n, "v(done)": done, "v(cal_run)": cal_run,
         "v(tacout)": tacout, "v(src)": src, "v(in)": src, "v(found)": found,
-        "v(rreq)": rreq, "v(pdout)": pdout, "i(vdd)": current,
+        "v(rreq)": rreq, "v(pdout)": pdout, "v(xchan.wr)": wr, "i(vdd)": current,
     }

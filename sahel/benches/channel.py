@@ -2,7 +2,7 @@
 
 import pathlib
 
-from sahel.measure import (NOMINAL_SLOPE, count_in, first_logic_edge, logic_edges,
+from sahel.measure import (NOMINAL_SLOPE, count_in, first_logic_edge, kick_window, logic_edges,
                            mean_over, option, ramp_slope, supply, true_peak)
 from sahel.waves import need, read_wrdata, value_at
 
@@ -23,11 +23,14 @@ def calibration(time, vectors, vdd):
 
 def event(time, vectors, vdd, settle, after):
     """Amplitude and time errors of the first pulse found after a time."""
-    pin, pdout, tacout, found, rreq = need(
-        vectors, "v(in)", "v(pdout)", "v(tacout)", "v(found)", "v(rreq)")
+    pin, pdout, tacout, found, rreq, wr = need(
+        vectors, "v(in)", "v(pdout)", "v(tacout)", "v(found)", "v(rreq)", "v(xchan.wr)")
     found_at = first_logic_edge(time, found, vdd, "rise", after=after)
     read_start = first_logic_edge(time, rreq, vdd, "rise", after=found_at)
-    peak_time, peak_value = true_peak(time, pin, start=after, stop=found_at + 50e-9)
+
+    # true peak, leaving out the kick of S_in on the input pin
+    kick = kick_window(time, wr, vdd, after)
+    peak_time, peak_value = true_peak(time, pin, start=after, stop=read_start, exclude=kick)
     held = value_at(time, pdout, read_start + settle)
     stamp = value_at(time, tacout, read_start + settle)
     read_stop = first_logic_edge(time, rreq, vdd, "fall", after=read_start)

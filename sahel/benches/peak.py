@@ -2,7 +2,7 @@
 
 import pathlib
 
-from sahel.measure import first_logic_edge, option, supply, true_peak
+from sahel.measure import first_logic_edge, kick_window, option, supply, true_peak
 from sahel.waves import need, read_wrdata, value_at
 
 
@@ -10,11 +10,13 @@ def figures(run_dir, options):
     vdd = supply(options)
     settle = float(option(options, "--settle", "4e-7"))
     vectors = read_wrdata(pathlib.Path(run_dir) / "peak.dat")
-    time, pin, pdout, pk, rreq = need(vectors, "time", "v(in)", "v(pdout)", "v(pk)", "v(rreq)")
+    time, pin, pdout, pk, rreq, wr = need(
+        vectors, "time", "v(in)", "v(pdout)", "v(pk)", "v(rreq)", "v(wr)")
 
-    # true peak, then the PK trip that ends the write
+    # true peak, leaving out the kick of S_in on the input pin
     read_start = first_logic_edge(time, rreq, vdd, "rise")
-    peak_time, peak_value = true_peak(time, pin, stop=read_start)
+    kick = kick_window(time, wr, vdd)
+    peak_time, peak_value = true_peak(time, pin, stop=read_start, exclude=kick)
     pk_fall = first_logic_edge(time, pk, vdd, "fall")
     trip = first_logic_edge(time, pk, vdd, "rise", after=pk_fall)
 

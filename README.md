@@ -1,0 +1,83 @@
+# sahel-peak
+
+sahel-peak is a self-calibrating peak-and-time channel for a CdZnTe gamma-imaging readout chip on SKY130 (sky130A, 1.8 V devices). A two-phase peak detector holds the amplitude of each shaped pulse on a 2 pF MIM capacitor to within +-4 mV without trim, and a time-to-amplitude converter (TAC) stamps the pulse's time of occurrence as a voltage on a second MIM capacitor. At reset, calibration logic written in SystemVerilog trims the TAC's ramp against the 10 MHz clock and a 0.8 V reference.
+
+The peak detector uses one op-amp in both phases. While the pulse rises (write), the op-amp drives a one-way PMOS charging device onto the hold capacitor, so H settles at V(IN) - Vos. When the peak has passed (read), the same op-amp becomes a unity-gain buffer from H at the same input common mode, so its output is H + Vos and the offset and common-mode error cancel.
+
+Every block is transistors on the kit's models, biased from an on-chip self-biased generator. The ramp current is referenced to a switched MIM capacitor and the clock, not to a resistor.
+
+## Block diagram
+
+```
+             VTH        +---------------------------- pd_core -------------------------+
+IN --1k-->---+--S_in--->| INN                                                           |
+                        |   pd_opamp  OUTA --S_g--> G --| M1 (pfet hvt) --> D --S_h--+--> H   C_H 2 pF
+                 +------| INP <-------------------------------------------------------+
+                 |      |   OUTA --S_fb--> INN (hold, read)   OUTA --S_out--> PDOUT (read)    |
+                 |      |   D --S_gd--> OUTA (hold)           H --S_r, keeper--> VTH           |
+                 |      +----------------------------------------------------------------------+
+                 +--> pk_comp (OUTA against a replica of M1 at 50 nA) --> PK --> chan_ctrl --> FOUND
+bias_gen --> bias currents for pd_core, pk_comp, tac, iref_sc
+iref_sc (VREF, CLK) --> unit current --> tac (5-bit mirror, C_ramp 2 pF, latched comparator) --> TACOUT, CMP
+sahel_cal (CLK, RST_N, CMP) --> TRIM[4:0], CAL, CAL_RUN, CAL_RST, DONE --> tac, chan_ctrl
+```
+
+| Block | File | Contents |
+|---|---|---|
+| pd_opamp | circuits/pd_opamp.spice | folded cascode, pfet_01v8_lvt input pair in its own n-well, wide-swing cascode output |
+| pd_core | circuits/pd_core.spice | pd_opamp, charging device M1, phase switches, keeper, C_H, write-loop compensation |
+| pk_comp | circuits/pk_comp.spice | five-transistor comparator against a replica of M1 at about 50 nA |
+| tac | circuits/tac.spice | 5-bit binary-weighted cascoded PMOS mirror, half-LSB cell, C_ramp, latched comparator |
+| iref_sc | circuits/iref_sc.spice | switched-capacitor reference, I = VREF f C_sc = 1.0 uA |
+| bias_gen | circuits/bias_gen.spice | self-biased generator with start-up |
+| chan_ctrl | circuits/chan_ctrl.spice | phase control from kit standard cells |
+| sahel_channel | circuits/sahel_channel.spice | the channel top, included by the decks |
+| sahel_cal | rtl/sahel_cal.sv | calibration search, run in ngspice through d_cosim (Icarus) |
+
+## Ports
+
+| Port | Type | Value |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V (1.7 to 1.9 V), -20 to 85 C |
+| IN | analog in | CR-RC2 pulses, 200 ns peaking, 0.2 V baseline, peaks 0.3 to 0.7 V, through 1 kOhm |
+| VTH | analog in | 0.25 V, arming threshold and reset level of H |
+| VREF | analog in | 0.8 V |
+| CLK | digital in | 10 MHz clock |
+| RST_N | digital in | reset, low active; its rising edge starts calibration |
+| RREQ | digital in | read request; accepted only after FOUND, and its fall ends the read |
+| PDOUT | analog out | held amplitude, drives 2 pF while RREQ is high |
+| TACOUT | analog out | 0 to 1.2 V (0.5 V/us, 2.4 us range), into at most 0.2 pF |
+| FOUND | digital out | peak found |
+| CAL_DONE | digital out | calibration done |
+| CMP, TRIM[4:0], CAL, CAL_RUN, CAL_RST | internal | between the channel and the calibration logic |
+
+RST_N must stay low for at least 10 us after VDD is valid with CLK running, so that the bias generator and the reference have settled before calibration starts. The channel testbench releases reset at exactly this minimum.
+
+## Operation
+
+Each pulse passes through four phases, decoded by `chan_ctrl` from PK, RREQ, CAL, RST_N and CLK.
+
+| Phase | Entered on | Peak detector | TAC |
+|---|---|---|---|
+| Reset | RST_N low, CAL high, or RREQ falling after a read | write configuration with G at VDD, H at VTH, FOUND clear | ramp held at 0 |
+| Arm and track | reset for at least two clock periods and PK high for one whole period | write loop closed through M1, keeper on | ramp held at 0 |
+| Hold | FOUND rises | S_h and keeper off, then G to VDD, then the op-amp becomes a buffer | ramp runs |
+| Read | RREQ rises in hold | as hold, and PDOUT drives its load | ramp stops, TACOUT holds |
+
+The time of occurrence is TACOUT / (0.5 V/us), counted back from the rise of RREQ.
+
+## Results
+
+RESULTS_TABLE
+
+## Building and testing
+
+The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this machine, which judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items, `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the logic and runs the whole channel at typical: calibration, one pulse, its held amplitude and time stamp |
+| `make test` | builds everything, runs the tests of the measurement code, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `signoff sim signoff/sahel_peak.toml BENCH --corner tt` | runs one bench at one corner |
+
+The testbenches are plain ngspice decks in `benches/`. Their figures are computed by the measurement code in `sahel/` from the waveforms that each deck writes. `tools/` holds the generators of the committed stimulus files.

@@ -1,0 +1,43 @@
+# Design notes
+
+Each note is a design failure met while the first cut was built at the typical corner, with its cause and the fix that the circuit carries now.
+
+## Peak detector
+
+**Open-loop gain near 60 dB at OUTA = 0.3 V.** The weak-inversion sink and its cascode each need about 0.15 V, and their output resistance rises only slowly with drain voltage, so neither longer channels nor another split of the 0.3 V reached 66 dB. The input-referred shift between OUTA = 0.3 V and 1.1 V is about 0.46 mV. This is still open: a gain-boosted output cascode is the likely fix.
+
+**Write loop starting from the rail.** In arm, H sits at VTH above the baseline, so OUTA is at the top rail. With 8 pF of compensation, G took 300 ns to reach M1's threshold and a 0.3 V peak was missed by 19 mV. A clamp on the compensation node, referenced to a replica of M1, now holds it near M1's threshold in reset and arm.
+
+**Loop gain following M1's transconductance.** M1's gm spans about 100 times from 0.1 to 10 uA, and RC compensation that held 45 degrees at every current needed 8 pF or more, which G could not slew. A diode copy of M1 on G mirrors the op-amp current into M1 and caps the loop gain at high current, so 250 kOhm and 1.2 pF now give 53 degrees at tt.
+
+**Wider op-amp tail.** Doubling the tail to 32 uA cut the margin at 1 uA to 40 degrees and made the peak error worse. The tail stays at 20 uA, and the folding sinks were raised to 20 uA for more output current.
+
+**Buffer ringing in hold.** With only the light load on OUTA in hold, the buffer rang and H moved by 20 to 30 mV through the input pair's gate capacitance. A dummy 2 pF MIM capacitor is switched onto OUTA in hold while S_out is off.
+
+**Keeper too weak.** An nfet_01v8 with L = 2 um and Vgs = 0 leaked less than M1's drain at ff_hot, so H would drift up in arm. The keeper is now an nfet_01v8_lvt with its gate at VTH, which sinks 15 to 35 pA at ff_hot.
+
+**Peak comparator trip.** The write loop lags the pulse by 10 to 20 ns, so M1 still carries a few hundred nA at the peak, and a threshold at 50 nA tripped 30 to 35 ns late. The replica of M1 in pk_comp runs at 200 nA.
+
+**Kick of S_in on the input pin.** When S_in opens, its channel charge goes into the 1 kOhm source and rings for a few ns on the pin, up to 15 mV. The measurement leaves out 16 ns round the opening of S_in, and bridges the gap with a parabola where it cuts into the top of the pulse.
+
+**Flip-flops and coarse steps.** The kit's dfrtp missed PK edges at the default reltol and gave a false FOUND at ff_hot with a 1 ns maximum step. The configuration sets reltol = 1e-4.
+
+## Calibration logic and controller
+
+**Reset at time zero under d_cosim.** d_cosim sets the inputs before any Verilog process runs, so a reset held low from time zero gives no negedge, and the outputs stayed unknown until the first clock edge. The outputs are gated with rst_n so that they take their reset values at once.
+
+**Time reversal in the Icarus shim.** The shim reports an error whenever ngspice steps back by more than one Icarus tick, which a 1 ps tick trips. The module uses `timescale 1ns/1ns`.
+
+**Second analysis with d_cosim.** A deck that runs two analyses fails on the second, because the Icarus image cannot be reused. Decks with the logic run exactly one transient.
+
+**Bias generator feedback.** The ratio devices first drained into a node that was not the PMOS diode, so the loop was open and gave 0.2 uA. They now drain into the diode.
+
+**Bias generator start-up at ss_cold.** With the start-up device bridging the PMOS gate to the NMOS gate, the circuit had a second stable state at 0.19 uA. The start-up device now sinks from the PMOS gate to VSS, with its leaker's gate on the NMOS gate.
+
+**Device length beyond the model bins.** A pfet with L = 50 um has no model ("could not find a valid modelname"), since the bins stop at 20 um. The start-up leaker uses L = 20 um.
+
+**Ringing of the trapezoidal rule in the start-up bench.** The output currents alternated by 2 % step to step during the ramp. The start-up bench integrates with gear.
+
+**Node names that differ only in case.** Inner nodes `rst` and `arm` of chan_ctrl were the ports RST and ARM, because SPICE ignores case. They were renamed.
+
+**Hold race in chan_ctrl at ff_hot.** With 0.5 ns steps, the arm flip-flop took its new D at the same edge. The clock is buffered and the second flip-flop of each pair takes its D through a delay cell.
