@@ -5,7 +5,7 @@ Burst bench: calibration, then five pulses of 0.3 to 0.7 V at irregular times
 .include $ROOT/benches/burst_stimulus.inc
 
 * reset is released after the minimum settling time of the bias and reference
-.param tsettle=10u trel={tsettle} tfirst={trel+10.5u} tstop={tfirst+tburst}
+.param tsettle=10u trel={tsettle} tfirst={trel+9.8u} tstop={tfirst+tburst}
 
 * supply and references
 Vdd vdd 0 {vdd}
@@ -36,7 +36,9 @@ Cpdout pdout 0 2p
 Ctacout tacout 0 0.2p
 Cfound found 0 10f
 
-.tran 1n {tstop} 0 2n
+* KLU and device bypass keep the long run affordable
+.option klu bypass=1 vntol=1e-5
+.tran 1n {tstop} 0 10n
 .save v(src) v(in) v(pdout) v(tacout) v(found) v(rreq) v(done) v(xchan.wr)
 
 .control

@@ -5,8 +5,8 @@ Channel bench: power-up, calibration, one 0.5 V pulse, read 1 us after its peak
 
 * the supply ramps up, the clock starts once the supply is valid,
 * and reset is released after the minimum settling time of the bias and reference
-.param tramp=5u tsettle=10u trel={tramp+tsettle}
-.param amp=0.5 tpk=200n t0={trel+10.5u} tread={t0+tpk+1u} tstop={tread+2.6u}
+.param tramp=2u tsettle=10u trel={tramp+tsettle}
+.param amp=0.5 tpk=200n t0={trel+9.8u} tread={t0+tpk+1u} tstop={tread+1.6u}
 
 * supply and references
 Vdd vdd_src 0 pwl(0 0 {tramp} {vdd})
@@ -40,7 +40,9 @@ Cpdout pdout 0 2p
 Ctacout tacout 0 0.2p
 Cfound found 0 10f
 
-.tran 1n {tstop} 0 2n
+* KLU and device bypass keep the long run affordable
+.option klu bypass=1 vntol=1e-5
+.tran 1n {tstop} 0 10n
 .save v(clk) v(rst_n) v(done) v(cal_run) v(tacout) v(in) v(pdout) v(found) v(rreq) v(xchan.wr) i(vdd)
 
 .control

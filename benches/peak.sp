@@ -2,7 +2,7 @@ Peak bench: one CR-RC2 pulse held by pd_core and read into 2 pF
 .include $ROOT/benches/crrc2_pulse.inc
 
 .param amp=0.5 tpk=200n
-.param t0=2.5u tread={t0+tpk+1u} tstop={tread+0.6u}
+.param t0=1.2u tread={t0+tpk+0.5u} tstop={tread+0.5u}
 
 * supply, threshold and bias
 Vdd vdd 0 {vdd}
@@ -21,7 +21,7 @@ Rsrc src in 1k
 * logic inputs through 100 Ohm with 1 ns edges
 Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 Rclk clk_src clk 100
-Vrst rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
+Vrst rst_src 0 pwl(0 0 0.3u 0 0.301u {vdd})
 Rrst rst_src rst_n 100
 Vrreq rreq_src 0 pwl(0 0 {tread} 0 {tread+1n} {vdd})
 Rrreq rreq_src rreq 100
@@ -31,7 +31,7 @@ Rcal_rst cal_rst 0 100
 Rdone done vdd 100
 
 * detector, peak comparator and phase control
-Xpd in vth ib_pd rst samp arm wr hold rd outa pdout vdd 0 pd_core
+Xpd in vth ib_pd rst samp arm wr hold rd outa outa pdout vdd 0 pd_core
 Xpk outa pk ib_pk vdd 0 pk_comp
 Xctl pk rreq cal cal_run cal_rst done rst_n clk rst samp arm wr hold rd run trst half
 + found vdd 0 chan_ctrl

@@ -1,118 +1,83 @@
 Write-loop phase margin at 0.1 uA, 1 uA and 10 uA of charging current
 
-* The op-amp and the rest of pd_core are instantiated apart, so that Tian's
-* probe sits in the wire from H to the op-amp's noninverting input. A bench
-* sink on H carries the current that charges C_H in a pulse.
+* Tian's probe breaks the wire from OUTA to FB, which feeds S_g. S_r is held
+* on and a bench sink on the VTH pin draws the charging current from H, the
+* current that in a pulse goes into C_H.
 
-* Supplies and references
+* supplies and references
 Vdd vdd 0 {vdd}
-Vth vth_src 0 0.25
-Rth vth_src vth 1k
-Cth vth 0 1p
 Vin src 0 0.5
+Vhi hi 0 {vdd}
+Vlo lo 0 0
 
-* Controls at their arm levels
-Vrst rst_src 0 0
-Vsamp samp_src 0 {vdd}
-Varm arm_src 0 {vdd}
-Vwr wr_src 0 {vdd}
-Vhold hold_src 0 0
-Vrd rd_src 0 0
-
-* Loop at 0.1 uA
+* loop at 0.1 uA
 Xbias1 ib_pd1 ib_pk1 ib_tac1 ib_ref1 vdd 0 bias_gen
 XMtac1 ib_tac1 ib_tac1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMref1 ib_ref1 ib_ref1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Rin1 src in1 1k
-Rrst1 rst_src rst1 100
-Rsamp1 samp_src samp1 100
-Rarm1 arm_src arm1 100
-Rwr1 wr_src wr1 100
-Rhold1 hold_src hold1 100
-Rrd1 rd_src rd1 100
-Xop1 ret1 inn1 outa1 ib_pd1 vdd 0 pd_opamp
-Xbody1 in1 vth ib_pd1 rst1 samp1 arm1 wr1 hold1 rd1 h1 inn1 outa1 g1 d1 pdout1 vdd 0 pd_core_body
+Rrst1 hi rst1 100
+Rsamp1 hi samp1 100
+Rarm1 hi arm1 100
+Rwr1 hi wr1 100
+Rhold1 lo hold1 100
+Rrd1 lo rd1 100
+Xcore1 in1 vth1 ib_pd1 rst1 samp1 arm1 wr1 hold1 rd1 outa1 ret1 pdout1 vdd 0 pd_core
 Xpk1 outa1 pk1 ib_pk1 vdd 0 pk_comp
 Cpk1 pk1 0 10f
 Cpd1 pdout1 0 2p
-Isink1 h1 0 100n
-Vtian1 ret1 h1 dc 0 ac 1
+Vtian1 ret1 outa1 dc 0 ac 1
 Itian1 0 ret1 dc 0 ac 0
+Isink1 vth1 0 100n
 
-* Loop at 1 uA
+* loop at 1 uA
 Xbias2 ib_pd2 ib_pk2 ib_tac2 ib_ref2 vdd 0 bias_gen
 XMtac2 ib_tac2 ib_tac2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMref2 ib_ref2 ib_ref2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Rin2 src in2 1k
-Rrst2 rst_src rst2 100
-Rsamp2 samp_src samp2 100
-Rarm2 arm_src arm2 100
-Rwr2 wr_src wr2 100
-Rhold2 hold_src hold2 100
-Rrd2 rd_src rd2 100
-Xop2 ret2 inn2 outa2 ib_pd2 vdd 0 pd_opamp
-Xbody2 in2 vth ib_pd2 rst2 samp2 arm2 wr2 hold2 rd2 h2 inn2 outa2 g2 d2 pdout2 vdd 0 pd_core_body
+Rrst2 hi rst2 100
+Rsamp2 hi samp2 100
+Rarm2 hi arm2 100
+Rwr2 hi wr2 100
+Rhold2 lo hold2 100
+Rrd2 lo rd2 100
+Xcore2 in2 vth2 ib_pd2 rst2 samp2 arm2 wr2 hold2 rd2 outa2 ret2 pdout2 vdd 0 pd_core
 Xpk2 outa2 pk2 ib_pk2 vdd 0 pk_comp
 Cpk2 pk2 0 10f
 Cpd2 pdout2 0 2p
-Isink2 h2 0 1u
-Vtian2 ret2 h2 dc 0 ac 1
+Vtian2 ret2 outa2 dc 0 ac 1
 Itian2 0 ret2 dc 0 ac 0
+Isink2 vth2 0 1u
 
-* Loop at 10 uA
+* loop at 10 uA
 Xbias3 ib_pd3 ib_pk3 ib_tac3 ib_ref3 vdd 0 bias_gen
 XMtac3 ib_tac3 ib_tac3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMref3 ib_ref3 ib_ref3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Rin3 src in3 1k
-Rrst3 rst_src rst3 100
-Rsamp3 samp_src samp3 100
-Rarm3 arm_src arm3 100
-Rwr3 wr_src wr3 100
-Rhold3 hold_src hold3 100
-Rrd3 rd_src rd3 100
-Xop3 ret3 inn3 outa3 ib_pd3 vdd 0 pd_opamp
-Xbody3 in3 vth ib_pd3 rst3 samp3 arm3 wr3 hold3 rd3 h3 inn3 outa3 g3 d3 pdout3 vdd 0 pd_core_body
+Rrst3 hi rst3 100
+Rsamp3 hi samp3 100
+Rarm3 hi arm3 100
+Rwr3 hi wr3 100
+Rhold3 lo hold3 100
+Rrd3 lo rd3 100
+Xcore3 in3 vth3 ib_pd3 rst3 samp3 arm3 wr3 hold3 rd3 outa3 ret3 pdout3 vdd 0 pd_core
 Xpk3 outa3 pk3 ib_pk3 vdd 0 pk_comp
 Cpk3 pk3 0 10f
 Cpd3 pdout3 0 2p
-Isink3 h3 0 10u
-Vtian3 ret3 h3 dc 0 ac 1
+Vtian3 ret3 outa3 dc 0 ac 1
 Itian3 0 ret3 dc 0 ac 0
-
-* Intact pd_core in reset beside the loops under test
-* It carries the cell into the deck and shows OUTA at the rail in reset.
-Xbias0 ib_pd0 ib_pk0 ib_tac0 ib_ref0 vdd 0 bias_gen
-XMtac0 ib_tac0 ib_tac0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMref0 ib_ref0 ib_ref0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vhi hi_src 0 {vdd}
-Vlo lo_src 0 0
-Rin0 src0 in0 1k
-Vin0 src0 0 0.2
-Rrst0 hi_src rst0 100
-Rsamp0 hi_src samp0 100
-Rarm0 lo_src arm0 100
-Rwr0 hi_src wr0 100
-Rhold0 lo_src hold0 100
-Rrd0 lo_src rd0 100
-Xcore0 in0 vth ib_pd0 rst0 samp0 arm0 wr0 hold0 rd0 outa0 pdout0 vdd 0 pd_core
-Xpk0 outa0 pk0 ib_pk0 vdd 0 pk_comp
-Cpk0 pk0 0 10f
-Cpd0 pdout0 0 2p
+Isink3 vth3 0 10u
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-let outa_reset = v(outa0)
-echo "outa_reset_v = $&outa_reset"
-let g_100n = v(g1)
-let g_1u = v(g2)
-let g_10u = v(g3)
-echo "g_100n_v = $&g_100n"
-echo "g_1u_v = $&g_1u"
-echo "g_10u_v = $&g_10u"
-
-* Inject the voltage, then the current
+let g1 = v(xcore1.g)
+echo "g_100n_v = $&g1"
+let g2 = v(xcore2.g)
+echo "g_1u_v = $&g2"
+let g3 = v(xcore3.g)
+echo "g_10u_v = $&g3"
+* inject the voltage, then the current
 ac dec 40 10 1g
 alter vtian1 acmag=0
 alter vtian2 acmag=0

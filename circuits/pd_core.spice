@@ -1,14 +1,14 @@
 * Two-phase peak detector core
 
-.subckt pd_core IN VTH IBIAS RST SAMP ARM WR HOLD RD OUTA PDOUT VDD VSS
+.subckt pd_core IN VTH IBIAS RST SAMP ARM WR HOLD RD OUTA FB PDOUT VDD VSS
 XOA H INN OUTA IBIAS VDD VSS pd_opamp
-XB IN VTH IBIAS RST SAMP ARM WR HOLD RD H INN OUTA G D PDOUT VDD VSS pd_core_body
+XB IN VTH IBIAS RST SAMP ARM WR HOLD RD H INN OUTA FB G D PDOUT VDD VSS pd_core_body
 .ends pd_core
 
 * Switches, charging device and hold capacitor
-* The op-amp is kept outside this cell so that the stability benches can insert
-* their probes at H or INN without breaking a wire inside a listed cell.
-.subckt pd_core_body IN VTH IBIAS RST SAMP ARM WR HOLD RD H INN OUTA G D PDOUT VDD VSS
+* FB is the op-amp output as the switches see it. It joins OUTA outside the
+* cell, so that the stability benches can break both loops there.
+.subckt pd_core_body IN VTH IBIAS RST SAMP ARM WR HOLD RD H INN OUTA FB G D PDOUT VDD VSS
 
 * Switch complements
 XIAN ARM_B ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -41,8 +41,8 @@ XQE ZS SAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * Input and gate switches
 XSINN IN WR INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSINP IN WR_B INN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSGN OUTA ARM G VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSGP OUTA ARM_B G VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSGN FB ARM G VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGP FB ARM_B G VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPU G ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26            ; holds M1 off outside arm
 
 * Hold node
@@ -54,9 +54,9 @@ XCH1 H VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36                           
 XCH2 H VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * Read configuration
-XSFBN OUTA HOLD INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSFBP OUTA HOLD_B INN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSGD D HOLD OUTA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42         ; ties D to OUTA in hold
+XSFBN FB HOLD INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSFBP FB HOLD_B INN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSGD D HOLD FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42         ; ties D to OUTA in hold
 XSOUTN OUTA RD PDOUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOUTP OUTA RD_B PDOUT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSD1 OUTA HOLD DUM1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,6 +70,7 @@ Cw_g G VSS 3f
 Cw_d D VSS 3f
 Cw_h H VSS 3f
 Cw_outa OUTA VSS 3f
+Cw_fb FB VSS 3f
 Cw_pdout PDOUT VSS 3f
 Cw_in IN VSS 3f
 Cw_z Z VSS 3f

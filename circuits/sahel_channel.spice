@@ -7,7 +7,7 @@
 Xbias ib_pd ib_pk ib_tac ib_ref VDD VSS bias_gen
 
 * peak detector and its comparator
-Xpd IN VTH ib_pd rst samp arm wr hold rd outa PDOUT VDD VSS pd_core
+Xpd IN VTH ib_pd rst samp arm wr hold rd outa outa PDOUT VDD VSS pd_core
 Xpk outa pk ib_pk VDD VSS pk_comp
 
 * clock tree: one buffer for the logic, one for the reference and ramp

@@ -75,18 +75,18 @@ The plan of the channel was reviewed against its requirements before design work
    * - R1
      - In hold the op-amp buffer drives only about 0.25 pF, because S_g removes the write compensation and S_out the 2 pF load, so a buffer compensated by its load can ring.
      - serious
-     - See the margin in hold below; the read buffer is checked in both loads.
+     - A dummy 2 pF MIM capacitor is switched onto OUTA in hold while S_out is open, so the buffer sees the same load in hold and read.
      - ``read_pm`` prints the worse margin of hold and read (``pm_hold_deg``, ``pm_read_deg``).
    * - R2
      - PK is asynchronous to CLK. A synchronized arm decision made on a stale PK lets the channel arm while a pulse is already rising, and hold its tail.
      - serious
      - Live PK low clears the one-period count asynchronously and blocks the move to arm. FOUND is held clear until S_g has closed.
-     - ``chan_ctrl`` structure. A sweep of pulse arrival across re-arming is not built yet and stands on the pending list.
+     - ``chan_ctrl`` structure, checked in a scratch deck at tt, ss_cold and ff_hot with PK lows 20 ns before and across the arm decision. A bench that sweeps pulse arrival across re-arming is not built yet and stands on the pending list.
    * - R3
      - A read request before the peak runs the hold sequence on a rising input and gives a FOUND with a short amplitude.
      - serious
      - A read request is accepted only in hold. A request made before FOUND is ignored, including its falling edge.
-     - ``chan_ctrl`` structure. A bench with an early read request is not built yet and stands on the pending list.
+     - ``chan_ctrl`` structure, checked in a scratch deck at the three corners, where a request before FOUND was ignored on both edges. A bench with an early read request is not built yet and stands on the pending list.
    * - R4
      - Calibration that starts before the bias and reference settle keeps a wrong MSB and reports done with the slope 10 % high.
      - serious

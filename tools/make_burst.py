@@ -15,11 +15,11 @@ def plan(seed=SEED):
     """Starts, peaks and read delays of five pulses, and the time of an empty read."""
     generator = np.random.default_rng(seed)
     peaks = generator.permutation([0.3, 0.4, 0.5, 0.6, 0.7])
-    gaps = generator.uniform(3.2e-6, 4.5e-6, 5)
-    delays = generator.uniform(0.6e-6, 1.4e-6, 5)
+    gaps = generator.uniform(2.7e-6, 3.3e-6, 5)
+    delays = generator.uniform(0.4e-6, 1.0e-6, 5)
 
     # an empty read after the third pulse, with at least 2 us before the fourth
-    gaps[2] += 3e-6
+    gaps[2] += 2.4e-6
     starts = np.concatenate([[0.0], np.cumsum(gaps[:-1])])
     empty = starts[2] + PEAKING + delays[2] + READ_HIGH + 0.5e-6
     return starts, peaks, delays, empty
@@ -45,7 +45,7 @@ def stimulus(seed=SEED):
         points.append(f"{{tfirst+{read + READ_HIGH:.4e}}} {{vdd}} "
                       f"{{tfirst+{read + READ_HIGH + 1e-9:.4e}}} 0")
     lines.append("Vrreq rreq_src 0 pwl(" + " ".join(points) + ")")
-    lines.append(f".param tburst={reads[-1] + READ_HIGH + 1.5e-6:.4e}")
+    lines.append(f".param tburst={reads[-1] + READ_HIGH + 0.6e-6:.4e}")
     return "\n".join(lines) + "\n"
 
 

@@ -41,3 +41,23 @@ Each note is a design failure met while the first cut was built at the typical c
 **Node names that differ only in case.** Inner nodes `rst` and `arm` of chan_ctrl were the ports RST and ARM, because SPICE ignores case. They were renamed.
 
 **Hold race in chan_ctrl at ff_hot.** With 0.5 ns steps, the arm flip-flop took its new D at the same edge. The clock is buffered and the second flip-flop of each pair takes its D through a delay cell.
+
+## Ramp and reference
+
+**Comparator read the ramp late.** A two-stage preamplifier with about 15 ns of delay, latched on the rising edge of CLK, saw the ramp as it was earlier, and calibration picked codes about 1 % high. The comparator now has one fast stage, and its latch decides at the falling edge of CLK, on a TACOUT that has stopped. CMP therefore changes shortly after a falling edge and is steady round every rising edge, where the logic samples it.
+
+**Latch kickback.** Large latch input devices (W = 4 um, L = 0.5 um) on 150 kOhm preamplifier loads reversed a 31 mV input. The inputs are now W = 2 um, L = 0.3 um, with 25 fF on the preamplifier outputs.
+
+**Hysteresis of 2.5 mV.** The NAND inputs of the hold latch loaded the two latch outputs differently, depending on the held state. Equal inverters on both outputs now feed a NOR latch.
+
+**Latch decisions stepped over.** At ngspice's default reltol of 1e-3 with 1 ns steps, the latch's regeneration was stepped over and it decided wrongly. Every bench runs at reltol = 1e-4.
+
+**Trim units matched poorly.** Units of W = 1 um, L = 10 um ran at a gm/I of 16 with 3 % sigma. Units of W = 0.5 um, L = 20 um, of the same area, run at a gm/I of 12 with 2.3 % sigma. This is still 0.38 LSB of 3-sigma DNL at the MSB step, against the 0.3 LSB target.
+
+**Comparator input bent the ramp.** A W = 10 um, L = 2 um input pair made a 2.4 % dip of the slope near VREF. A W = 6 um pair leaves about 1 %.
+
+**Slow start of the reference.** The IREF node carries about 13 pF of mirror gates and slews at 1 uA, so the reference settles about 8 us after the supply. Reset must therefore be held for 10 us after the supply is valid with the clock running. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
+
+## Simulation time
+
+**Whole-channel runs.** The kit's standard cells of chan_ctrl (about 560 transistors) and the 10 MHz clock set the cost of the channel and burst benches: every clock edge takes about 40 time points, and every time point evaluates every device. KLU and device bypass halve the time, and a 10 ns maximum step removes most points between edges. A looser reltol would halve it again, but it steps over latch decisions and flip-flop edges, so it is not used.
