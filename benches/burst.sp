@@ -36,8 +36,8 @@ Cpdout pdout 0 2p
 Ctacout tacout 0 0.2p
 Cfound found 0 10f
 
-* KLU and device bypass keep the long run affordable
-.option klu bypass=1 vntol=1e-5
+* a loose vntol keeps the long run affordable
+.option vntol=1e-5
 .tran 1n {tstop} 0 10n
 .save v(src) v(in) v(pdout) v(tacout) v(found) v(rreq) v(done) v(xchan.wr)
 

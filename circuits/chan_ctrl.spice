@@ -17,7 +17,7 @@ xcount2 clk_int count1_d armed_n VSS VSS VDD VDD count2 sky130_fd_sc_hd__dfrtp_1
 
 * Qualify PK over one whole clock period
 * Both stages clear while PK is low, so a PK low at any time restarts the count.
-xpk_buf PK VSS VSS VDD VDD pk_live sky130_fd_sc_hd__buf_1
+xpk_buf PK VSS VSS VDD VDD pk_live sky130_fd_sc_hd__buf_2
 xpk1 clk_int VDD pk_live VSS VSS VDD VDD pk1 sky130_fd_sc_hd__dfrtp_1
 xpk_hold pk1 VSS VSS VDD VDD pk1_d sky130_fd_sc_hd__dlygate4sd3_1
 xpk2 clk_int pk1_d pk_live VSS VSS VDD VDD pk2 sky130_fd_sc_hd__dfrtp_1
@@ -46,7 +46,10 @@ xenable_dly3 enable_dly2 VSS VSS VDD VDD enable_dly3 sky130_fd_sc_hd__dlygate4sd
 xenable_dly4 enable_dly3 VSS VSS VDD VDD found_en sky130_fd_sc_hd__dlygate4sd3_1
 
 * Peak found
-xfound PK VDD found_en VSS VSS VDD VDD found_q sky130_fd_sc_hd__dfrtp_1
+* PK from the comparator falls over about 10 ns, slow enough for the master
+* and slave latches to be open together, so D races through on a falling
+* edge. The flip-flop is clocked from the buffered PK, whose edges are sharp.
+xfound pk_live VDD found_en VSS VSS VDD VDD found_q sky130_fd_sc_hd__dfrtp_1
 xfound_buf found_q VSS VSS VDD VDD found0 sky130_fd_sc_hd__buf_1
 xfound_start found_q VSS VSS VDD VDD found_start sky130_fd_sc_hd__buf_1
 

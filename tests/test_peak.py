@@ -66,3 +66,19 @@ def test_kick_on_the_top_is_bridged():
     peak_time, peak_value = true_peak(time, pin, exclude=(1.194e-6, 1.21e-6))
     assert peak_value == pytest.approx(0.7, abs=5e-5)
     assert peak_time == pytest.approx(1.2e-6, abs=3e-9)
+
+
+def test_events_before_the_start_are_left_out(tmp_path):
+    time = np.linspace(0, 3e-6, 30001)
+    pin = 0.2 + 0.3 * crrc2((time - 1e-6) / 200e-9) + 0.4 * (time < 0.05e-6)
+    pk = np.where(((time > 1.05e-6) & (time < 1.23e-6)) | (time < 0.1e-6), 0.0, 1.8)
+    wr = np.where((time > 1.245e-6) | (time < 0.05e-6), 0.0, 1.8)
+    rreq = np.where(time > 2.2e-6, 1.8, 0.0)
+    pdout = np.where(time > 2.2e-6, 0.501, 0.0)
+    write(tmp_path / "peak.dat", time, {"v(in)": pin, "v(pdout)": pdout, "v(pk)": pk,
+                                        "v(rreq)": rreq, "v(wr)": wr})
+    result = peak.figures(tmp_path, ["--vdd", "1.8", "--after", "5e-7"])
+    assert result["error_mv"] == pytest.approx(1.0, abs=0.05)
+    assert result["trip_ns"] == pytest.approx(30, abs=0.5)
+    with pytest.raises(ValueError):
+        peak.figures(tmp_path, ["--vdd", "1.8"])

@@ -60,4 +60,6 @@ Each note is a design failure met while the first cut was built at the typical c
 
 ## Simulation time
 
-**Whole-channel runs.** The kit's standard cells of chan_ctrl (about 560 transistors) and the 10 MHz clock set the cost of the channel and burst benches: every clock edge takes about 40 time points, and every time point evaluates every device. KLU and device bypass halve the time, and a 10 ns maximum step removes most points between edges. A looser reltol would halve it again, but it steps over latch decisions and flip-flop edges, so it is not used.
+**Whole-channel runs.** The kit's standard cells of chan_ctrl (about 560 transistors) and the 10 MHz clock set the cost of the channel and burst benches: every clock edge takes about 40 time points, and every time point evaluates every device. Device bypass and a 10 ns maximum step, which removes most points between edges, cut the time. A looser reltol would halve it again, but it steps over latch decisions and flip-flop edges, so it is not used. The figures are in the CPU time notes.
+
+**KLU at ff_hot.** With ngspice's KLU solver, the internal nodes of the kit flip-flops rang at ff_hot with steps near 20 ps, so 53 ns of the peak bench took 4 minutes instead of 6 s, and every run at ff_hot ran past its time limit. The default solver is used.
