@@ -20,7 +20,11 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Kick of S_in on the input pin.** When S_in opens, its channel charge goes into the 1 kOhm source and rings for a few ns on the pin, up to 15 mV. The measurement leaves out 16 ns round the opening of S_in, and bridges the gap with a parabola where it cuts into the top of the pulse.
 
-**Flip-flops and coarse steps.** The kit's dfrtp missed PK edges at the default reltol and gave a false FOUND at ff_hot with a 1 ns maximum step. The configuration sets reltol = 1e-4.
+**False FOUND at the start of a pulse.** PK from the comparator falls over about 10 ns when a pulse starts. The FOUND flip-flop was clocked by PK itself, and on so slow an edge its master and slave latches were open together, so the high D raced through and FOUND rose at the start of the pulse. Whether it happened depended on the integration method and the step (ff_hot with trapezoidal steps of 1 ns, tt with gear). The flip-flop is now clocked from PK through a kit buffer, whose edges are sharp.
+
+**Flip-flops and coarse steps.** The kit's dfrtp missed PK edges at the default reltol. The configuration sets reltol = 1e-4 and integrates with gear, which does not ring on the flip-flops' internal nodes.
+
+**Operating point of the peak bench.** ngspice's operating point of the peak bench ends in gmin stepping at a state that is not a solution, with the input pin at 0.6 V. The transient leaves it within 0.1 us, long before reset is released, and the measurement starts at 1 us.
 
 ## Calibration logic and controller
 
