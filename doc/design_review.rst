@@ -81,12 +81,12 @@ The plan of the channel was reviewed against its requirements before design work
      - PK is asynchronous to CLK. A synchronized arm decision made on a stale PK lets the channel arm while a pulse is already rising, and hold its tail.
      - serious
      - Live PK low clears the one-period count asynchronously and blocks the move to arm. FOUND is held clear until S_g has closed.
-     - ``chan_ctrl`` structure, checked in a scratch deck at tt, ss_cold and ff_hot with PK lows 20 ns before and across the arm decision. A bench that sweeps pulse arrival across re-arming is not built yet and stands on the pending list.
+     - ``chan_ctrl`` structure, checked once, outside the project's benches, at tt, ss_cold and ff_hot, with PK lows 20 ns before and across the arm decision. A bench that sweeps pulse arrival across re-arming is not built yet and stands on the pending list.
    * - R3
      - A read request before the peak runs the hold sequence on a rising input and gives a FOUND with a short amplitude.
      - serious
      - A read request is accepted only in hold. A request made before FOUND is ignored, including its falling edge.
-     - ``chan_ctrl`` structure, checked in a scratch deck at the three corners, where a request before FOUND was ignored on both edges. A bench with an early read request is not built yet and stands on the pending list.
+     - ``chan_ctrl`` structure, checked once, outside the project's benches, at the three corners, where a request before FOUND was ignored on both edges. A bench with an early read request is not built yet and stands on the pending list.
    * - R4
      - Calibration that starts before the bias and reference settle keeps a wrong MSB and reports done with the slope 10 % high.
      - serious

@@ -34,6 +34,16 @@ sahel_cal (CLK, RST_N, CMP) --> TRIM[4:0], CAL, CAL_RUN, CAL_RST, DONE --> tac, 
 | sahel_channel | circuits/sahel_channel.spice | the channel top, included by the decks |
 | sahel_cal | rtl/sahel_cal.sv | calibration search, run in ngspice through d_cosim (Icarus) |
 
+## Results
+
+RESULTS_TABLE
+
+The two plots below come from the same run, on the schematic: the channel bench at tt (power-up, calibration, one 0.5 V pulse read 1 us after its peak), and the peak error of the peak bench at each corner. `tools/plots.py` draws them from the run's folder.
+
+![Whole channel at tt](doc/img/channel_tt.png)
+
+![Peak error against the peak at each corner](doc/img/peak_error.png)
+
 ## Ports
 
 | Port | Type | Value |
@@ -66,10 +76,6 @@ Each pulse passes through four phases, decoded by `chan_ctrl` from PK, RREQ, CAL
 
 The time of occurrence is TACOUT / (0.5 V/us), counted back from the rise of RREQ.
 
-## Results
-
-RESULTS_TABLE
-
 ## Building and testing
 
 The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this machine, which judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items, `signoff/pending`.
@@ -81,3 +87,7 @@ The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Icaru
 | `signoff sim signoff/sahel_peak.toml BENCH --corner tt` | runs one bench at one corner |
 
 The testbenches are plain ngspice decks in `benches/`. Their figures are computed by the measurement code in `sahel/` from the waveforms that each deck writes. `tools/` holds the generators of the committed stimulus files.
+
+## Open items
+
+This first cut works at the typical corner. The rows and parts that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints. Among them are the peak error at the slow and fast corners, the Verilog-A model, the logic's own bench and flow, the layout of pd_core and the planted faults. The doc folder holds the design review, the design notes (each failure met, with its cause and fix) and the CPU time of the benches.
