@@ -36,7 +36,34 @@ sahel_cal (CLK, RST_N, CMP) --> TRIM[4:0], CAL, CAL_RUN, CAL_RST, DONE --> tac, 
 
 ## Results
 
-RESULTS_TABLE
+The table below is the one that `signoff run signoff/sahel_peak.toml`, run by `make test` on a clean clone of commit 7d54fd1 on 2026-12-20, left in `build/signoff/sahel_peak/spec/table.md`. Every figure comes from the schematic, that is transistors with junction areas and estimated wire loads; no layout is drawn or extracted yet. A row that is missed stands in `signoff/pending` with its reason, and a stretch row gates nothing.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Peak error, 200 ns CR-RC2 pulse through 1 kOhm, read phase into 2 pF, untrimmed | at least -4, at most 4 | 4.4263 | mV | ff_hot amp=0.7 | -3.0641 | 4.4263 | missed on the schematic |
+| Peak error under mismatch, 0.5 V peak, 30 seeds at typical | at most 1.5 | 0.32736 | mV | tt, sigma of 30 samples | 0.32736 | 0.32736 | met on the schematic |
+| Droop of the held peak over a 10 us hold, 85 C, fast corner | at least -0.5, at most 0.5 | 0.068485 | mV | ff_hot amp=0.7 | 0.05994 | 0.068485 | met on the schematic |
+| Read-phase buffer phase margin into 2 pF | at least 55 | 70.326 | deg | ff_hot | 70.326 | 73.518 | met on the schematic |
+| Write-loop phase margin (op-amp, charging device, hold capacitor) at 0.1 uA, 1 uA and 10 uA charging current | at least 45 | 45.672 | deg | ff_hot | 45.672 | 56.845 | met on the schematic |
+| Ramp slope after calibration, error from 0.5 V/us, whole channel on transistors | at least -2, at most 2 | 0.9167 | % | ff_hot | -0.10695 | 0.9167 | met on the schematic |
+| Ramp slope after calibration under mismatch, reference, TAC and calibration logic, 10 seeds at typical | at least -2, at most 2 | 1.0886 | % | tt sample 3 | -0.65724 | 1.0886 | met on the schematic |
+| Clock cycles from reset release to calibration done | at most 100 | 92 | cycles | tt | 92 | 92 | met on the schematic |
+| Ramp slope error before calibration (mid trim code), printed only | no limit | -7.84 | % | tt | -10.162 | -7.84 | measured on the schematic (stretch) |
+| Whole channel, one pulse after calibration: held amplitude error | at least -4, at most 4 | 2.9198 | mV | ff_hot | -1.4253 | 2.9198 | met on the schematic |
+| Whole channel, one pulse after calibration: time-of-occurrence error at 1 us from peak to read request | at least -50, at most 50 | -42.656 | ns | ss_cold | -42.656 | -9.1866 | met on the schematic |
+| Whole channel, burst of pulses at typical: held amplitude error of every pulse | at least -4, at most 4 | 3.9043 | mV | tt | -0.07991 | 3.9043 | met on the schematic |
+| Whole channel, burst of pulses at typical: time-of-occurrence error of every pulse | at least -50, at most 50 | -29.506 | ns | tt | -29.506 | -14.745 | met on the schematic |
+| Supply current of the whole channel, averaged over a pulse cycle with the clock running | at most 300 | 70 | uA | tt | 70 | 70 | met on the schematic |
+| Bias generator start-up: settling after a 10 us supply ramp | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Switched-capacitor reference loop: overshoot of its output current after a load step | at most 20 | 2.5416 | % | ss_cold | 0.17978 | 2.5416 | met on the schematic |
+| Verilog-A model against transistors on peak error, 0.5 V peak | at least -1, at most 1 |  | mV |  |  |  | not measured |
+| Self-checking bench of the calibration logic against the model, through d_cosim | at most 0 |  | failures |  |  |  | not measured |
+| Reset test in Icarus: outputs left unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| Calibration logic through the stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
+| Setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Peak error at 50 ns peaking | at least -6, at most 6 | -169.42 | mV | ss_cold amp=0.7 tpk=5e-08 | -169.42 | 14.566 | missed on the schematic (stretch) |
+| Amplitude INL over 0.3 to 0.7 V at typical | at most 1 |  | mV |  |  |  | not measured (stretch) |
 
 The two plots below come from the same run, on the schematic: the channel bench at tt (power-up, calibration, one 0.5 V pulse read 1 us after its peak), and the peak error of the peak bench at each corner. `tools/plots.py` draws them from the run's folder.
 

@@ -12,9 +12,9 @@ Each run uses one ngspice thread. The times below are the CPU time of single run
 | droop | ff_hot | 12.8 us | about 6 min | 30 s | 2 |
 | cal | tt | 15 us | about 5 min | 90 s | 10 mismatch seeds |
 | channel | tt, ss_cold, ff_hot | 24.6 us | about 45 min | 4 min | 3 |
-| burst | tt | 35.9 us | about 65 min | 6 min | 1 |
+| burst | tt | 35.9 us | about 68 min | 6 min | 1 |
 
-The whole `make test` takes about 75 minutes on 8 cores, against the 30 minutes aimed at, because the burst run alone takes about an hour.
+The whole `make test` took 87 minutes on 8 cores (its `signoff run`, 85 minutes), against the 30 minutes aimed at, because the burst run alone takes over an hour.
 
 The peak, droop, cal, channel and burst benches miss their CPU budgets, and the open item `cpu_budget` stands for them. Every device is evaluated at every time point, and the 60 kit cells of chan_ctrl hold about 560 of the channel's 900 transistors. Each edge of the 10 MHz clock costs about 40 time points at reltol = 1e-4 (about 20 at 1e-3). Measured on 3 us of the channel after reset release at tt, with trapezoidal integration:
 
