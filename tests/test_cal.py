@@ -5,17 +5,12 @@ import numpy as np
 import pytest
 
 from sahel.benches import cal
+from synthetic import write
 
 PERIOD = 100e-9
 VDD = 1.8
 CASES = pathlib.Path(__file__).parent / "cases"
 
-
-def write(path, time, columns):
-    names = " ".join(["time"] + list(columns))
-    rows = "\n".join(" ".join(f"{x:.9e}" for x in row)
-                     for row in np.column_stack([time] + list(columns.values())))
-    path.write_text(f" {names}\n{rows}\n")
 
 
 def high(time, start, stop):

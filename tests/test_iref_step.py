@@ -5,16 +5,11 @@ import numpy as np
 import pytest
 
 from sahel.benches import iref_step
+from synthetic import write
 
 PERIOD = 100e-9
 CASES = pathlib.Path(__file__).parent / "cases"
 
-
-def write(path, time, columns):
-    names = " ".join(["time"] + list(columns))
-    rows = "\n".join(" ".join(f"{x:.12e}" for x in row)
-                     for row in np.column_stack([time] + list(columns.values())))
-    path.write_text(f" {names}\n{rows}\n")
 
 
 def record(tmp_path, levels, rising=True):

@@ -3,13 +3,8 @@ import pytest
 
 from sahel.benches import peak
 from sahel.pulses import crrc2
+from synthetic import write
 
-
-def write(path, time, columns):
-    names = " ".join(["time"] + list(columns))
-    rows = "\n".join(" ".join(f"{x:.12e}" for x in row)
-                     for row in np.column_stack([time] + list(columns.values())))
-    path.write_text(f" {names}\n{rows}\n")
 
 
 def case(tmp_path, held, trip):
