@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-VVP := build/rtl/sahel_cal.vvp
+VVP := build/rtl/sahel_logic.vvp build/rtl/sahel_ctrl.vvp
 
 .PHONY: all build generated channel test unit signoff pending clean
 
@@ -11,9 +11,13 @@ all: channel
 
 build: $(VVP) generated
 
-$(VVP): rtl/sahel_cal.sv
+build/rtl/sahel_logic.vvp: rtl/sahel_logic.sv rtl/sahel_cal.sv rtl/sahel_ctrl.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
+
+build/rtl/sahel_ctrl.vvp: rtl/sahel_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
 
 # regenerate the committed stimulus files and fail if they drifted
 generated:

@@ -1,6 +1,6 @@
 Burst bench: calibration, then five pulses of 0.3 to 0.7 V at irregular times
 .include $ROOT/circuits/sahel_channel.spice
-.include $ROOT/benches/cal_logic.inc
+.include $ROOT/benches/logic.inc
 .include $ROOT/benches/crrc2_pulse.inc
 .include $ROOT/benches/burst_stimulus.inc
 
@@ -26,9 +26,10 @@ Vrst rst_src 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 Rrst rst_src rst_n 100
 Rrreq rreq_src rreq 100
 
-* calibration logic and the channel
-Xcal clk rst_n cmp trim0 trim1 trim2 trim3 trim4 cal cal_run cal_rst done vdd 0 sahel_cal_logic
-Xchan in vth vref clk rst_n rreq pdout tacout found cmp cal cal_run cal_rst done
+* logic and the channel
+Xlogic clk rst_n cmp pk read rreq trim0 trim1 trim2 trim3 trim4 cal cal_run cal_rst done armed
++ vdd 0 sahel_logic_cosim
+Xchan in vth vref clk rst_n rreq pdout tacout found cmp pk read armed cal cal_run cal_rst done
 + trim0 trim1 trim2 trim3 trim4 vdd 0 sahel_channel
 
 * next stages

@@ -1,6 +1,6 @@
 Channel bench: power-up, calibration, one 0.5 V pulse, read 1 us after its peak
 .include $ROOT/circuits/sahel_channel.spice
-.include $ROOT/benches/cal_logic.inc
+.include $ROOT/benches/logic.inc
 .include $ROOT/benches/crrc2_pulse.inc
 
 * the supply ramps up, the clock starts once the supply is valid,
@@ -30,9 +30,10 @@ Rrst rst_src rst_n 100
 Vrreq rreq_src 0 pwl(0 0 {tread} 0 {tread+1n} {vdd} {tread+0.6u} {vdd} {tread+0.601u} 0)
 Rrreq rreq_src rreq 100
 
-* calibration logic and the channel
-Xcal clk rst_n cmp trim0 trim1 trim2 trim3 trim4 cal cal_run cal_rst done vdd 0 sahel_cal_logic
-Xchan in vth vref clk rst_n rreq pdout tacout found cmp cal cal_run cal_rst done
+* logic and the channel
+Xlogic clk rst_n cmp pk read rreq trim0 trim1 trim2 trim3 trim4 cal cal_run cal_rst done armed
++ vdd 0 sahel_logic_cosim
+Xchan in vth vref clk rst_n rreq pdout tacout found cmp pk read armed cal cal_run cal_rst done
 + trim0 trim1 trim2 trim3 trim4 vdd 0 sahel_channel
 
 * next stages: read load, TACOUT input, FOUND and CAL_DONE inputs

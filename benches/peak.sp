@@ -1,5 +1,6 @@
 Peak bench: one CR-RC2 pulse held by pd_core and read into 2 pF
 .include $ROOT/benches/crrc2_pulse.inc
+.include $ROOT/benches/logic.inc
 
 .param amp=0.5 tpk=200n
 .param t0=1.2u tread={t0+tpk+0.5u} tstop={tread+0.5u}
@@ -28,19 +29,17 @@ Rrreq rreq_src rreq 100
 Rcal cal 0 100
 Rcal_run cal_run 0 100
 Rcal_rst cal_rst 0 100
-Rdone done vdd 100
 
 * detector, peak comparator and phase control
 Xpd in vth ib_pd rst samp arm wr hold rd outa outa pdout vdd 0 pd_core
 Xpk outa pk ib_pk vdd 0 pk_comp
-Xctl pk rreq cal cal_run cal_rst done rst_n clk rst samp arm wr hold rd run trst half
-+ found vdd 0 chan_ctrl
+Xlogic clk rst_n cal pk read rreq armed vdd 0 sahel_ctrl_cosim
+Xctl pk rreq armed cal cal_run cal_rst rst samp arm wr hold rd run trst found read vdd 0 chan_ctrl
 
 * next stages: read load and the ramp's control inputs
 Cpdout pdout 0 2p
 Crun run 0 5f
 Ctrst trst 0 5f
-Chalf half 0 5f
 Cfound found 0 10f
 
 .tran 0.5n {tstop} 0 1n

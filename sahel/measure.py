@@ -120,3 +120,79 @@ def mean_over(time, value, start, stop):
 def count_in(times, start, stop):
     times = np.asarray(times)
     return int(np.count_nonzero((times > start) & (times < stop)))
+
+
+def match_events(found_rises, peak_times, early=60e-9, late=150e-9):
+    """Pair each rise of FOUND with the pulse whose peak it follows.
+
+    A rise from early before to late after a peak belongs to that pulse, and
+    only the first one does. Returns the pairs (peak index, rise time), the
+    number of false events (rises that belong to no pulse) and the number of
+    lost events (pulses without a rise).
+    """
+    peaks = np.asarray(peak_times, dtype=float)
+    taken = {}
+    false_events = 0
+    for rise in np.asarray(found_rises, dtype=float):
+        near = np.nonzero((rise >= peaks - early) & (rise <= peaks + late))[0]
+        free = [index for index in near if index not in taken]
+        if free:
+            taken[free[0]] = float(rise)
+        else:
+            false_events += 1
+    pairs = sorted(taken.items())
+    return pairs, false_events, int(peaks.size - len(pairs))
+
+
+def pulse_starts(time, source, baseline=0.2, lift=0.02):
+    """Times where the source leaves its baseline, one a pulse."""
+    return edges(time, source, baseline + lift, "rise")
+
+
+def read_events(time, vectors, vdd, settle=4e-7):
+    """Every pulse of a record, whether FOUND caught it and what was read.
+
+    Each pulse's true peak is taken at the pin within 0.5 us of its start,
+    leaving out the kick of S_in. An event is read when READ rises while its
+    FOUND is high; the held value is taken settle after that rise, or 5 ns
+    before READ falls if the read is shorter.
+    """
+    source, pin, pdout, found, read, wr = (vectors[name] for name in (
+        "v(src)", "v(in)", "v(pdout)", "v(found)", "v(read)", "v(wr)"))
+    peaks = []
+    for start in pulse_starts(time, source):
+        stop = start + 0.5e-6
+        opening = edges(time, wr, vdd / 2, "fall")
+        opening = opening[(opening > start) & (opening < stop)]
+        kick = (opening[0] - 1e-9, opening[0] + 15e-9) if opening.size else None
+        peaks.append(true_peak(time, pin, start=start, stop=stop, exclude=kick))
+    if not peaks:
+        raise ValueError("no pulse in the record")
+
+    found_rises = edges(time, found, vdd / 2, "rise")
+    found_falls = edges(time, found, vdd / 2, "fall")
+    read_rises = edges(time, read, vdd / 2, "rise")
+    read_falls = edges(time, read, vdd / 2, "fall")
+    pairs, false_events, _ = match_events(found_rises, [peak for peak, _ in peaks])
+    errors = []
+    for index, found_at in pairs:
+        clear = found_falls[found_falls > found_at]
+        clear = clear[0] if clear.size else time[-1]
+        reads = read_rises[(read_rises > found_at) & (read_rises < clear)]
+        if reads.size == 0:
+            continue
+        ends = read_falls[read_falls > reads[0]]
+        taken = reads[0] + settle
+        if ends.size and ends[0] - 5e-9 < taken:
+            taken = ends[0] - 5e-9
+        held = float(np.interp(taken, time, pdout))
+        errors.append((index, 1e3 * (held - peaks[index][1])))
+    return {
+        "pulses": len(peaks),
+        "found_edges": int(found_rises.size),
+        "reads": int(read_rises.size),
+        "false_events": false_events,
+        "lost_events": len(peaks) - len(errors),
+        "errors": errors,
+        "peaks": peaks,
+    }

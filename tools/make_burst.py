@@ -8,20 +8,27 @@ import numpy as np
 
 SEED = 11
 PEAKING = 200e-9
-READ_HIGH = 0.6e-6
+READ_HIGH = 0.5e-6
+EMPTY_WAIT = 2.0e-6
 
 
 def plan(seed=SEED):
-    """Starts, peaks and read delays of five pulses, and the time of an empty read."""
+    """Starts, peaks and read delays of five pulses, and the time of an empty read.
+
+    Each pulse follows the fall of the previous read request by 0.8 to 1.1 us,
+    which covers the end of the read (three clock edges) and the re-arming
+    (three more) with at least 0.2 us to spare.
+    """
     generator = np.random.default_rng(seed)
     peaks = generator.permutation([0.3, 0.4, 0.5, 0.6, 0.7])
-    gaps = generator.uniform(2.7e-6, 3.3e-6, 5)
     delays = generator.uniform(0.4e-6, 1.0e-6, 5)
+    rearm = generator.uniform(0.8e-6, 1.1e-6, 5)
+    gaps = PEAKING + delays + READ_HIGH + rearm
 
-    # an empty read after the third pulse, with at least 2 us before the fourth
-    gaps[2] += 2.4e-6
+    # an empty read after the third pulse, then FOUND low for 2 us before the fourth
+    gaps[2] += READ_HIGH + EMPTY_WAIT
     starts = np.concatenate([[0.0], np.cumsum(gaps[:-1])])
-    empty = starts[2] + PEAKING + delays[2] + READ_HIGH + 0.5e-6
+    empty = starts[2] + PEAKING + delays[2] + READ_HIGH + rearm[2]
     return starts, peaks, delays, empty
 
 

@@ -1,0 +1,56 @@
+Re-arming bench: test pulses that arrive while the channel ends a read and re-arms
+.include $ROOT/benches/crrc2_pulse.inc
+.include $ROOT/benches/logic.inc
+
+* Each cycle has a primer pulse, read out at once, then a test pulse that
+* crosses VTH at a set offset before the clock edge that can re-arm the
+* channel: during the end of the read, during the reset count, and from
+* 150 ns to 0 before the arming edge, where PK still lags the pulse.
+.param amp=0.7 tpk=200n
+.include $ROOT/benches/rearm_stimulus.inc
+
+* supply, threshold and bias
+Vdd vdd 0 {vdd}
+Vth vth_src 0 0.25
+Rth vth_src vth 1k
+Cth vth 0 1p
+Xbias ib_pd ib_pk ib_tac ib_ref vdd 0 bias_gen
+XMload_tac ib_tac ib_tac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload_ref ib_ref ib_ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pulses through 1 kOhm from a 0.2 V baseline
+Vbase base 0 0.2
+Rsrc src in 1k
+
+* logic inputs through 100 Ohm with 1 ns edges
+Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+Rclk clk_src clk 100
+Vrst rst_src 0 pwl(0 0 0.3u 0 0.301u {vdd})
+Rrst rst_src rst_n 100
+Rrreq rreq_src rreq 100
+Rcal cal 0 100
+Rcal_run cal_run 0 100
+Rcal_rst cal_rst 0 100
+
+* detector, peak comparator and phase control
+Xpd in vth ib_pd rst samp arm wr hold rd outa outa pdout vdd 0 pd_core
+Xpk outa pk ib_pk vdd 0 pk_comp
+Xlogic clk rst_n cal pk read rreq armed vdd 0 sahel_ctrl_cosim
+Xctl pk rreq armed cal cal_run cal_rst rst samp arm wr hold rd run trst found read vdd 0 chan_ctrl
+
+* next stages: read load and the ramp's control inputs
+Cpdout pdout 0 2p
+Crun run 0 5f
+Ctrst trst 0 5f
+Cfound found 0 10f
+
+.tran 0.5n {tstop} 0 1n
+.save v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr) v(armed)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata rearm.dat v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr) v(armed)
+.endc
+.end
