@@ -16,8 +16,10 @@ Vhi hi 0 {vdd}
 Vlo lo 0 0
 
 * hold: S_out open, the dummy load on OUTA
-XRpd1 vdd ib_pd1 0 sky130_fd_pr__res_high_po_0p35 l=580
-XRpk1 vdd ib_pk1 0 sky130_fd_pr__res_high_po_0p35 l=1100
+Vipd1 vdd vpd1 0
+XRpd1 vpd1 ib_pd1 0 sky130_fd_pr__res_high_po_0p35 l=616
+Vipk1 vdd vpk1 0
+XRpk1 vpk1 ib_pk1 0 sky130_fd_pr__res_high_po_0p35 l=1180
 Rin1 src in1 1k
 Rrst1 hi rst1 100
 Rsamp1 lo samp1 100
@@ -33,8 +35,10 @@ Vtian1 ret1 outa1 dc 0 ac 1
 Itian1 0 ret1 dc 0 ac 0
 
 * read: S_out closed into 2 pF
-XRpd2 vdd ib_pd2 0 sky130_fd_pr__res_high_po_0p35 l=580
-XRpk2 vdd ib_pk2 0 sky130_fd_pr__res_high_po_0p35 l=1100
+Vipd2 vdd vpd2 0
+XRpd2 vpd2 ib_pd2 0 sky130_fd_pr__res_high_po_0p35 l=616
+Vipk2 vdd vpk2 0
+XRpk2 vpk2 ib_pk2 0 sky130_fd_pr__res_high_po_0p35 l=1180
 Rin2 src in2 1k
 Rrst2 hi rst2 100
 Rsamp2 lo samp2 100
@@ -55,7 +59,10 @@ set wr_vecnames
 op
 let outa_hold = v(outa1)
 let outa_read = v(outa2)
-let ipd_ua = 1e6 * (v(vdd) - v(ib_pd1)) / @xrpd1[r]
+let ibias_pd_ua = 1e6 * i(vipd1)
+let ibias_pk_ua = 1e6 * i(vipk1)
+echo "ibias_pd_ua = $&ibias_pd_ua"
+echo "ibias_pk_ua = $&ibias_pk_ua"
 echo "outa_hold_v = $&outa_hold"
 echo "outa_read_v = $&outa_read"
 * inject the voltage, then the current
