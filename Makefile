@@ -1,15 +1,16 @@
 # sahel-peak: build, main job and tests
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/sahel_cal.vvp
 
-.PHONY: all build generated channel test unit signoff pending clean
+.PHONY: all build generated layout channel test unit signoff pending clean
 
 all: channel
 
-build: $(VVP) generated
+build: $(VVP) generated layout
 
 $(VVP): rtl/sahel_cal.sv
 	@mkdir -p $(dir $@)
@@ -20,6 +21,12 @@ generated:
 	$(PYTHON) tools/make_pulses.py
 	$(PYTHON) tools/make_burst.py
 	git diff --exit-code -- benches/crrc2_pulse.inc benches/burst_stimulus.inc
+
+# draw the core, and write its schematic without the estimated wire loads
+layout:
+	@mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/pd_core.py build/layout/pd_core.gds
+	sed '/^Cw_/d' circuits/pd_core.spice circuits/pd_opamp.spice > build/layout/pd_core.spice
 
 # the main job: the whole channel at typical
 channel: build

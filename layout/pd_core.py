@@ -238,82 +238,89 @@ def mim(name, side, top_net, bottom_net):
     return block
 
 
-# Netlist as drawn
+# Devices as drawn
 
-def opamp_pfets():
-    return [
+def devices():
+    """Every device of pd_opamp and pd_core_body, with its fingers."""
+    m1 = fingers("D", "G", "MS", 2)
+    md = fingers("G", "G", "DS", 2)
+    blocks = [
+        # op-amp
+        simple("XNB0", "n", "IBIAS", "IBIAS", "VSS", "VSS", 20, 4, nf=2),
+        simple("XNB1", "n", "VBP", "IBIAS", "VSS", "VSS", 20, 4, nf=2),
         simple("XPB1", "p", "VBP", "VBP", "VDD", "VDD", 2, 1),
         simple("XPB2", "p", "VCN", "VBP", "VDD", "VDD", 2, 1),
+        simple("XNB2", "n", "VCN", "VCN", "VSS", "VSS", 1.3, 2),
+        simple("XNB3", "n", "VCP", "IBIAS", "VSS", "VSS", 20, 4, nf=2),
         simple("XPB3", "p", "VCP", "VCP", "VDD", "VDD", 0.5, 3),
         simple("XPT", "p", "S", "VBP", "VDD", "VDD", 30, 1, nf=3),
+        input_pair("XP1_XP2", "H", "INN", ("F1", "F2"), "S", 10, 1),
+        simple("XN1", "n", "F1", "IBIAS", "VSS", "VSS", 200, 4, nf=16),
+        simple("XN2", "n", "F2", "IBIAS", "VSS", "VSS", 200, 4, nf=16),
+        simple("XN3", "n", "O1", "VCN", "F1", "VSS", 60, 1, nf=5),
+        simple("XN4", "n", "OUTA", "VCN", "F2", "VSS", 60, 1, nf=5),
         simple("XP5", "p", "P1", "O1", "VDD", "VDD", 5, 1),
         simple("XP6", "p", "P2", "O1", "VDD", "VDD", 5, 1),
         simple("XP7", "p", "O1", "VCP", "P1", "VDD", 5, 0.5),
         simple("XP8", "p", "OUTA", "VCP", "P2", "VDD", 5, 0.5),
-    ]
 
-
-def body_pfets():
-    # M1 and its diode copy interleaved as ABBA units of two fingers
-    m1 = fingers("D", "G", "MS", 2)
-    md = fingers("G", "G", "DS", 2)
-    return [
-        mos("XM1_XMD", "p", 0.5, 3, [m1, md, md, m1], "VDD", "hvtp"),
-        simple("XQC", "p", "Q", "Z", "VDD", "VDD", 48, 0.5, nf=4, vt="hvtp"),
-        simple("XQS", "p", "Z", "Q", "ZS", "VDD", 2, 0.15),
-        simple("XSGP", "p", "FB", "ARM_B", "G", "VDD", 2, 0.15),
-        simple("XPU", "p", "G", "ARM", "VDD", "VDD", 0.84, 0.15),
-        simple("XSINP", "p", "IN", "WR_B", "INN", "VDD", 0.84, 0.15),
-        simple("XSFBP", "p", "FB", "HOLD_B", "INN", "VDD", 0.84, 0.15),
-        simple("XSOUTP", "p", "OUTA", "RD_B", "PDOUT", "VDD", 4, 0.15, nf=2),
+        # switch complements
+        simple("XIAN", "n", "ARM_B", "ARM", "VSS", "VSS", 0.42, 0.15),
         simple("XIAP", "p", "ARM_B", "ARM", "VDD", "VDD", 0.84, 0.15),
+        simple("XIWN", "n", "WR_B", "WR", "VSS", "VSS", 0.42, 0.15),
         simple("XIWP", "p", "WR_B", "WR", "VDD", "VDD", 0.84, 0.15),
+        simple("XIHN", "n", "HOLD_B", "HOLD", "VSS", "VSS", 0.42, 0.15),
         simple("XIHP", "p", "HOLD_B", "HOLD", "VDD", "VDD", 0.84, 0.15),
+        simple("XIRN", "n", "RD_B", "RD", "VSS", "VSS", 0.42, 0.15),
         simple("XIRP", "p", "RD_B", "RD", "VDD", "VDD", 0.84, 0.15),
-    ]
 
-
-def capacitors():
-    return [
-        mim("XCC", 24.49, "Z", "VDD"),
-        mim("XCH1", 22.36, "H", "VSS"),
-        mim("XCH2", 22.36, "H", "VSS"),
-        mim("XCD1", 22.36, "DUM", "VSS"),
-        mim("XCD2", 22.36, "DUM", "VSS"),
-    ]
-
-
-def bottom_row():
-    return [
-        simple("XNB0", "n", "IBIAS", "IBIAS", "VSS", "VSS", 20, 4, nf=2),
-        simple("XNB1", "n", "VBP", "IBIAS", "VSS", "VSS", 20, 4, nf=2),
-        simple("XNB3", "n", "VCP", "IBIAS", "VSS", "VSS", 20, 4, nf=2),
-        simple("XNB2", "n", "VCN", "VCN", "VSS", "VSS", 1.3, 2),
-        simple("XN1", "n", "F1", "IBIAS", "VSS", "VSS", 200, 4, nf=16),
-        simple("XN3", "n", "O1", "VCN", "F1", "VSS", 60, 1, nf=5),
-        simple("XN4", "n", "OUTA", "VCN", "F2", "VSS", 60, 1, nf=5),
-        simple("XN2", "n", "F2", "IBIAS", "VSS", "VSS", 200, 4, nf=16),
+        # charging device, interleaved with its diode copy as ABBA units
         resistor("XRS", 13.93, 1, "VDD", "MS"),
         resistor("XRD", 13.93, 1, "VDD", "DS"),
+        mos("XM1_XMD", "p", 0.5, 3, [m1, md, md, m1], "VDD", "hvtp"),
+
+        # write-loop compensation and its clamp
         resistor("XRZ", 237.74, 12, "G", "Z"),
+        mim("XCC", 24.49, "Z", "VDD"),
+        simple("XQC", "p", "Q", "Z", "VDD", "VDD", 48, 0.5, nf=4, vt="hvtp"),
         simple("XQN", "n", "Q", "IBIAS", "VSS", "VSS", 0.42, 8),
+        simple("XQS", "p", "Z", "Q", "ZS", "VDD", 2, 0.15),
         simple("XQE", "n", "ZS", "SAMP", "VSS", "VSS", 1, 0.15),
+
+        # input and gate switches
+        simple("XSINN", "n", "IN", "WR", "INN", "VSS", 0.42, 0.15),
+        simple("XSINP", "p", "IN", "WR_B", "INN", "VDD", 0.84, 0.15),
         simple("XSGN", "n", "FB", "ARM", "G", "VSS", 1, 0.15),
-        simple("XSGD", "n", "D", "HOLD", "FB", "VSS", 0.42, 0.15),
+        simple("XSGP", "p", "FB", "ARM_B", "G", "VDD", 2, 0.15),
+        simple("XPU", "p", "G", "ARM", "VDD", "VDD", 0.84, 0.15),
+
+        # hold node
         simple("XSH", "n", "D", "SAMP", "H", "VSS", 0.42, 0.15),
         simple("XSR", "n", "H", "RST", "VTH", "VSS", 0.42, 0.5),
         simple("XKS", "n", "H", "SAMP", "KEEP", "VSS", 0.42, 0.15),
         simple("XKL", "n", "KEEP", "VTH", "VTH", "VSS", 1, 0.15, vt="lvtn"),
-        simple("XSINN", "n", "IN", "WR", "INN", "VSS", 0.42, 0.15),
+        mim("XCH1", 22.36, "H", "VSS"),
+        mim("XCH2", 22.36, "H", "VSS"),
+
+        # read configuration
         simple("XSFBN", "n", "FB", "HOLD", "INN", "VSS", 0.42, 0.15),
+        simple("XSFBP", "p", "FB", "HOLD_B", "INN", "VDD", 0.84, 0.15),
+        simple("XSGD", "n", "D", "HOLD", "FB", "VSS", 0.42, 0.15),
         simple("XSOUTN", "n", "OUTA", "RD", "PDOUT", "VSS", 2, 0.15),
+        simple("XSOUTP", "p", "OUTA", "RD_B", "PDOUT", "VDD", 4, 0.15, nf=2),
         simple("XSD1", "n", "OUTA", "HOLD", "DUM1", "VSS", 1, 0.15),
         simple("XSD2", "n", "DUM1", "RD_B", "DUM", "VSS", 1, 0.15),
-        simple("XIAN", "n", "ARM_B", "ARM", "VSS", "VSS", 0.42, 0.15),
-        simple("XIWN", "n", "WR_B", "WR", "VSS", "VSS", 0.42, 0.15),
-        simple("XIHN", "n", "HOLD_B", "HOLD", "VSS", "VSS", 0.42, 0.15),
-        simple("XIRN", "n", "RD_B", "RD", "VSS", "VSS", 0.42, 0.15),
+        mim("XCD1", 22.36, "DUM", "VSS"),
+        mim("XCD2", 22.36, "DUM", "VSS"),
     ]
+    return {block.cell.name: block for block in blocks}
+
+
+# Placement, left to right, above and below the channel
+UPPER = """XCD2 XCD1 XIRP XIHP XIWP XIAP XSOUTP XSFBP XSINP XP8 XP7 XP6 XP5 XPB3 XPB2 XPB1 XPT XP1_XP2
+XCH1 XCH2 XPU XSGP XQS XQC XM1_XMD XCC""".split()
+LOWER = """XSD2 XSD1 XIRN XIHN XIWN XIAN XSOUTN XSFBN XSINN XN4 XN3 XNB2 XNB3 XNB1 XNB0 XN2 XN1
+XSR XKL XKS XSH XSGD XSGN XQE XQN XRS XRD XRZ""".split()
 
 
 PORTS = "IN VTH IBIAS RST SAMP ARM WR HOLD RD OUTA FB PDOUT VDD VSS".split()
@@ -352,17 +359,18 @@ def draw_wells(top, wells):
         if runs and runs[-1][0] == net and box.left - runs[-1][1].right < 3.0:
             runs[-1][1] = runs[-1][1] + box
         else:
-            runs.append([net, db.DBox(box)])
+            runs.append([net, box.dup()])
     for _, box in runs:
         rect(top, "nwell", box.left - 0.4, box.bottom, box.right + 0.4, box.top + 0.1)
 
 
 def build():
     top = layout.create_cell("pd_core")
-    opamp = opamp_pfets()
-    pair = input_pair("XP1_XP2", "H", "INN", ("F1", "F2"), "S", 10, 1)
-    upper = opamp[:4] + [pair] + opamp[4:] + body_pfets() + capacitors()
-    lower = bottom_row()
+    blocks = devices()
+    if sorted(UPPER + LOWER) != sorted(blocks):
+        sys.exit(f"placed and drawn devices differ: {sorted(set(UPPER + LOWER) ^ set(blocks))}")
+    upper = [blocks[name] for name in UPPER]
+    lower = [blocks[name] for name in LOWER]
     nets = list(dict.fromkeys(PORTS + [net for block in upper + lower for net, *_ in block.lines]))
 
     # Tracks of nets mostly above sit high in the channel, to keep stubs from crossing
@@ -372,23 +380,31 @@ def build():
         return above / (above + below)
 
     nets.sort(key=share_above, reverse=True)
-    channel_top = TRACK * len(nets)
+
+    # Give the supplies a track at each edge of the channel, and shield the hold node between two more
+    for net in ("VDD", "VSS"):
+        nets.remove(net)
+    index = nets.index("H")
+    tracks = ["VDD", "VSS"] + nets[:index] + ["VDD", "H", "VSS"] + nets[index + 1:] + ["VSS", "VDD"]
+    channel_top = TRACK * len(tracks)
+    track_ys = {}
+    for i, net in enumerate(tracks):
+        track_ys.setdefault(net, []).append(channel_top - TRACK * (i + 0.5))
     upper_lines, wells, upper_width = place_row(top, upper, True, channel_top)
     lower_lines, _, lower_width = place_row(top, lower, False, 0.0)
-    track_y = {net: channel_top - TRACK * (i + 0.5) for i, net in enumerate(nets)}
 
-    # Stubs to the channel
+    # Stubs to the nearest track of each net
     used, spans = [], {}
     for net, y, x1, x2, layer in sorted(upper_lines + lower_lines, key=lambda line: line[3] - line[2]):
-        ty = track_y[net]
+        ty = min(track_ys[net], key=lambda track: abs(track - y))
         low, high = min(y, ty) - 0.5, max(y, ty) + 0.5
         column = snap(x1 + 0.3)
         while any(abs(column - other) < TRACK - 1e-6 and low < other_high and other_low < high for other, other_low, other_high in used):
             column = snap(column + 0.05)
         if column > x2 - 0.3:
-            sys.exit(f"no column left for {net} between {x1:.2f} and {x2:.2f}: " + ", ".join(f"{other:.2f}" for other, *_ in used if x1 - 1 < other < x2 + 1))
+            sys.exit(f"no column left for {net} between {x1:.2f} and {x2:.2f}")
         used.append((column, low, high))
-        spans.setdefault(net, []).append(column)
+        spans.setdefault((net, ty), []).append(column)
         rect(top, "met2", column - 0.15, min(y, ty) - 0.16, column + 0.15, max(y, ty) + 0.16)
         square(top, "via1", column, ty, 0.15)
         if layer == "met1":
@@ -397,16 +413,23 @@ def build():
             square(top, "via2", column, y, 0.2)
             rect(top, "met2", column - 0.2, y - 0.25, column + 0.2, y + 0.25)
 
-    # Channel tracks and port labels
-    for net in nets:
-        columns = spans.get(net)
-        if not columns:
-            sys.exit(f"port {net} reaches no device")
-        ty = track_y[net]
+    # Join the tracks of one net at the left end of the channel
+    for k, (net, ys) in enumerate(item for item in track_ys.items() if len(item[1]) > 1):
+        column = -1.0 - TRACK * k
+        rect(top, "met2", column - 0.15, min(ys) - 0.16, column + 0.15, max(ys) + 0.16)
+        for ty in ys:
+            square(top, "via1", column, ty, 0.15)
+            spans.setdefault((net, ty), []).append(column)
+
+    # Draw the tracks and label the ports
+    for (net, ty), columns in spans.items():
         rect(top, "met1", min(columns) - 0.2, ty - LINE, max(columns) + 0.2, ty + LINE)
-        if net in PORTS:
-            top.shapes(layers["met1_label"]).insert(db.DText(net, db.DTrans(min(columns), ty)))
-            rect(top, "met1_pin", min(columns) - 0.2, ty - LINE, min(columns) + 0.2, ty + LINE)
+        if net in PORTS and ty == max(track_ys[net]):
+            top.shapes(layers["met1_label"]).insert(db.DText(net, db.DTrans(max(columns), ty)))
+            rect(top, "met1_pin", max(columns) - 0.2, ty - LINE, max(columns) + 0.2, ty + LINE)
+    missing = [net for net in PORTS if not any((net, ty) in spans for ty in track_ys.get(net, []))]
+    if missing:
+        sys.exit(f"ports that reach no device: {missing}")
     draw_wells(top, wells)
     return top
 
