@@ -9,6 +9,8 @@ GRID = 0.005
 TRACK = 0.6
 LINE = 0.165
 DEVICE_GAP = 1.0
+QUIET = {"H"}  # nets whose stubs keep a wider distance from every other stub
+HOLD_SHIELD = ["VDD", "H", "VSS"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -99,7 +101,8 @@ def transistor(block, y0, kind, length, width, islands, body, vt=None):
         diffusion.append((start, x))
         rect(cell, "diff", start, y0, x, y0 + width)
         x += 0.6
-    right = max(x - 0.6, TRACK * (len(sd_nets) + len(gate_nets) + 1) + 0.2)
+    nets = sd_nets + gate_nets + [body]
+    right = max(x - 0.6, TRACK * (len(nets) + 2 * sum(net in QUIET for net in nets)) + 0.2)
 
     # Implant and threshold markers
     implant = "nsdm" if kind == "n" else "psdm"
@@ -318,7 +321,7 @@ def devices():
 
 # Placement, left to right, above and below the channel
 UPPER = """XCD2 XCD1 XIRP XIHP XIWP XIAP XSOUTP XSFBP XSINP XP8 XP7 XP6 XP5 XPB3 XPB2 XPB1 XPT XP1_XP2
-XCH1 XCH2 XPU XSGP XQS XQC XM1_XMD XCC""".split()
+XCH1 XCH2 XSGP XQS XQC XM1_XMD XCC XPU""".split()
 LOWER = """XSD2 XSD1 XIRN XIHN XIWN XIAN XSOUTN XSFBN XSINN XN4 XN3 XNB2 XNB3 XNB1 XNB0 XN2 XN1
 XSR XKL XKS XSH XSGD XSGN XQE XQN XRS XRD XRZ""".split()
 
@@ -381,11 +384,11 @@ def build():
 
     nets.sort(key=share_above, reverse=True)
 
-    # Give the supplies a track at each edge of the channel, and shield the hold node between two more
-    for net in ("VDD", "VSS"):
-        nets.remove(net)
+    # Give the supplies a track at each edge of the channel, and shield the hold node with more supply tracks and quiet bias nets
     index = nets.index("H")
-    tracks = ["VDD", "VSS"] + nets[:index] + ["VDD", "H", "VSS"] + nets[index + 1:] + ["VSS", "VDD"]
+    for net in HOLD_SHIELD:
+        nets.remove(net)
+    tracks = ["VDD", "VSS"] + nets[:index] + HOLD_SHIELD + nets[index:] + ["VSS", "VDD"]
     channel_top = TRACK * len(tracks)
     track_ys = {}
     for i, net in enumerate(tracks):
@@ -395,15 +398,20 @@ def build():
 
     # Stubs to the nearest track of each net
     used, spans = [], {}
+
+    def clash(column, low, high, quiet):
+        return any(abs(column - other) < (2 * TRACK if quiet or other_quiet else TRACK) - 1e-6 and low < other_high and other_low < high
+                   for other, other_low, other_high, other_quiet in used)
+
     for net, y, x1, x2, layer in sorted(upper_lines + lower_lines, key=lambda line: line[3] - line[2]):
         ty = min(track_ys[net], key=lambda track: abs(track - y))
         low, high = min(y, ty) - 0.5, max(y, ty) + 0.5
         column = snap(x1 + 0.3)
-        while any(abs(column - other) < TRACK - 1e-6 and low < other_high and other_low < high for other, other_low, other_high in used):
+        while clash(column, low, high, net in QUIET):
             column = snap(column + 0.05)
         if column > x2 - 0.3:
             sys.exit(f"no column left for {net} between {x1:.2f} and {x2:.2f}")
-        used.append((column, low, high))
+        used.append((column, low, high, net in QUIET))
         spans.setdefault((net, ty), []).append(column)
         rect(top, "met2", column - 0.15, min(y, ty) - 0.16, column + 0.15, max(y, ty) + 0.16)
         square(top, "via1", column, ty, 0.15)
@@ -420,6 +428,12 @@ def build():
         for ty in ys:
             square(top, "via1", column, ty, 0.15)
             spans.setdefault((net, ty), []).append(column)
+
+    # Run the shields along the whole hold track
+    hold = [key for key in spans if key[0] == "H"][0]
+    for net, ty in list(spans):
+        if net in HOLD_SHIELD and abs(ty - hold[1]) < 1.5 * TRACK:
+            spans[net, ty] += [min(spans[hold]) - 1.0, max(spans[hold]) + 1.0]
 
     # Draw the tracks and label the ports
     for (net, ty), columns in spans.items():
