@@ -10,7 +10,7 @@ TRACK = 0.6
 LINE = 0.165
 DEVICE_GAP = 1.0
 QUIET = {"H"}  # nets whose stubs keep a wider distance from every other stub
-HOLD_SHIELD = ["VDD", "H", "VSS"]
+HOLD_SHIELD = ["VSS", "H", "VSS"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -386,7 +386,7 @@ def build():
 
     # Give the supplies a track at each edge of the channel, and shield the hold node with more supply tracks and quiet bias nets
     index = nets.index("H")
-    for net in HOLD_SHIELD:
+    for net in ("VDD", "VSS", "H"):
         nets.remove(net)
     tracks = ["VDD", "VSS"] + nets[:index] + HOLD_SHIELD + nets[index:] + ["VSS", "VDD"]
     channel_top = TRACK * len(tracks)
