@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 GRID = 0.005
-TRACK = 0.6
+PITCH = 0.6
 LINE = 0.165
 DEVICE_GAP = 1.0
 QUIET = {"H"}  # nets whose stubs keep a wider distance from every other stub
@@ -71,9 +71,9 @@ def transistor(block, y0, kind, length, width, islands, body, vt=None):
     sd_width = 0.33
     sd_nets = list(dict.fromkeys(net for sds, _ in islands for net in sds))
     gate_nets = list(dict.fromkeys(net for _, gates in islands for net in gates))
-    sd_line = {net: y0 - TRACK * (i + 1) for i, net in enumerate(sd_nets)}
-    gate_line = {net: y0 + width + TRACK * (i + 1) for i, net in enumerate(gate_nets)}
-    tap_y = y0 + width + TRACK * len(gate_nets) + 0.75
+    sd_line = {net: y0 - PITCH * (i + 1) for i, net in enumerate(sd_nets)}
+    gate_line = {net: y0 + width + PITCH * (i + 1) for i, net in enumerate(gate_nets)}
+    tap_y = y0 + width + PITCH * len(gate_nets) + 0.75
 
     # Fingers and contacts
     x = 0.0
@@ -102,7 +102,7 @@ def transistor(block, y0, kind, length, width, islands, body, vt=None):
         rect(cell, "diff", start, y0, x, y0 + width)
         x += 0.6
     nets = sd_nets + gate_nets + [body]
-    right = max(x - 0.6, TRACK * (len(nets) + 2 * sum(net in QUIET for net in nets)) + 0.2)
+    right = max(x - 0.6, PITCH * (len(nets) + 2 * sum(net in QUIET for net in nets)) + 0.2)
 
     # Implant and threshold markers
     implant = "nsdm" if kind == "n" else "psdm"
@@ -154,7 +154,7 @@ def input_pair(name, plus, minus, drains, source, width, length):
     cell = block.cell
     units = {"A": (drains[0], plus), "B": (drains[1], minus)}
     y = 0.0
-    bottom_lines = TRACK * 3
+    bottom_lines = PITCH * 3
     for pattern in ("ABBA", "BAAB"):
         sds, gates = [source], [source]
         for letter in pattern:
@@ -320,10 +320,10 @@ def devices():
 
 
 # Placement, left to right, above and below the channel
-UPPER = """XCD2 XCD1 XIRP XIHP XIWP XIAP XSOUTP XSFBP XSINP XP8 XP7 XP6 XP5 XPB3 XPB2 XPB1 XPT XP1_XP2
-XCH1 XCH2 XSGP XQS XQC XM1_XMD XCC XPU""".split()
-LOWER = """XSD2 XSD1 XIRN XIHN XIWN XIAN XSOUTN XSFBN XSINN XN4 XN3 XNB2 XNB3 XNB1 XNB0 XN2 XN1
-XSR XKL XKS XSH XSGD XSGN XQE XQN XRS XRD XRZ""".split()
+UPPER = """XCD2 XCD1 XPB3 XPB2 XPB1 XPT XP1_XP2 XCH1 XCH2 XP5 XP6 XP7 XP8 XSOUTP XSFBP XSGP XPU XM1_XMD
+XQS XQC XSINP XIRP XIHP XIWP XIAP XCC""".split()
+LOWER = """XN1 XNB0 XNB1 XNB3 XNB2 XSR XKL XKS XSH XN3 XN4 XSD2 XSD1 XSOUTN XSFBN XSGN XSGD XRS XRD XRZ
+XQN XQE XSINN XIRN XIHN XIWN XIAN XN2""".split()
 
 
 PORTS = "IN VTH IBIAS RST SAMP ARM WR HOLD RD OUTA FB PDOUT VDD VSS".split()
@@ -389,10 +389,10 @@ def build():
     for net in ("VDD", "VSS", "H"):
         nets.remove(net)
     tracks = ["VDD", "VSS"] + nets[:index] + HOLD_SHIELD + nets[index:] + ["VSS", "VDD"]
-    channel_top = TRACK * len(tracks)
+    channel_top = PITCH * len(tracks)
     track_ys = {}
     for i, net in enumerate(tracks):
-        track_ys.setdefault(net, []).append(channel_top - TRACK * (i + 0.5))
+        track_ys.setdefault(net, []).append(channel_top - PITCH * (i + 0.5))
     upper_lines, wells, upper_width = place_row(top, upper, True, channel_top)
     lower_lines, _, lower_width = place_row(top, lower, False, 0.0)
 
@@ -400,7 +400,7 @@ def build():
     used, spans = [], {}
 
     def clash(column, low, high, quiet):
-        return any(abs(column - other) < (2 * TRACK if quiet or other_quiet else TRACK) - 1e-6 and low < other_high and other_low < high
+        return any(abs(column - other) < (2 * PITCH if quiet or other_quiet else PITCH) - 1e-6 and low < other_high and other_low < high
                    for other, other_low, other_high, other_quiet in used)
 
     for net, y, x1, x2, layer in sorted(upper_lines + lower_lines, key=lambda line: line[3] - line[2]):
@@ -423,7 +423,7 @@ def build():
 
     # Join the tracks of one net at the left end of the channel
     for k, (net, ys) in enumerate(item for item in track_ys.items() if len(item[1]) > 1):
-        column = -1.0 - TRACK * k
+        column = -1.0 - PITCH * k
         rect(top, "met2", column - 0.15, min(ys) - 0.16, column + 0.15, max(ys) + 0.16)
         for ty in ys:
             square(top, "via1", column, ty, 0.15)
@@ -432,7 +432,7 @@ def build():
     # Run the shields along the whole hold track
     hold = [key for key in spans if key[0] == "H"][0]
     for net, ty in list(spans):
-        if net in HOLD_SHIELD and abs(ty - hold[1]) < 1.5 * TRACK:
+        if net in HOLD_SHIELD and abs(ty - hold[1]) < 1.5 * PITCH:
             spans[net, ty] += [min(spans[hold]) - 1.0, max(spans[hold]) + 1.0]
 
     # Draw the tracks and label the ports
