@@ -75,18 +75,17 @@ def transistor(block, y0, kind, length, width, islands, body, vt=None):
     gate_line = {net: y0 + width + PITCH * (i + 1) for i, net in enumerate(gate_nets)}
     tap_y = y0 + width + PITCH * len(gate_nets) + 0.75
 
-    # Fingers and contacts
+    # Draw the fingers, each source and drain with an li riser down to its line
+    count = max(1, int((width - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    riser_top = y0 + width / 2 + (count - 1) * 0.17 + 0.165
     x = 0.0
     diffusion = []
     for sds, gates in islands:
         start = x
         for i, net in enumerate(sds):
             centre = x + sd_width / 2
-            top = y0 + width - 0.06
-            count = max(1, int((width - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
-            cuts(cell, "licon", centre - 0.085, y0 + 0.06, centre + 0.085, top, 0.17, 0.34)
-            licon_top = y0 + width / 2 + (count - 1) * 0.17 + 0.085
-            rect(cell, "li", centre - 0.085, sd_line[net] - 0.085, centre + 0.085, max(licon_top + 0.08, y0 + width / 2 + 0.085))
+            cuts(cell, "licon", centre - 0.085, y0 + 0.06, centre + 0.085, y0 + width - 0.06, 0.17, 0.34)
+            rect(cell, "li", centre - 0.085, sd_line[net] - 0.085, centre + 0.085, riser_top)
             square(cell, "mcon", centre, sd_line[net], 0.17)
             x += sd_width
             if i < len(gates):
@@ -104,13 +103,13 @@ def transistor(block, y0, kind, length, width, islands, body, vt=None):
     nets = sd_nets + gate_nets + [body]
     right = max(x - 0.6, PITCH * (len(nets) + 2 * sum(net in QUIET for net in nets)) + 0.2)
 
-    # Implant and threshold markers
+    # Mark the implant and the threshold
     implant = "nsdm" if kind == "n" else "psdm"
     rect(cell, implant, diffusion[0][0] - 0.125, y0 - 0.125, diffusion[-1][1] + 0.125, y0 + width + 0.125)
     if vt:
         rect(cell, vt, diffusion[0][0] - 0.18, y0 - 0.18, diffusion[-1][1] + 0.18, y0 + width + 0.18)
 
-    # Lines
+    # Draw the lines, gate lines on li and metal 1
     for net, y in sd_line.items():
         rect(cell, "met1", 0, y - LINE, right, y + LINE)
         block.line(net, y, 0, right)
@@ -121,7 +120,7 @@ def transistor(block, y0, kind, length, width, islands, body, vt=None):
     first, last = min(gate_line.values()), max(gate_line.values())
     rect(cell, "npc", -0.1, first - 0.265, right + 0.1, last + 0.265)
 
-    # Body tap
+    # Tap the body
     rect(cell, "tap", 0, tap_y - 0.205, right, tap_y + 0.205)
     rect(cell, "psdm" if kind == "n" else "nsdm", -0.125, tap_y - 0.33, right + 0.125, tap_y + 0.33)
     cuts(cell, "licon", 0.12, tap_y - 0.085, right - 0.12, tap_y + 0.085, 0.17, 0.5)
@@ -167,7 +166,7 @@ def input_pair(name, plus, minus, drains, source, width, length):
     box = block.box()
     rect(cell, "nwell", box.left - 0.4, -0.4, box.right + 0.4, y + 0.1)
 
-    # Guard ring
+    # Surround the well with a ground ring
     inner = db.DBox(box.left - 1.0, box.bottom - 0.8, box.right + 1.0, y + 0.9)
     for x1, y1, x2, y2 in ((inner.left - 0.41, inner.bottom - 0.41, inner.right + 0.41, inner.bottom),
                            (inner.left - 0.41, inner.top, inner.right + 0.41, inner.top + 0.41),
@@ -213,7 +212,7 @@ def resistor(name, length, segments, a, b):
     rect(cell, "psdm", first - 0.285, -0.11, last + 0.285, top + 0.11)
     rect(cell, "rpm", first - 0.635, -0.2, last + 0.635, top + 0.2)
 
-    # Series bridges and terminals
+    # Bridge the segments and bring out the ends
     for i in range(segments - 1):
         y = heads[i][2] if i % 2 == 0 else heads[i][1]
         rect(cell, "met1", heads[i][0] - 0.125, y - 0.2, heads[i + 1][0] + 0.125, y + 0.2)
@@ -352,7 +351,7 @@ def place_row(top, blocks, above, edge):
             point = transform * db.DPoint(x1, y)
             lines.append((net, point.y, x + x1, x + x2, layer))
         x = placed.right
-    return lines, wells, x
+    return lines, wells
 
 
 def draw_wells(top, wells):
@@ -376,7 +375,7 @@ def build():
     lower = [blocks[name] for name in LOWER]
     nets = list(dict.fromkeys(PORTS + [net for block in upper + lower for net, *_ in block.lines]))
 
-    # Tracks of nets mostly above sit high in the channel, to keep stubs from crossing
+    # Sort the nets mostly used above to the top of the channel, so that stubs cross less
     def share_above(net):
         above = sum(line[0] == net for block in upper for line in block.lines)
         below = sum(line[0] == net for block in lower for line in block.lines)
@@ -384,19 +383,21 @@ def build():
 
     nets.sort(key=share_above, reverse=True)
 
-    # Give the supplies a track at each edge of the channel, and shield the hold node with more supply tracks and quiet bias nets
+    # Give the supplies a track at each edge of the channel, and shield the hold node between two more
+    nets.remove("VDD")
+    nets.remove("VSS")
     index = nets.index("H")
-    for net in ("VDD", "VSS", "H"):
-        nets.remove(net)
+    nets.remove("H")
     tracks = ["VDD", "VSS"] + nets[:index] + HOLD_SHIELD + nets[index:] + ["VSS", "VDD"]
     channel_top = PITCH * len(tracks)
     track_ys = {}
     for i, net in enumerate(tracks):
         track_ys.setdefault(net, []).append(channel_top - PITCH * (i + 0.5))
-    upper_lines, wells, upper_width = place_row(top, upper, True, channel_top)
-    lower_lines, _, lower_width = place_row(top, lower, False, 0.0)
+    upper_lines, wells = place_row(top, upper, True, channel_top)
+    lower_lines, _ = place_row(top, lower, False, 0.0)
+    print(f"placed {len(upper)} blocks above and {len(lower)} below a channel of {len(tracks)} tracks")
 
-    # Stubs to the nearest track of each net
+    # Drop a stub from each line to the nearest track of its net
     used, spans = [], {}
 
     def clash(column, low, high, quiet):
@@ -444,6 +445,7 @@ def build():
     missing = [net for net in PORTS if not any((net, ty) in spans for ty in track_ys.get(net, []))]
     if missing:
         sys.exit(f"ports that reach no device: {missing}")
+    print(f"dropped {len(used)} stubs")
     draw_wells(top, wells)
     return top
 
