@@ -67,3 +67,36 @@ Each note is a design failure met while the first cut was built at the typical c
 **Whole-channel runs.** The kit's standard cells of chan_ctrl (about 560 transistors) and the 10 MHz clock set the cost of the channel and burst benches: every clock edge takes about 40 time points, and every time point evaluates every device. Device bypass and a 10 ns maximum step, which removes most points between edges, cut the time. A looser reltol would halve it again, but it steps over latch decisions and flip-flop edges, so it is not used. The figures are in the CPU time notes.
 
 **KLU at ff_hot.** With ngspice's KLU solver, the internal nodes of the kit flip-flops rang at ff_hot with steps near 20 ps, so 53 ns of the peak bench took 4 minutes instead of 6 s, and every run at ff_hot ran past its time limit. The default solver is used.
+
+## Layout
+
+pd_core is drawn by `layout/pd_core.py`, a klayout.db script that `make layout` (part of `make build`) runs with `$PYTHON_EXE`. It writes `build/layout/pd_core.gds`, with pd_opamp and pd_core_body flat in one top cell, and `build/layout/pd_core.spice`, the two schematics without their estimated wire loads, which LVS compares against. `signoff run signoff/pd_core.toml` checks DRC in the kit's KLayout deck and in Magic, LVS, and the read-buffer phase margin on the extracted core alone.
+
+![pd_core layout](img/pd_core_layout.png)
+
+Each device is drawn in its own cell from the kit's layers. Gates run vertically, the source and drain lines lie on the channel side of the diffusion and the gate lines and body tap on the other side, all as horizontal metal 1. The cells sit in two rows, p-channel devices and the MIM capacitors above a routing channel and n-channel devices and the resistors below it. From every line a metal 2 stub drops to a metal 1 track of its net in the channel. The supplies have a track at each edge of the channel, joined at its left end.
+
+| Part | As drawn |
+|---|---|
+| XP1, XP2 | pfet_01v8_lvt, 8 fingers of 10 um each, in two rows of ABBA and BAAB units with a dummy at each end, in their own n-well tied to S and inside a ground ring |
+| XM1, XMD | pfet_01v8_hvt, 4 fingers of 3 um each, as ABBA units of two fingers |
+| XN1, XN2 | 16 fingers of 12.5 um each |
+| XRZ | 12 res_high_po_0p35 segments in series, 11 of 19.81 um and one of 19.83 um |
+| XRS, XRD | one res_high_po_0p35 segment each |
+| C_H, dummy load, XCC | cap_mim_m3_1, top plate (H, DUM, Z) on metal 4 |
+
+To change a device, edit its line in `devices()`: width, length and number of fingers. Its place is its position in `UPPER` or `LOWER`, read left to right. The script stops with a message if a stub finds no free column or a port reaches no device.
+
+With commit b38d2a9, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on the extracted core: 25,627 um2, 1,199 fF of wiring capacitance, and a read-buffer phase margin of 70.0 deg at tt, 71.6 deg at ss_cold and 68.6 deg at ff_hot (worse of hold and read).
+
+**Wire loads in the schematic.** LVS refuses a schematic with ideal capacitors, and circuits/pd_core.spice and circuits/pd_opamp.spice still carry the estimated wire loads for the channel benches. The build writes a copy without the `Cw_` lines, and `signoff/pd_core.toml` points LVS at it.
+
+**Latch-up distance.** With 20 um fingers, the far end of XN1 and XN2 lay more than 15 um from their tap, and Magic reported LU.2. Every finger is now 12.5 um wide or less.
+
+**Stub ends on via2.** A metal 2 stub ended 0.06 um past a via2, under the 0.085 um that two adjacent edges need. The MIM stubs now end in a 0.4 by 0.5 um pad.
+
+**N-well edge on the first device of a row.** The well of each run of p-channel devices was cut 0.045 um inside the first diffusion, because `db.DBox(box)` on a DBox rounds it to whole units. The KLayout deck does not check the well's enclosure of p diffusion, and Magic does. The box is now copied with `dup()`.
+
+**Hold node coupling.** In the first placement, the H track ran beside IN and HOLD_B, with 15 fF to IN and 4 fF to HOLD_B. Since HOLD_B switches after S_h opens, that alone would move the held value by about 3 mV. H now runs between two ground tracks laid along its whole length, and its stubs keep 1.2 um from every other stub. Its largest coupling to a switching net is 0.56 fF, to SAMP.
+
+**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 20 to 25 fF each where the schematic estimates 3 fF. The write-loop phase margin falls by about 6 deg. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot, against 46 deg on the schematic. This is still open. It was measured with the core's layout given in a copy of the channel's configuration (`signoff sim ... write_pm`, at 1 uA): 46.4 deg at tt, 51.1 deg at ss_cold and 39.8 deg at ff_hot, extracted, against 52.7, 56.8 and 45.7 deg on the schematic.
