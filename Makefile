@@ -24,7 +24,8 @@ build/rtl/sahel_ctrl.vvp: rtl/sahel_ctrl.sv
 generated:
 	$(PYTHON) tools/make_pulses.py
 	$(PYTHON) tools/make_burst.py
-	git diff --exit-code -- benches/crrc2_pulse.inc benches/burst_stimulus.inc
+	$(PYTHON) tools/make_rearm.py
+	git diff --exit-code -- benches/crrc2_pulse.inc benches/burst_stimulus.inc benches/rearm_stimulus.inc
 
 # draw the core, and write its schematic without the estimated wire loads
 layout:
