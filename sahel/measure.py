@@ -8,6 +8,10 @@ from sahel.waves import crossing, edges
 
 NOMINAL_SLOPE = 0.5e6
 
+# Latency from the true peak to the start of the ramp, taken from the channel
+# bench at tt and 0.5 V and used unchanged at every corner and amplitude
+LATENCY = 28e-9
+
 
 def supply(options=None):
     """Supply voltage of the run, from the environment or --vdd."""

@@ -1,5 +1,7 @@
 import pytest
 
+from sahel.measure import LATENCY
+
 from sahel.benches import burst, channel
 from synthetic import channel_record, write
 
@@ -14,7 +16,7 @@ def test_channel_known_answers(tmp_path):
     assert result["precal_err_pct"] == pytest.approx(1.0, abs=0.01)
     assert result["slope_err_pct"] == pytest.approx(-2.0, abs=0.01)
     assert result["amp_error_mv"] == pytest.approx(2.0, abs=0.02)
-    assert result["time_error_ns"] == pytest.approx(-39.6, abs=0.3)
+    assert result["time_error_ns"] == pytest.approx(-39.6 + 1e9 * LATENCY, abs=0.3)
     assert result["idd_ua"] == pytest.approx(100 + 200 * 0.5 / 3.0, rel=0.002)
     assert result["found_at_done"] == 0
     assert result["found_edges"] == 1
@@ -28,7 +30,8 @@ def test_channel_signs_follow_the_errors(tmp_path):
     assert result["precal_err_pct"] == pytest.approx(-4.0, abs=0.01)
     assert result["slope_err_pct"] == pytest.approx(4.0, abs=0.01)
     assert result["amp_error_mv"] == pytest.approx(-3.0, abs=0.02)
-    assert result["time_error_ns"] == pytest.approx(0.52e6 * 0.98e-6 / 0.5e6 * 1e9 - 1000, abs=0.3)
+    assert result["time_error_ns"] == pytest.approx(
+        0.52e6 * 0.98e-6 / 0.5e6 * 1e9 + 1e9 * LATENCY - 1000, abs=0.3)
 
 
 def test_channel_fails_without_a_pulse(tmp_path):
@@ -59,4 +62,4 @@ def test_burst_reports_every_pulse_and_the_worst(tmp_path, order):
     assert dict(pairs)["pulses"] == 2
     assert dict(pairs)["found_edges"] == 2
     stamps = [value for name, value in pairs if name == "time_error_ns"]
-    assert stamps == pytest.approx([-20, -20], abs=0.3)
+    assert stamps == pytest.approx([-20 + 1e9 * LATENCY] * 2, abs=0.3)

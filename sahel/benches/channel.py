@@ -2,7 +2,7 @@
 
 import pathlib
 
-from sahel.measure import (NOMINAL_SLOPE, count_in, first_logic_edge, kick_window, logic_edges,
+from sahel.measure import (LATENCY, NOMINAL_SLOPE, count_in, first_logic_edge, kick_window, logic_edges,
                            mean_over, option, ramp_slope, supply, true_peak)
 from sahel.waves import need, read_wrdata, value_at
 
@@ -40,7 +40,7 @@ def event(time, vectors, vdd, settle, after):
         "read_start": read_start,
         "read_stop": read_stop,
         "amp_error_mv": 1e3 * (held - peak_value),
-        "time_error_ns": 1e9 * (stamp / NOMINAL_SLOPE - (read_start - peak_time)),
+        "time_error_ns": 1e9 * (stamp / NOMINAL_SLOPE + LATENCY - (read_start - peak_time)),
     }
 
 

@@ -44,7 +44,13 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Node names that differ only in case.** Inner nodes `rst` and `arm` of chan_ctrl were the ports RST and ARM, because SPICE ignores case. They were renamed.
 
-**Hold race in chan_ctrl at ff_hot.** With 0.5 ns steps, the arm flip-flop took its new D at the same edge. The clock is buffered and the second flip-flop of each pair takes its D through a delay cell.
+**Hold race in chan_ctrl at ff_hot.** With 0.5 ns steps, the arm flip-flop took its new D at the same edge. The clock is buffered and the second flip-flop of each pair takes its D through a delay cell. The clocked part of the controller has since moved into the logic (`sahel_ctrl`), where the race cannot occur.
+
+**Cost of the clocked controller.** The six kit flip-flops of the reset count, the PK qualification, the end-of-read synchronizer and the arm state, with their clock buffer and hold delays, toggled at every clock edge and held the whole channel to about 45 CPU minutes a run. They are now `sahel_ctrl` in SystemVerilog, beside `sahel_cal` under `sahel_logic`, in the one d_cosim instance, and ARMED enters the channel through a kit buffer. The first 6 us of the channel deck fell from 477 s to 253 s of CPU.
+
+**Idle kit cells still cost.** What stayed of chan_ctrl (16 delay cells for the switch order, ten output buffers and two flip-flops, about 300 transistors) took 45 % of the remaining CPU although nothing in it switched during calibration, because every device is loaded at every time point. Each switch-order step is now one RC section (a 25 kOhm high_po resistor and a 100 fF MIM capacitor) into a kit buffer, the gates drive the switches directly, and the calibration's ramp controls are merged with OR gates, since FOUND is always clear while CAL is high. chan_ctrl is now about 100 transistors, and the same 6 us take 141 s.
+
+**Latch clock during calibration.** The calibration comparator's latch evaluated at every falling edge of CLK, although the logic samples CMP once a trial. Gating the latch clock with RUN and RST, so that it runs only in the cycle where the ramp is stopped and not reset, took the same 6 us from 141 s to 108 s.
 
 ## Ramp and reference
 
