@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/sahel_logic.vvp build/rtl/sahel_ctrl.vvp
 
-.PHONY: all build generated layout channel test unit signoff pending clean
+.PHONY: all build generated layout channel test unit signoff pending crossings clean
 
 all: channel
 
@@ -51,6 +51,10 @@ pending:
 	@cat signoff/pending
 
 test: build unit signoff pending
+
+# the shortest benches at the crossings of the ranges, outside CI
+crossings: build
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
