@@ -18,11 +18,14 @@ RUNS = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
 
 # benches and options of each signoff sim call
+# A deck that signoff cannot read stops the whole call, so the calibration
+# bench, the one with the most parts, gets a call of its own.
 # The peak bench is held at 200 ns peaking, so the 50 ns stretch row shares
 # its runs and is left out of the document.
 GROUPS = {
-    "blocks": (["read_pm", "write_pm", "startup", "iref_step", "early_read", "cal"], ["--samples", "0"]),
+    "blocks": (["read_pm", "write_pm", "startup", "iref_step", "early_read"], []),
     "peak": (["peak"], ["--at", "amp=0.3,0.7", "--at", "tpk=2e-7", "--samples", "0"]),
+    "cal": (["cal"], ["--samples", "0"]),
 }
 LEFT_OUT = {"peak_error_50ns"}
 
