@@ -7,6 +7,7 @@ import json
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -86,12 +87,15 @@ def run_group(corner, group):
 
 
 def run_all(names):
+    shutil.rmtree(RUNS, ignore_errors=True)
     start = time.time()
     for corner in names:
         for group in GROUPS:
             print(f"crossing {corner}: {group} ({', '.join(GROUPS[group][0])})", flush=True)
             code = run_group(corner, group)
             print(f"crossing {corner}: {group} exit {code}", flush=True)
+
+    # record the cost and the source of the run
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
@@ -109,7 +113,7 @@ def collect(names):
             try:
                 found.setdefault(corner, {})[group] = parse_log(log.read_text())
             except (OSError, ValueError) as error:
-                found.setdefault(corner, {})[group] = str(error)
+                found.setdefault(corner, {})[group] = str(error).replace(f"{ROOT}/", "")
     return found
 
 
@@ -119,7 +123,8 @@ def table(header, lines):
     return "\n".join(out)
 
 
-def write_doc(corners, found, record):
+def render(corners, found, record):
+    """The page's text, and [(crashed, text)] of every failure."""
     names = [corner[0] for corner in corners]
     problems = []
     text = ["# Crossings of the specification's ranges", ""]
@@ -135,17 +140,22 @@ def write_doc(corners, found, record):
         f"the run of commit {record.get('commit', 'unknown')} on {record.get('date', 'an unknown date')}, which took "
         f"{record.get('cpu_min', float('nan')):.0f} CPU minutes and {record.get('wall_min', float('nan')):.0f} minutes "
         "of wall time. The peak bench runs at 0.3 and 0.7 V with 200 ns peaking, so the 50 ns stretch row is not run.")
+
+    # list the crossings
     text += ["", "## Crossings", ""]
     text.append(table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "res and cap"],
                       [[name, process, f"{vdd:g}", f"{temp:g}", passives] for name, process, vdd, temp, passives in corners]))
 
-    # rows, one column a crossing
+    # tabulate the rows, one column a crossing
     verdicts, limits = {}, {}
     for corner in names:
         for group, result in found[corner].items():
             if isinstance(result, str):
-                problems.append(f"At {corner}, the {group} call failed: {result}")
+                problems.append((True, f"At {corner}, the {group} call failed: {result}"))
                 continue
+            for bench in GROUPS[group][0]:
+                if not any(name == bench for name, _ in result[0]):
+                    problems.append((True, f"At {corner}, signoff printed no figure line of {bench}"))
             for row, (status, value) in result[1].items():
                 if row in LEFT_OUT:
                     continue
@@ -153,18 +163,22 @@ def write_doc(corners, found, record):
                 if limit:
                     limits[row] = limit
                 if not (status.startswith("met") or status.startswith("measured")):
-                    problems.append(f"At {corner}, row {row} is {status}: {value}")
+                    problems.append((False, f"At {corner}, row {row} is {status}: {value}"))
     text += ["", "## Rows", "",
              "Each cell is the worst value that signoff printed for the row at that crossing, with the condition "
              "where it is not the crossing alone. A row that is not met is marked in bold.", ""]
     text.append(table(["Row", "Limit", *names],
-                      [[row, limits.get(row, ""), *(verdicts[row].get(corner, "not run") for corner in names)]
+                      [[row, limits.get(row, ""), *(verdicts[row].get(corner, "**missing**") for corner in names)]
                        for row in verdicts]))
 
-    # figures, one table a bench
+    # tabulate the figures, one table a bench and condition
     text += ["", "## Figures", "",
-             "Every figure that a bench printed, in the unit of its name. A run that failed or printed no value is "
-             "marked in bold.", ""]
+             "Every figure that a bench printed, in the unit of its name. A run that failed, printed no value or is "
+             "missing from the log is marked in bold.", ""]
+
+    def call_failed(corner, bench):
+        return any(isinstance(found[corner].get(group), str) for group, (members, _) in GROUPS.items() if bench in members)
+
     benches = {}
     for corner in names:
         for result in found[corner].values():
@@ -173,35 +187,40 @@ def write_doc(corners, found, record):
             for (bench, where), figures in result[0].items():
                 condition = where.split(" ", 1)[1] if " " in where else ""
                 benches.setdefault((bench, condition), {})[corner] = figures
+    for members, _ in GROUPS.values():
+        for bench in members:
+            if not any(name == bench for name, _ in benches):
+                benches[(bench, "")] = {}
     for (bench, condition), by_corner in benches.items():
         text += ["", f"### {bench}" + f" ({condition})" * bool(condition), ""]
         figures = list(dict.fromkeys(name for runs in by_corner.values() if isinstance(runs, dict) for name in runs))
         lines = []
         failed = {corner: runs for corner, runs in by_corner.items() if isinstance(runs, str)}
         for corner, why in failed.items():
-            problems.append(f"At {corner}, the {bench} run{' at ' + condition if condition else ''} failed: {why}")
+            problems.append((True, f"At {corner}, the {bench} run{' at ' + condition if condition else ''} failed: {why}"))
         for figure in figures:
             line = [figure]
             for corner in names:
                 runs = by_corner.get(corner)
                 if runs is None:
-                    line.append("not run")
+                    line.append("**failed**" if call_failed(corner, bench) else "**missing**")
                 elif isinstance(runs, str):
                     line.append("**failed**")
                 elif runs.get(figure, "none") == "none":
                     line.append("**no value**")
-                    problems.append(f"At {corner}, {bench} printed no value of {figure}")
+                    problems.append((True, f"At {corner}, {bench} printed no value of {figure}"))
                 else:
                     line.append(runs[figure])
             lines.append(line)
         if not figures:
-            lines.append(["(none)", *("**failed**" if corner in failed else "not run" for corner in names)])
+            lines.append(["(none)", *("**failed**" if corner in failed or call_failed(corner, bench) else "**missing**"
+                                      for corner in names)])
         text.append(table(["Figure", *names], lines))
 
+    # list every failure
     text += ["", "## Failures", ""]
-    text += [f"- {problem}" for problem in problems] or ["Nothing failed."]
-    DOC.write_text("\n".join(text) + "\n")
-    return problems
+    text += [f"- {problem}" for _, problem in problems] or ["Nothing failed."]
+    return "\n".join(text) + "\n", problems
 
 
 def main():
@@ -210,18 +229,24 @@ def main():
     args = parser.parse_args()
     corners = crossings()
     names = [corner[0] for corner in corners]
+
+    # run the benches unless the last run is only collected
     if not args.collect:
         run_all(names)
     try:
         record = json.loads((RUNS / "run.json").read_text())
     except OSError:
         record = {}
-    problems = write_doc(corners, collect(names), record)
+
+    # write the page
+    text, problems = render(corners, collect(names), record)
+    DOC.write_text(text)
     print(f"wrote {DOC.relative_to(ROOT)}: {len(problems)} failures")
-    crashed = [problem for problem in problems if " row " not in problem]
-    for problem in crashed:
-        print(problem)
-    return 1 if crashed else 0
+    for crashed, problem in problems:
+        print(("crashed: " if crashed else "missed: ") + problem)
+
+    # fail when a run could not give its figures
+    return 1 if any(crashed for crashed, _ in problems) else 0
 
 
 if __name__ == "__main__":

@@ -100,3 +100,15 @@ With commit b38d2a9, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on th
 **Hold node coupling.** In the first placement, the H track ran beside IN and HOLD_B, with 15 fF to IN and 4 fF to HOLD_B. Since HOLD_B switches after S_h opens, that alone would move the held value by about 3 mV. H now runs between two ground tracks laid along its whole length, and its stubs keep 1.2 um from every other stub. Its largest coupling to a switching net is 0.56 fF, to SAMP.
 
 **Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 20 to 25 fF each where the schematic estimates 3 fF. The write-loop phase margin falls by about 6 deg. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot, against 46 deg on the schematic. This is still open. It was measured with the core's layout given in a copy of the channel's configuration (`signoff sim ... write_pm`, worst of the three charging currents): 46.4 deg at tt, 51.1 deg at ss_cold and 39.8 deg at ff_hot, extracted, against 52.7, 56.8 and 45.7 deg on the schematic. The peak bench at ff_hot and 0.7 V, run the same way, gives a peak error of 4.82 mV on the extracted core against 4.43 mV on the schematic.
+
+## Crossings
+
+The shortest benches are run once at the crossings of the supply, temperature, process and passive ranges by `make crossings`. The notes below come from its run on the schematic, whose figures are in the crossings results.
+
+**A deck that signoff cannot read stops the call.** signoff reads every deck of a `signoff sim` call before it runs any, so the cal bench's missing logic include voided the other block benches at every crossing. The cal bench now has a call of its own, so its failure is written down and the others still run. The cal bench itself cannot run until its include is restored.
+
+**Write-loop margin follows the passives.** At ss_rc_low the write loop has 43.7 deg at 1 uA against the row's 45 deg, and ff_hot, the other corner with low resistors and capacitors, has 45.7 deg. The high corner gives 57 deg with either process. At the low corner RZ falls by 15 % and CC by 11 %, so the compensation zero moves up by about a third, towards the crossover. This is still open.
+
+**Compensation node left high after a short read.** In the early-read bench, the 0.3 V pulse that follows the 60 ns read is held 12.7 mV low at ff_cold_high and 10.7 mV low at ff_rc_high. G sits at VDD through hold, read and reset, so Z rises to 1.83 V, and when arm begins the clamp pulls it down only to 1.63 V in the 0.34 us before the pulse (it sits at 1.07 V before a pulse in the peak bench). The loop then lags, and H stops at 0.287 V on a 0.300 V peak before the read starts. No row covers this figure. This is still open.
+
+**FOUND edge from a failed operating point.** At ff_cold_high the operating point of the early-read bench ends in true gmin stepping at a state with most nodes near half supply. FOUND swings high for 0.2 ns at the start of the transient, inside reset, and the measurement counts it as a false event (early_read_false = 1). This is still open.
