@@ -139,7 +139,9 @@ def render(corners, found, record):
         "simulations at a time and leaves each call's log in `build/crossings/CROSSING/`. The figures below come from "
         f"the run of commit {record.get('commit', 'unknown')} on {record.get('date', 'an unknown date')}, which took "
         f"{record.get('cpu_min', float('nan')):.0f} CPU minutes and {record.get('wall_min', float('nan')):.0f} minutes "
-        "of wall time. The peak bench runs at 0.3 and 0.7 V with 200 ns peaking, so the 50 ns stretch row is not run.")
+        "of wall time. The peak bench runs at 0.3 and 0.7 V with 200 ns peaking, so the 50 ns stretch row is not run. "
+        "The startup bench holds the bias generator alone. The reference's start-up is shown only by the "
+        "channel bench, which is not run here. The cal bench runs with no mismatch and so has no row of its own.")
 
     # list the crossings
     text += ["", "## Crossings", ""]

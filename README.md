@@ -111,6 +111,7 @@ The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Icaru
 |---|---|
 | `make` | builds the logic and runs the whole channel at typical: calibration, one pulse, its held amplitude and time stamp |
 | `make test` | builds everything, runs the tests of the measurement code, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (for example slow, hot and at low supply), outside CI, and writes the results page `doc/crossings.md` |
 | `signoff sim signoff/sahel_peak.toml BENCH --corner tt` | runs one bench at one corner |
 
 The testbenches are plain ngspice decks in `benches/`. Their figures are computed by the measurement code in `sahel/` from the waveforms that each deck writes. `tools/` holds the generators of the committed stimulus files.
