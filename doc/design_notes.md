@@ -103,7 +103,7 @@ With commit b38d2a9, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on th
 
 ## Crossings
 
-The shortest benches are run once at the crossings of the supply, temperature, process and passive ranges by `make crossings`. The notes below come from its run on the schematic, whose figures are in the crossings results.
+The shortest benches are run once at the crossings of the supply, temperature, process and passive ranges by `make crossings`. The notes below come from its run of commit e88dba0 on the schematic, whose figures are in the crossings results.
 
 **A deck that signoff cannot read stops the call.** signoff reads every deck of a `signoff sim` call before it runs any, so the cal bench's missing logic include voided the other block benches at every crossing. The cal bench now has a call of its own, so its failure is written down and the others still run. The cal bench itself cannot run until its include is restored.
 
