@@ -51,12 +51,12 @@ Ctrst trst 0 5f
 Cfound found 0 10f
 
 .tran 0.5n {tstop} 0 1n
-.save v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr)
+.save v(rst_n) v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata early_read.dat v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr)
+wrdata early_read.dat v(rst_n) v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr)
 .endc
 .end

@@ -45,12 +45,12 @@ Ctrst trst 0 5f
 Cfound found 0 10f
 
 .tran 0.5n {tstop} 0 1n
-.save v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr) v(armed)
+.save v(rst_n) v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr) v(armed)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata rearm.dat v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr) v(armed)
+wrdata rearm.dat v(rst_n) v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr) v(armed)
 .endc
 .end

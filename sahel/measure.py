@@ -153,13 +153,14 @@ def pulse_starts(time, source, baseline=0.2, lift=0.02):
     return edges(time, source, baseline + lift, "rise")
 
 
-def read_events(time, vectors, vdd, settle=4e-7):
+def read_events(time, vectors, vdd, settle=4e-7, after=0.0):
     """Every pulse of a record, whether FOUND caught it and what was read.
 
     Each pulse's true peak is taken at the pin within 0.5 us of its start,
     leaving out the kick of S_in. An event is read when READ rises while its
     FOUND is high; the held value is taken settle after that rise, or 5 ns
-    before READ falls if the read is shorter.
+    before READ falls if the read is shorter. Rises of FOUND before after
+    (the release of reset) are no events.
     """
     source, pin, pdout, found, read, wr = (vectors[name] for name in (
         "v(src)", "v(in)", "v(pdout)", "v(found)", "v(read)", "v(wr)"))
@@ -174,6 +175,7 @@ def read_events(time, vectors, vdd, settle=4e-7):
         raise ValueError("no pulse in the record")
 
     found_rises = edges(time, found, vdd / 2, "rise")
+    found_rises = found_rises[found_rises > after]
     found_falls = edges(time, found, vdd / 2, "fall")
     read_rises = edges(time, read, vdd / 2, "rise")
     read_falls = edges(time, read, vdd / 2, "fall")

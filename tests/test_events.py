@@ -31,6 +31,7 @@ def record(events, stop, early=()):
     pdout = 0 * time
     wr = VDD + 0 * time
     armed = VDD + 0 * time
+    rst_n = square(time, 0.3e-6, 1)
     for start, peak, held, found_delay, read_delay, length in events:
         src = src + (peak - 0.2) * crrc2((time - start) / 200e-9)
         if found_delay is None:
@@ -46,7 +47,8 @@ def record(events, stop, early=()):
     for rise in early:
         rreq += square(time, rise, rise + 0.3e-6)
     return time, {"v(src)": src, "v(in)": src, "v(pdout)": pdout, "v(found)": found,
-                  "v(read)": read, "v(rreq)": rreq, "v(wr)": wr, "v(armed)": armed}
+                  "v(read)": read, "v(rreq)": rreq, "v(wr)": wr, "v(armed)": armed,
+                  "v(rst_n)": rst_n}
 
 
 def test_read_events_known_answers():
@@ -112,3 +114,16 @@ def test_rearm_counts_a_lost_test_pulse(tmp_path):
     values = dict(pairs)
     assert values["lost_events"] == 1 and values["false_events"] == 0
     assert values["test_kept"] == 0
+
+
+def test_early_read_leaves_out_a_glitch_before_reset_release(tmp_path):
+    time, columns = record([(0.8e-6, 0.7, 0.7012, 20e-9, 0.6e-6, 0.45e-6)], 2.5e-6)
+    columns["v(found)"] = columns["v(found)"] + square(time, 0.05e-6, 0.1e-6)
+    write(tmp_path / "early_read.dat", time, columns)
+    values = dict(early_read.figures(tmp_path, OPTIONS))
+    assert values["false_events"] == 0
+
+    columns["v(found)"] = columns["v(found)"] + square(time, 0.5e-6, 0.55e-6)
+    write(tmp_path / "early_read.dat", time, columns)
+    values = dict(early_read.figures(tmp_path, OPTIONS))
+    assert values["false_events"] == 1

@@ -4,15 +4,16 @@ import pathlib
 
 import numpy as np
 
-from sahel.measure import logic_edges, read_events, supply
+from sahel.measure import first_logic_edge, logic_edges, read_events, supply
 from sahel.waves import crossing, need, read_wrdata
 
 
 def figures(run_dir, options):
     vdd = supply(options)
     vectors = read_wrdata(pathlib.Path(run_dir) / "rearm.dat")
-    time, pin, armed = need(vectors, "time", "v(in)", "v(armed)")
-    events = read_events(time, vectors, vdd)
+    time, pin, armed, _ = need(vectors, "time", "v(in)", "v(armed)", "v(rst_n)")
+    release = first_logic_edge(time, vectors["v(rst_n)"], vdd, "rise")
+    events = read_events(time, vectors, vdd, after=release)
     if not events["errors"]:
         raise ValueError("no event was read")
 
