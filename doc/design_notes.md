@@ -118,3 +118,18 @@ The shortest benches are run once at the crossings of the supply, temperature, p
 **Compensation node left high after a short read.** In the early-read bench, the 0.3 V pulse that follows the 60 ns read is held 12.7 mV low at ff_cold_high and 10.7 mV low at ff_rc_high. G sits at VDD through hold, read and reset, so Z rises to 1.83 V, and when arm begins the clamp pulls it down only to 1.63 V in the 0.34 us before the pulse (it sits at 1.07 V before a pulse in the peak bench). The loop then lags, and H stops at 0.287 V on a 0.300 V peak before the read starts. No row covers this figure. This is still open.
 
 **FOUND edge from a failed operating point.** At ff_cold_high the operating point of the early-read bench ends in true gmin stepping at a state with most nodes near half supply. FOUND swings high for 0.2 ns at the start of the transient, inside reset, and the measurement counts it as a false event (early_read_false = 1). This is still open.
+
+## Planted faults
+
+The faults check of signoff plants each `[[fault]]` of a configuration in a copy of the project and its build, and expects a check that passes on the clean tree to fail. The patches are in `tests/faults/`, and each begins by saying that it is a deliberate test bug.
+
+| Fault | Configuration | Patch | Slip | Caught by |
+|---|---|---|---|---|
+| fault_layout | `signoff/pd_core.toml` | `input_pair_crossed.patch` | `input_pair()` of the layout script crosses the gates, so the units draining into F1 are gated by INN and those draining into F2 by H | lvs |
+| fault_circuit | `signoff/sahel_peak.toml` | `read_cleared_by_armed.patch` | the READ flip-flop of chan_ctrl takes a high D and is cleared by ARMED instead of FOUND, so a request made before the peak sets READ, and the end of that read resets the channel before the event is read | spec row early_read_lost |
+
+The layout patch changes one line of `input_pair()` with one line of context on each side, so it still applies when the sizes in `devices()` change. The copy rebuilds the GDS with `make layout`. The circuit patch needs no build, because the benches read chan_ctrl from `circuits/`.
+
+With commit 17f93c4, `signoff run signoff/pd_core.toml --only faults` passes in 8 s: netgen reports XP1 and XP2 wired differently. On the schematic, the early-read bench of the same commit gives early_read_lost = 1 at tt, ss_cold and ff_hot with the circuit patch, and 0 without it.
+
+Note that `--only faults` on `signoff/sahel_peak.toml` first runs the whole spec check on the clean tree, because the fault compares against its result. That takes hours. In a full run the clean result is already there, and the fault costs only the three early-read runs, about 2 CPU minutes. To try the fault alone, run `signoff sim signoff/sahel_peak.toml early_read --corner tt` in a patched copy.
