@@ -46,18 +46,22 @@ XMS1P X P1B Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 p
 XMS2N Y P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
 
 * non-overlapping phases
+* Cross-coupled NORs, so that each phase rises one gate delay after the other
+* has fallen. Extra delay cells only add clocked nodes, and a switch this
+* small turns off well inside one gate delay.
 XICK CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__inv_1
-XNP1 CLKB P2D VSS VSS VDD VDD P1 sky130_fd_sc_hd__nor2_1
-XNP2 CLK P1D VSS VSS VDD VDD P2 sky130_fd_sc_hd__nor2_1
-XIP1A P1 VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_1
-XIP1B P1B VSS VSS VDD VDD P1D sky130_fd_sc_hd__inv_1
-XIP2A P2 VSS VSS VDD VDD P2B sky130_fd_sc_hd__inv_1
-XIP2B P2B VSS VSS VDD VDD P2D sky130_fd_sc_hd__inv_1
+XNP1 CLKB P2 VSS VSS VDD VDD P1 sky130_fd_sc_hd__nor2_1
+XNP2 CLK P1 VSS VSS VDD VDD P2 sky130_fd_sc_hd__nor2_1
+XIP1 P1 VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_1
 
 * wire loads
 Cw_X X VSS 5f
 Cw_PG PG VSS 3f
 Cw_Y Y VSS 2f
+Cw_P1 P1 VSS 1f
+Cw_P1B P1B VSS 1f
+Cw_P2 P2 VSS 1f
+Cw_CLKB CLKB VSS 1f
 Cw_IREF IREF VSS 5f
 Cw_IBIAS IBIAS VSS 5f
 Cw_VREF VREF VSS 5f
