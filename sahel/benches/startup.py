@@ -1,4 +1,4 @@
-"""Settling of the bias generator after a supply ramp."""
+"""Settling of the bias generator and the reference after a supply ramp."""
 
 import os
 
@@ -10,6 +10,8 @@ OUTPUTS = ("ib_pd", "ib_pk", "ib_tac", "ib_ref")
 TOLERANCE = 0.02
 FINAL_WINDOW = 2e-6
 MINIMUM_CURRENT = 10e-9
+REFERENCE_TOLERANCE = 1e-3
+SETTLED_PERIODS = 10
 
 
 def ramp_end(time, ramp):
@@ -47,20 +49,72 @@ def settle_time(time, current, start):
     return float(time[last + 1] - start), final
 
 
-def figures(run_dir, options):
-    vectors = read_wrdata(os.path.join(run_dir, "startup.txt"))
-    time, ramp, idd = need(vectors, "time", "ramp", "idd")
+def period_averages(time, value, boundaries):
+    """Average of a waveform over each interval between successive boundaries."""
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    at_boundaries = np.interp(boundaries, time, integral)
+    return np.diff(at_boundaries) / np.diff(boundaries)
+
+
+def clock_periods(time, clk, start):
+    """Rising clock edges from start on."""
+    high = clk > 0.5 * np.max(clk)
+    rising = np.nonzero(high[1:] & ~high[:-1])[0] + 1
+    boundaries = time[rising]
+    boundaries = boundaries[boundaries >= start]
+    if boundaries.size < 3 * SETTLED_PERIODS:
+        raise ValueError("too few clock periods after the supply ramp")
+    return boundaries
+
+
+def reference_settle_time(boundaries, current, start):
+    """Time after start until the clock-period average of current stays within
+    REFERENCE_TOLERANCE of its final value.
+
+    The final value is the mean of the last SETTLED_PERIODS periods, which must
+    agree among themselves to half the tolerance.
+    """
+    final = float(np.mean(current[-SETTLED_PERIODS:]))
+    if final < MINIMUM_CURRENT:
+        raise ValueError(f"ramp current {final:.3g} A: the reference did not start")
+    error = np.abs(current / final - 1)
+    if np.any(error[-SETTLED_PERIODS:] > REFERENCE_TOLERANCE / 2):
+        raise ValueError("the ramp current is still moving at the end of the record")
+    outside = np.nonzero(error > REFERENCE_TOLERANCE)[0]
+    if outside.size == 0:
+        return float(max(0.0, boundaries[0] - start)), final
+    return float(boundaries[outside[-1] + 1] - start), final
+
+
+def ramp_figures(path):
+    """Figures of one supply ramp, from clock-period averages once the clock runs."""
+    vectors = read_wrdata(path)
+    time, ramp, idd, clk, iramp = need(vectors, "time", "ramp", "idd", "clk", "iramp")
     start = ramp_end(time, ramp)
+    boundaries = clock_periods(time, clk, start)
+    starts = boundaries[:-1]
 
     results = {}
     worst = 0.0
     for name in OUTPUTS:
         (current,) = need(vectors, name)
-        settle, final = settle_time(time, current, start)
+        settle, final = settle_time(starts, period_averages(time, current, boundaries), start)
         worst = max(worst, settle)
         results[f"{name}_ua"] = final * 1e6
 
     window = time >= time[-1] - FINAL_WINDOW
     results["idd_ua"] = float(np.mean(idd[window])) * 1e6
     results["settle_us"] = worst * 1e6
+    settle, final = reference_settle_time(boundaries, period_averages(time, iramp, boundaries), start)
+    results["iref_settle_us"] = settle * 1e6
+    results["ramp_ua"] = final * 1e6
+    return results
+
+
+def figures(run_dir, options):
+    slow = ramp_figures(os.path.join(run_dir, "startup.txt"))
+    fast = ramp_figures(os.path.join(run_dir, "startup_fast.txt"))
+    results = dict(slow)
+    results["fast_settle_us"] = fast["settle_us"]
+    results["fast_iref_settle_us"] = fast["iref_settle_us"]
     return results
