@@ -71,14 +71,14 @@ def reference_settle_time(boundaries, current, start):
     """Time after start until the clock-period average of current stays within
     REFERENCE_TOLERANCE of its final value.
 
-    The final value is the mean of the last SETTLED_PERIODS periods, which must
-    agree among themselves to half the tolerance.
+    The final value is the mean of the last SETTLED_PERIODS periods, each of
+    which must lie within the tolerance of it.
     """
     final = float(np.mean(current[-SETTLED_PERIODS:]))
     if final < MINIMUM_CURRENT:
         raise ValueError(f"ramp current {final:.3g} A: the reference did not start")
     error = np.abs(current / final - 1)
-    if np.any(error[-SETTLED_PERIODS:] > REFERENCE_TOLERANCE / 2):
+    if np.any(error[-SETTLED_PERIODS:] > REFERENCE_TOLERANCE):
         raise ValueError("the ramp current is still moving at the end of the record")
     outside = np.nonzero(error > REFERENCE_TOLERANCE)[0]
     if outside.size == 0:

@@ -60,7 +60,15 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Comparator input bent the ramp.** A W = 10 um, L = 2 um input pair made a 2.4 % dip of the slope near VREF. A W = 6 um pair leaves about 1 %.
 
-**Slow start of the reference.** The IREF node carries about 13 pF of mirror gates and slews at 1 uA, so the reference settles about 8 us after the supply. Reset must therefore be held for 10 us after the supply is valid with the clock running. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
+**Slow start of the reference.** The IREF node carries about 13 pF of mirror gates, and once it is near its final level it settles with a time constant of C/gm, about 0.5 us at tt, so the last decade to 0.1 % alone takes more than 1 us. After a 100 ns supply ramp the OTA first slews PG down across the 2 pF of its zero network at the 1 uA tail current, which takes about 1.5 us. XMP then charges the 8 pF on X with up to 13 uA, XMP2 copies that current into XMNO, and IREF is pulled 0.2 V below its final level and settles from there. The start-up bench shows it (schematic, tt): the ramp current is within 0.1 % 4.0 us after a 10 us supply ramp and 7.0 us after a 100 ns ramp. Reset must therefore be held for 10 us after the supply is valid with the clock running. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
+
+**Start-up aid through a gate resistor.** A resistor between IREF and the unit gates carries the gates' charging current, and a comparator across it pulled the gates down while the diode was more than a few % short of IREF. It did slew the gates in about 0.5 us, but it landed them wherever the sink current stood at that moment, and during the reference's own start-up XMNO sinks several uA. The gates were taken 0.2 V too low and settled from below as slowly as before (6.2 us after a 100 ns ramp at tt), and the clock ripple of XMNO, no longer filtered by the gates, reached IREF. The aid was taken out. A working aid needs the reference's output current held near its final value during start-up first, and then a landing within a few % of it.
+
+**Latch clocked every cycle.** The cal comparator's latch evaluated at every falling edge of CLK, after calibration too, and its nodes alone cost about 70 time points at every clock edge of a calibrating deck. The latch clock is now a NOR of CLK with RUN, RST and HALF, so the latch evaluates once a trial, in the hold cycle, and stays in precharge while the ramp runs, while it is reset and once calibration is done. The NOR latch behind it holds CMP at a logic level throughout.
+
+**Non-overlap generator on the clock.** The two-phase generator of the reference used seven kit cells, with two inverters of delay on each phase, so every clock edge rippled through six cells one after the other. Each transition costs ngspice 10 to 15 time points at reltol = 1e-4. A pair of cross-coupled NORs with one inverter for the PMOS switch gives the same one-gate non-overlap with four cells and half the chain.
+
+**Bias currents with clocked loads.** With the reference and the ramp as loads, the bias outputs carry a clock ripple of about 8 % peak to peak through the cascode outputs, so the start-up bench judges every current on its average over each clock period.
 
 ## Simulation time
 
