@@ -93,7 +93,7 @@ def test_dead_generator_fails(tmp_path):
 def test_reference_settling(tmp_path):
     print("ramp current 50 % high at the end of the ramp, tau 0.5 us")
     figures = startup.figures(write_run(tmp_path, [0.2e-6] * 4, reference=(0.5, 0.5e-6, 1e-6)), [])
-    assert figures["iref_settle_us"] == pytest.approx(1e6 * reference_settling(0.5, 0.5e-6), abs=0.15)
+    assert figures["iref_settle_us"] == pytest.approx(1e6 * reference_settling(0.5, 0.5e-6), abs=0.3)
     assert figures["ramp_ua"] == pytest.approx(1.0, rel=1e-3)
     assert figures["fast_iref_settle_us"] == pytest.approx(0.0, abs=0.15)
 
@@ -101,7 +101,7 @@ def test_reference_settling(tmp_path):
 def test_reference_settling_from_below(tmp_path):
     print("ramp current 30 % low after the fast ramp, tau 1 us")
     figures = startup.figures(write_run(tmp_path, [0.2e-6] * 4, fast_reference=(-0.3, 1e-6, 1e-6)), [])
-    assert figures["fast_iref_settle_us"] == pytest.approx(1e6 * reference_settling(0.3, 1e-6), abs=0.15)
+    assert figures["fast_iref_settle_us"] == pytest.approx(1e6 * reference_settling(0.3, 1e-6), abs=0.3)
     assert figures["iref_settle_us"] == pytest.approx(0.0, abs=0.15)
 
 

@@ -12,6 +12,7 @@ FINAL_WINDOW = 2e-6
 MINIMUM_CURRENT = 10e-9
 REFERENCE_TOLERANCE = 1e-3
 SETTLED_PERIODS = 10
+AVERAGED_PERIODS = 4
 
 
 def ramp_end(time, ramp):
@@ -68,22 +69,24 @@ def clock_periods(time, clk, start):
 
 
 def reference_settle_time(boundaries, current, start):
-    """Time after start until the clock-period average of current stays within
-    REFERENCE_TOLERANCE of its final value.
+    """Time after start until the ramp current, averaged over AVERAGED_PERIODS
+    clock periods, stays within REFERENCE_TOLERANCE of its final value.
 
-    The final value is the mean of the last SETTLED_PERIODS periods, each of
-    which must lie within the tolerance of it.
+    The final value is the mean of the last SETTLED_PERIODS periods. The
+    average over several periods keeps the simulator's period-to-period
+    scatter, near 0.1 % at ff_hot, out of the figure.
     """
     final = float(np.mean(current[-SETTLED_PERIODS:]))
     if final < MINIMUM_CURRENT:
         raise ValueError(f"ramp current {final:.3g} A: the reference did not start")
-    error = np.abs(current / final - 1)
+    window = np.ones(AVERAGED_PERIODS) / AVERAGED_PERIODS
+    error = np.abs(np.convolve(current, window, mode="valid") / final - 1)
     if np.any(error[-SETTLED_PERIODS:] > REFERENCE_TOLERANCE):
         raise ValueError("the ramp current is still moving at the end of the record")
     outside = np.nonzero(error > REFERENCE_TOLERANCE)[0]
     if outside.size == 0:
         return float(max(0.0, boundaries[0] - start)), final
-    return float(boundaries[outside[-1] + 1] - start), final
+    return float(boundaries[outside[-1] + AVERAGED_PERIODS] - start), final
 
 
 def ramp_figures(path):

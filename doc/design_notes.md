@@ -60,7 +60,17 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Comparator input bent the ramp.** A W = 10 um, L = 2 um input pair made a 2.4 % dip of the slope near VREF. A W = 6 um pair leaves about 1 %.
 
-**Slow start of the reference.** The IREF node carries about 13 pF of mirror gates, and once it is near its final level it settles with a time constant of C/gm, about 0.5 us at tt, so the last decade to 0.1 % alone takes more than 1 us. After a 100 ns supply ramp the OTA first slews PG down across the 2 pF of its zero network at the 1 uA tail current, which takes about 1.5 us. XMP then charges the 8 pF on X with up to 13 uA, XMP2 copies that current into XMNO, and IREF is pulled 0.2 V below its final level and settles from there. The start-up bench shows it (schematic, tt): the ramp current is within 0.1 % 4.0 us after a 10 us supply ramp and 7.0 us after a 100 ns ramp. Reset must therefore be held for 10 us after the supply is valid with the clock running. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
+**Slow start of the reference.** The IREF node carries about 13 pF of mirror gates, and once it is near its final level it settles with a time constant of C/gm, about 0.5 us at tt, so the last decade to 0.1 % alone takes more than 1 us. After a 100 ns supply ramp the OTA first slews PG down across the 2 pF of its zero network at the 1 uA tail current, which takes about 1.5 us. XMP then charges the 8 pF on X with up to 13 uA, XMP2 copies that current into XMNO, and IREF is pulled 0.2 V below its final level and settles from there. The start-up bench shows it on the schematic: the ramp current, averaged over four clock periods, is within 0.1 % of its final value after the times below, counted from the end of the supply ramp with the clock starting there.
+
+| Corner | 10 us ramp | 100 ns ramp |
+|---|---|---|
+| tt | 4.2 us | 7.1 us |
+| ss_cold | 7.3 us | 9.1 us |
+| ff_hot | 8.7 us | 6.6 us |
+
+At ff_hot the period averages scatter by about 0.1 % from period to period in steady state, so the 10 us figure there is set by that scatter more than by the circuit.
+
+The reset minimum that covers every corner is therefore 10 us, not the 3 us aimed at. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
 
 **Start-up aid through a gate resistor.** A resistor between IREF and the unit gates carries the gates' charging current, and a comparator across it pulled the gates down while the diode was more than a few % short of IREF. It did slew the gates in about 0.5 us, but it landed them wherever the sink current stood at that moment, and during the reference's own start-up XMNO sinks several uA. The gates were taken 0.2 V too low and settled from below as slowly as before (6.2 us after a 100 ns ramp at tt), and the clock ripple of XMNO, no longer filtered by the gates, reached IREF. The aid was taken out. A working aid needs the reference's output current held near its final value during start-up first, and then a landing within a few % of it.
 
