@@ -72,7 +72,7 @@ At ff_hot the period averages scatter by about 0.1 % from period to period in st
 
 The reset minimum that covers every corner is therefore 10 us, not the 3 us aimed at. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
 
-**Start-up aid through a gate resistor.** A resistor between IREF and the unit gates carries the gates' charging current, and a comparator across it pulled the gates down while the diode was more than a few % short of IREF. It did slew the gates in about 0.5 us, but it landed them wherever the sink current stood at that moment, and during the reference's own start-up XMNO sinks several uA. The gates were taken 0.2 V too low and settled from below as slowly as before (6.2 us after a 100 ns ramp at tt), and the clock ripple of XMNO, no longer filtered by the gates, reached IREF. The aid was taken out. A working aid needs the reference's output current held near its final value during start-up first, and then a landing within a few % of it.
+**Start-up aid, not yet found.** Two parts were tried and taken out again. In the reference, a copy of the OTA's X-side current flagged X within about 40 mV of VREF. Until then a PMOS charged X directly, the zero network was preset to the gate voltage of a copy of XMP at the bias current, and NI was held off. The reference then delivered its final current 1.5 us after a 100 ns ramp at tt. With NI held off, though, IREF is left near VDD and must then slew at 1 uA, so this part only helps together with an aid on IREF. In the TAC, a resistor between IREF and the unit gates carried the gates' charging current, and a comparator across it pulled the gates down while the diode was a few % short of IREF. The gates slewed in under 0.5 us but overshot by 0.17 V. While the gates of the 20 um units fall, their drains give up their share of the channel charge, so the diode's drain current stays near zero until the gates have passed their final level, and the comparator, which sees that drain current, holds the aid on. The resistor also let the clock ripple of XMNO reach IREF. Slewing the gates faster than about 0.4 V/us defeats any sensing at the drain, so a working aid needs a landing level that does not come from the diode itself.
 
 **Latch clocked every cycle.** The cal comparator's latch evaluated at every falling edge of CLK, after calibration too, and its nodes alone cost about 70 time points at every clock edge of a calibrating deck. The latch clock is now a NOR of CLK with RUN, RST and HALF, so the latch evaluates once a trial, in the hold cycle, and stays in precharge while the ramp runs, while it is reset and once calibration is done. The NOR latch behind it holds CMP at a logic level throughout.
 
