@@ -46,9 +46,8 @@ XMS1P X P1B Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 p
 XMS2N Y P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
 
 * non-overlapping phases
-* Cross-coupled NORs, so that each phase rises one gate delay after the other
-* has fallen. Extra delay cells only add clocked nodes, and a switch this
-* small turns off well inside one gate delay.
+* Each phase rises one NOR delay after the other has fallen, which these
+* small switches need. Delay cells would only add clocked nodes.
 XICK CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__inv_1
 XNP1 CLKB P2 VSS VSS VDD VDD P1 sky130_fd_sc_hd__nor2_1
 XNP2 CLK P1 VSS VSS VDD VDD P2 sky130_fd_sc_hd__nor2_1

@@ -141,10 +141,9 @@ XCKB A2P VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 * latch clock, evaluating while CLK is low in a hold cycle
 * The ramp is still moving at the rising edge that ends it, so the latch
 * decides at the next falling edge, on a held TACOUT. CMP is then steady
-* around every rising edge, where the logic samples it. The clock runs only
-* while the ramp is neither running nor in reset and calibration is not done
-* (HALF low), which is the last cycle of each trial. Otherwise the latch
-* stays in precharge and the NOR latch below holds CMP.
+* around every rising edge, where the logic samples it. RUN, RST and HALF
+* stop the clock outside the last cycle of each trial and after calibration,
+* so the latch sits in precharge and the NOR latch below holds CMP.
 XIC1 CLK RUN RST HALF VSS VSS VDD VDD CLKI sky130_fd_sc_hd__nor4_1 $ CLK on the top of the PMOS stack
 
 * regenerative latch, evaluates while CLKI is high
