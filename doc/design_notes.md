@@ -66,7 +66,25 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Comparator input bent the ramp.** A W = 10 um, L = 2 um input pair made a 2.4 % dip of the slope near VREF. A W = 6 um pair leaves about 1 %.
 
-**Slow start of the reference.** The IREF node carries about 13 pF of mirror gates and slews at 1 uA, so the reference settles about 8 us after the supply. Reset must therefore be held for 10 us after the supply is valid with the clock running. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
+**Slow start of the reference.** The IREF node carries about 13 pF of mirror gates, and once it is near its final level it settles with a time constant of C/gm, about 0.5 us at tt, so the last decade to 0.1 % alone takes more than 1 us. After a 100 ns supply ramp the OTA first slews PG down across the 2 pF of its zero network at the 1 uA tail current, which takes about 1.5 us. XMP then charges the 8 pF on X with up to 13 uA, XMP2 copies that current into XMNO, and IREF is pulled 0.2 V below its final level and settles from there. The start-up bench shows it on the schematic: the ramp current, averaged over four clock periods, is within 0.1 % of its final value after the times below, counted from the end of the supply ramp with the clock starting there.
+
+| Corner | 10 us ramp | 100 ns ramp |
+|---|---|---|
+| tt | 4.2 us | 7.1 us |
+| ss_cold | 7.3 us | 9.1 us |
+| ff_hot | 8.7 us | 6.6 us |
+
+At ff_hot the period averages scatter by about 0.1 % from period to period in steady state, so the 10 us figure there is set by that scatter more than by the circuit.
+
+The reset minimum that covers every corner is therefore 10 us, not the 3 us aimed at. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
+
+**Start-up aid, not yet found.** Two parts were tried and taken out again. In the reference, a copy of the OTA's X-side current flagged X within about 40 mV of VREF. Until then a PMOS charged X directly, the zero network was preset to the gate voltage of a copy of XMP at the bias current, and NI was held off. The reference then delivered its final current 1.5 us after a 100 ns ramp at tt. With NI held off, though, IREF is left near VDD and must then slew at 1 uA, so this part only helps together with an aid on IREF. In the TAC, a resistor between IREF and the unit gates carried the gates' charging current, and a comparator across it pulled the gates down while the diode was a few % short of IREF. The gates slewed in under 0.5 us but overshot by 0.17 V. While the gates of the 20 um units fall, their drains give up their share of the channel charge, so the diode's drain current stays near zero until the gates have passed their final level, and the comparator, which sees that drain current, holds the aid on. The resistor also let the clock ripple of XMNO reach IREF. Slewing the gates faster than about 0.4 V/us defeats any sensing at the drain, so a working aid needs a landing level that does not come from the diode itself.
+
+**Latch clocked every cycle.** The cal comparator's latch evaluated at every falling edge of CLK, after calibration too, and its nodes alone cost about 70 time points at every clock edge of a calibrating deck. The latch clock is now a NOR of CLK with RUN, RST and HALF, so the latch evaluates once a trial, in the hold cycle, and stays in precharge while the ramp runs, while it is reset and once calibration is done. The NOR latch behind it holds CMP at a logic level throughout.
+
+**Non-overlap generator on the clock.** The two-phase generator of the reference used seven kit cells, with two inverters of delay on each phase, so every clock edge rippled through six cells one after the other. Each transition costs ngspice 10 to 15 time points at reltol = 1e-4. A pair of cross-coupled NORs with one inverter for the PMOS switch gives the same one-gate non-overlap with four cells and half the chain.
+
+**Bias currents with clocked loads.** With the reference and the ramp as loads, the bias outputs carry a clock ripple of about 8 % peak to peak through the cascode outputs, so the start-up bench judges every current on its average over each clock period.
 
 ## Simulation time
 
