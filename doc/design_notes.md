@@ -76,7 +76,7 @@ The reset minimum that covers every corner is therefore 10 us, not the 3 us aime
 
 **Latch clocked every cycle.** The cal comparator's latch evaluated at every falling edge of CLK, after calibration too, and its nodes alone cost about 70 time points at every clock edge of a calibrating deck. The latch clock is now a NOR of CLK with RUN, RST and HALF, so the latch evaluates once a trial, in the hold cycle, and stays in precharge while the ramp runs, while it is reset and once calibration is done. The NOR latch behind it holds CMP at a logic level throughout.
 
-**Non-overlap generator on the clock.** The two-phase generator of the reference used seven kit cells, with two inverters of delay on each phase, so every clock edge rippled through six cells one after the other. Each transition costs ngspice 10 to 15 time points at reltol = 1e-4. A pair of cross-coupled NORs with one inverter for the PMOS switch gives the same one-gate non-overlap with four cells and half the chain.
+**Non-overlap generator on the clock.** The two-phase generator of the reference used seven kit cells, with two inverters of delay on each phase, so every clock edge rippled through six cells one after the other. Each transition costs ngspice 10 to 15 time points at reltol = 1e-4. A pair of cross-coupled NORs with one inverter for the PMOS switch now gives a non-overlap of one NOR delay with four cells and half the chain. Together with the stopped latch clock this cut the time points of the cal bench by 22 % and its CPU time by about a fifth. At tt without mismatch the search still ends at code 22, and the slope after calibration moved from +0.50 % to +0.32 % (schematic, cal deck).
 
 **Bias currents with clocked loads.** With the reference and the ramp as loads, the bias outputs carry a clock ripple of about 8 % peak to peak through the cascode outputs, so the start-up bench judges every current on its average over each clock period.
 
