@@ -1,5 +1,5 @@
 Ramp calibration: reference, ramp, bias generator and search logic, then one ramp at the final code
-.include $ROOT/benches/cal_logic.inc
+.include $ROOT/benches/logic.inc
 
 * reset is released once the reference has settled, the search ends within
 * 95 cycles, and the bench then runs one more ramp with the half-LSB cell on
@@ -22,8 +22,12 @@ Xbias ib_pd ib_pk ib_tac ib_ref vdd 0 bias_gen
 XMload_pd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMload_pk ib_pk ib_pk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* calibration logic
-Xcal clk rst_n cmp trim0 trim1 trim2 trim3 trim4 cal cal_run cal_rst done vdd 0 sahel_cal_logic
+* calibration logic, with the phase control's inputs held low
+Rpk pk 0 100
+Rread read 0 100
+Rrreq rreq 0 100
+Xcal clk rst_n cmp pk read rreq trim0 trim1 trim2 trim3 trim4 cal cal_run cal_rst done armed
++ vdd 0 sahel_logic_cosim
 
 * final ramp after calibration
 * The logic leaves the ramp idle once DONE is high, so the bench adds its own
