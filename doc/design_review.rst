@@ -92,3 +92,48 @@ The plan of the channel was reviewed against its requirements before design work
      - serious
      - Reset must be released no earlier than a minimum time after the supply is valid with the clock running (see the README).
      - ``channel`` releases reset at exactly that minimum at every corner.
+   * - R5
+     - The whole test took about 330 CPU minutes (channel 45 minutes a run, burst 68), more than CI allows on two cores, and the extracted core adds to every run. The kit-cell controller was 560 of the 900 transistors, and each clock edge cost about 40 time points.
+     - serious
+     - The clocked control is ``sahel_ctrl`` in the logic, chan_ctrl keeps only FOUND, READ and the switch order in about 100 transistors, the calibration latch is clocked only in the comparison cycle of a trial, the reference's phase generator has four cells, and the burst's pulses follow the re-arming by 0.8 to 1.1 us. Each change was measured on the channel deck first.
+     - ``doc/cpu_time.md``, with the profile of the channel deck and the CPU of every run of a clean-clone ``make test``.
+   * - R6
+     - The peak error rose by about 7 mV from 0.3 to 0.7 V at every corner and missed at 0.7 V at both extremes.
+     - serious
+     - The error was broken down by source and the largest terms were fixed at their cause (see the peak error notes).
+     - ``peak`` at every corner and amplitude, and the error table in ``doc/peak_error.md``.
+   * - R7
+     - The write loop had 45.7 degrees at ff_hot, so the parasitics of the drawn core could break it.
+     - serious
+     - Design target 50 degrees at every corner, on the extracted core.
+     - ``write_pm`` on the extracted core at 0.1, 1 and 10 uA.
+   * - R8
+     - The time stamp read -42.7 ns at ss_cold, because FOUND came from 14 ns before to 42 ns after the peak.
+     - serious
+     - The time of occurrence is the rise of RREQ minus TACOUT / (0.5 V/us) minus one stated latency, measured once at tt and 0.5 V (see the README).
+     - ``channel_time`` at every corner and ``burst_time``.
+   * - R9
+     - The start-up row read 0 us at every corner, because the bias settles during the 10 us supply ramp.
+     - minor
+     - The start-up bench also starts from a 100 ns ramp, and holds the reference and the ramp mirror as the bias generator's loads.
+     - ``startup`` prints ``fast_settle_us`` and the reference's settling after both ramps, at every corner.
+   * - R10
+     - An ignored early read request could clear an unread event, and a request shorter than a clock period was never seen.
+     - serious
+     - The read ends only when ``sahel_ctrl`` sees READ high and RREQ low at two clock edges, and READ holds a short request.
+     - ``early_read`` (rows ``early_read_false`` and ``early_read_lost``) at every corner.
+   * - R11
+     - The 50 ns time limit cannot hold over the whole TACOUT range, because the slope error grows with the read delay.
+     - minor
+     - The rows hold reads within 1 us of the peak, and the README gives the time error against the read delay up to 2.4 us.
+     - ``channel_time`` at 1 us, ``burst_time`` at 0.4 to 1.0 us.
+   * - R12
+     - PK lags the input in reset, so an arming edge soon after a pulse crosses VTH arms the channel on a rising pulse with H at VTH.
+     - minor
+     - The re-arming bench sweeps the test pulse across the end of the read, the reset count and the arming edge.
+     - ``rearm`` (rows ``rearm_false`` and ``rearm_error``) at 0.3 and 0.7 V at every corner.
+   * - R13
+     - The logic runs in d_cosim and draws nothing in ngspice, so the supply current leaves out its 10 MHz current.
+     - minor
+     - The datasheet will add the logic's current from the OpenROAD power report, labelled as an estimate.
+     - Not run yet: the flow of the logic is still on the open list.
