@@ -22,9 +22,9 @@ XIRP RD_B RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 
 * Charging device with source degeneration
 XRS VDD MS VSS sky130_fd_pr__res_high_po_0p35 l=13.93                                                ; caps the gain of M1 near 10 uA
-XM1 D G MS VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58              ; hvt for a low off current at 85 C
-XRD VDD DS VSS sky130_fd_pr__res_high_po_0p35 l=13.93                                                ; matches XRS
-XMD G G DS VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58              ; mirrors the op-amp current into M1, so the loop gain stops rising with current
+XM1 D G MS VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58              ; hvt for a low off current at 85 C, short for a light gate
+XRD VDD DS VSS sky130_fd_pr__res_high_po_0p35 l=6.965                                                ; half of XRS
+XMD G G DS VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; twice M1, mirrors half the op-amp current into M1, so the loop gain stops rising with current
 
 * Write-loop compensation
 XRZ G Z VSS sky130_fd_pr__res_high_po_0p35 l=237.74                                                  ; 250 kOhm, zero below the crossover at 0.1 uA
@@ -33,8 +33,8 @@ XCC Z VDD sky130_fd_pr__cap_mim_m3_1 w=24.49 l=24.49                            
 * Clamp of the compensation node in reset and arm
 * In arm the op-amp output sits at the top rail. Holding Z near M1's threshold
 * lets G fall to it through XRZ at once when a pulse arrives.
-XQC Q Z VDD VDD sky130_fd_pr__pfet_01v8_hvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58           ; four times M1, so Z stops where M1 would carry 5 nA
-XQN Q IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42             ; 20 nA from the 2 uA diode
+XQC Q Z VDD VDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58            ; four times M1, so Z stops where M1 would carry 10 nA
+XQN Q IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42             ; 40 nA from the op-amp's input diode
 XQS Z Q ZS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQE ZS SAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

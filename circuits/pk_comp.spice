@@ -12,7 +12,7 @@ XNR REP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.
 
 * Replica of the charging device
 XRR VDD RS VSS sky130_fd_pr__res_high_po_0p35 l=13.93                                                ; same degeneration as M1
-XMR REP REP RS VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58          ; same device as M1
+XMR REP REP RS VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58          ; same device as M1
 
 * Five-transistor stage
 XNA CMP OUTA TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
