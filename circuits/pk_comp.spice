@@ -3,12 +3,12 @@
 .subckt pk_comp OUTA PK IBIAS VDD VSS
 
 * Bias from the 1 uA reference
-* The replica runs at 200 nA, not 50 nA. The write loop lags the pulse by 10 to
-* 20 ns, so M1 still carries a few hundred nA at the peak and a 50 nA threshold
-* trips 30 ns late.
+* The replica runs at 100 nA. M1 still carries a few hundred nA at the peak, so
+* 50 nA trips late. At 200 nA a 0.3 V peak tripped 6 ns early at ff_hot, where
+* the bias runs a third high.
 XNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58              ; 1 uA
 XNT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58             ; 2 uA tail
-XNR REP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.94 ps=3.94           ; 200 nA
+XNR REP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.244 as=0.244 pd=2.26 ps=2.26           ; 100 nA
 
 * Replica of the charging device
 XRR VDD RS VSS sky130_fd_pr__res_high_po_0p35 l=13.93                                                ; same degeneration as M1
