@@ -4,19 +4,23 @@ Each note is a design failure met while the first cut was built at the typical c
 
 ## Peak detector
 
-**Open-loop gain near 60 dB at OUTA = 0.3 V.** The weak-inversion sink and its cascode each need about 0.15 V, and their output resistance rises only slowly with drain voltage, so neither longer channels nor another split of the 0.3 V reached 66 dB. The input-referred shift between OUTA = 0.3 V and 1.1 V is about 0.46 mV. This is still open: a gain-boosted output cascode is the likely fix.
+**Open-loop gain near 60 dB at OUTA = 0.3 V.** The weak-inversion sink and its cascode each need about 0.15 V, and their output resistance rises only slowly with drain voltage, so neither longer channels nor another split of the 0.3 V reached 66 dB. Doubling the op-amp current for the write loop (below) lowered it further, to 57.9 dB at tt and 47.0 dB at ff_hot. The input-referred shift between the write level of G and a 0.3 V read is 0.30 mV at tt and 0.65 mV at ff_hot, where the gain also falls near the top of the swing (G at 1.2 V). This misses the 0.5 mV budget at ff_hot and is still open. Restoring the current density of the cascode bias diodes (XNB2, XPB3), or a gain-boosted output cascode, is the likely fix.
 
 **Write loop starting from the rail.** In arm, H sits at VTH above the baseline, so OUTA is at the top rail. With 8 pF of compensation, G took 300 ns to reach M1's threshold and a 0.3 V peak was missed by 19 mV. A clamp on the compensation node, referenced to a replica of M1, now holds it near M1's threshold in reset and arm.
 
 **Loop gain following M1's transconductance.** M1's gm spans about 100 times from 0.1 to 10 uA, and RC compensation that held 45 degrees at every current needed 8 pF or more, which G could not slew. A diode copy of M1 on G mirrors the op-amp current into M1 and caps the loop gain at high current, so 250 kOhm and 1.2 pF now give 53 degrees at tt.
 
-**Wider op-amp tail.** Doubling the tail to 32 uA cut the margin at 1 uA to 40 degrees and made the peak error worse. The tail stays at 20 uA, and the folding sinks were raised to 20 uA for more output current.
+**Wider op-amp tail.** Doubling the tail to 32 uA alone cut the margin at 1 uA to 40 degrees and made the peak error worse, because the loop gain at high current rose with it. The op-amp now runs at twice the first cut's currents (40 uA tail) with MD twice the size of M1, so that only half of the op-amp's output current is mirrored into M1 and the loop gain at 1 and 10 uA stays where it was.
+
+**Charge added after the peak.** H overshot the peak by up to 16 mV (ss_cold, 0.7 V) before PK tripped, and more at 0.7 V than at 0.3 V. The series R and C from G to VDD keeps the gate drive of the rising edge, so to lift G by about 0.2 V and stop M1, the op-amp must also drive that step through the 250 kOhm. That takes an input error of several millivolts, during which M1 keeps charging H. A 100 kOhm resistor, tried for more margin at 0.1 uA, made it worse (+6.9 mV at tt, 0.7 V). The fix is more op-amp gm for the same step (see the tail above) and less capacitance on G, from M1 at W = 6 um and L = 0.35 um instead of 12 um and 0.5 um. The replica in pk_comp and the clamp device follow M1. The error now spans -1.43 to +2.67 mV over the three corners and amplitudes (peak bench, schematic).
 
 **Buffer ringing in hold.** With only the light load on OUTA in hold, the buffer rang and H moved by 20 to 30 mV through the input pair's gate capacitance. A dummy 2 pF MIM capacitor is switched onto OUTA in hold while S_out is off.
 
 **Keeper too weak.** An nfet_01v8 with L = 2 um and Vgs = 0 leaked less than M1's drain at ff_hot, so H would drift up in arm. The keeper is now an nfet_01v8_lvt with its gate at VTH, which sinks 15 to 35 pA at ff_hot.
 
-**Peak comparator trip.** The write loop lags the pulse by 10 to 20 ns, so M1 still carries a few hundred nA at the peak, and a threshold at 50 nA tripped 30 to 35 ns late. The replica of M1 in pk_comp runs at 200 nA.
+**Peak comparator trip.** The write loop lags the pulse by 10 to 20 ns, so M1 still carries a few hundred nA at the peak, and a threshold at 50 nA tripped 30 to 35 ns late. The first cut's replica ran at 200 nA. With the faster write loop, 200 nA tripped 6 ns before a 0.3 V peak at ff_hot, where the bias currents run a third above typical, and PK's trip time spread over 38 ns. The replica of M1 in pk_comp now runs at 100 nA, and PK trips 11 to 39 ns after the peak.
+
+**Phase change seen through the input pair.** When S_h opens after the peak, IN has already fallen a few millivolts below H, so the source of the input pair sits lower than in read, where both inputs are at H. As the buffer settles, the source rises and the pair's gate capacitance lifts H by 0.5 to 0.6 mV at 0.7 V. The term grows with the delay of PK. It is left in the budget.
 
 **Kick of S_in on the input pin.** When S_in opens, its channel charge goes into the 1 kOhm source and rings for a few ns on the pin, up to 15 mV. The measurement leaves out 16 ns round the opening of S_in, and bridges the gap with a parabola where it cuts into the top of the pulse.
 

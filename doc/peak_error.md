@@ -1,0 +1,59 @@
+# Peak error on the schematic
+
+The held value passes through five steps between the true peak at IN and the value that the read phase puts on PDOUT, and each step adds its own term to the peak error. The terms below are differences of H taken at the instants that separate the steps, so for every run they add up exactly to the peak error that the peak bench prints. The figures come from the schematic, in copies of the peak deck that also save H, G, D, SAMP and HOLD.
+
+| Term | From | To | Contents |
+|---|---|---|---|
+| Lag at the peak | true peak of IN | H at the true peak | tracking error of the write loop and the write-phase offset |
+| After the peak | H at the true peak | H when PK rises | charge that M1 adds after the peak until PK trips |
+| S_h and keeper | H when PK rises | H 3 ns after SAMP falls | charge of S_h and of the keeper switch as they open |
+| Hold to read | H 3 ns after SAMP falls | H at the rise of RREQ | phase change seen through the input pair's gate, and droop |
+| Read buffer | H at the rise of RREQ | PDOUT 400 ns later | read-phase offset and settling into 2 pF |
+
+When PK trips before the true peak, H stops there, so the lag is taken at the trip and the term after the peak is zero. The trip time is PK's rise minus the true peak.
+
+## First cut
+
+| Corner | Peak | Lag at the peak | After the peak | S_h and keeper | Hold to read | Read buffer | Error | Trip |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.3 V | -1.42 | +1.40 | -0.37 | -0.03 | +0.19 | -0.23 mV | +13.9 ns |
+| tt | 0.7 V | -3.49 | +6.98 | -0.30 | +0.59 | -0.06 | +3.72 mV | +27.3 ns |
+| ss_cold | 0.3 V | -7.48 | +4.56 | -0.33 | +0.09 | +0.10 | -3.06 mV | +41.9 ns |
+| ss_cold | 0.7 V | -12.26 | +16.28 | -0.27 | +0.85 | -0.20 | +4.40 mV | +37.8 ns |
+| ff_hot | 0.3 V | -2.25 | 0 | -0.61 | 0.00 | +0.59 | -2.26 mV | -13.6 ns |
+| ff_hot | 0.7 V | -0.26 | +4.40 | -0.45 | +0.56 | +0.18 | +4.43 mV | +18.7 ns |
+
+The write loop dominates. It lags the input by up to 12 mV on the rising edge and then keeps charging H after the peak, by more than it lagged at 0.7 V, so the error rises with amplitude at every corner. The overshoot comes from the compensation branch (series R and C from G to VDD), which holds G at the gate drive of the rising edge. To lift G by about 0.2 V and stop M1, the op-amp must drive that step through the resistor, and the input error that this takes is the charge added after the peak. The early trip at ff_hot and 0.3 V comes from the replica current, which follows the bias up by a third at ff_hot.
+
+## Present design
+
+The op-amp runs at twice the current for twice the gm, MD is twice the size of M1 so that the loop gain at 1 and 10 uA stays as it was, M1 is shorter and narrower for less capacitance on G, and the replica in pk_comp runs at 100 nA instead of 200 nA.
+
+| Corner | Peak | Lag at the peak | After the peak | S_h and keeper | Hold to read | Read buffer | Error | Trip |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.3 V | -0.76 | +1.59 | -0.41 | -0.01 | +0.08 | +0.49 mV | +23.6 ns |
+| tt | 0.7 V | -3.78 | +5.03 | -0.34 | +0.50 | -0.10 | +1.30 mV | +26.9 ns |
+| ss_cold | 0.3 V | -3.81 | +2.61 | -0.38 | +0.16 | +0.04 | -1.38 mV | +38.9 ns |
+| ss_cold | 0.7 V | -7.73 | +8.09 | -0.28 | +0.59 | -0.19 | +0.46 mV | +33.8 ns |
+| ff_hot | 0.3 V | +0.19 | +0.87 | -0.68 | +0.21 | +0.41 | +1.00 mV | +11.2 ns |
+| ff_hot | 0.7 V | -0.94 | +3.43 | -0.50 | +0.61 | +0.06 | +2.67 mV | +20.8 ns |
+
+The peak bench itself (`signoff sim signoff/sahel_peak.toml peak --corner C --at amp=A`) gives the following errors and trip times.
+
+| Corner | 0.3 V | 0.5 V | 0.7 V |
+|---|---|---|---|
+| tt | +0.49 mV, +23.6 ns | +1.12 mV, +26.8 ns | +1.30 mV, +26.9 ns |
+| ss_cold | -1.38 mV, +38.9 ns | -1.43 mV, +35.9 ns | +0.46 mV, +33.8 ns |
+| ff_hot | +1.00 mV, +11.2 ns | +2.20 mV, +19.5 ns | +2.67 mV, +20.8 ns |
+
+The error stays within -1.43 to +2.67 mV, inside the ±3 mV margin that leaves room for mismatch and the extracted core. The trip time lies 15.5 ns before to 12.1 ns after its value at tt and 0.5 V (26.8 ns), against a target of ±12 ns. The early end is ff_hot at 0.3 V and the late end ss_cold at 0.3 V, where the bias currents, and with them the replica current and the speed of the write loop, differ by a factor of 1.7.
+
+## Gain between the phases
+
+The op-amp's output moves from G in write (0.7 to 1.2 V) to the held value in read, so its finite gain leaves a term that the two phases do not cancel. It is part of the lag and read-buffer columns above. The estimate below is the input-referred offset of the unloaded op-amp at G (just before SAMP falls) minus the offset at the read value, from a DC sweep at each corner.
+
+FINITE_GAIN
+
+## Mismatch and stretch figures
+
+MISMATCH
