@@ -1,6 +1,6 @@
 # Peak error on the schematic
 
-The held value passes through five steps between the true peak at IN and the value that the read phase puts on PDOUT, and each step adds its own term to the peak error. The terms below are differences of H taken at the instants that separate the steps, so for every run they add up exactly to the peak error that the peak bench prints. The figures come from the schematic, in copies of the peak deck that also save H, G, D, SAMP and HOLD.
+The held value passes through five steps between the true peak at IN and the value that the read phase puts on PDOUT, and each step adds its own term to the peak error. The terms below are differences of H taken at the instants that separate the steps, so for every run they add up exactly to the peak error that the peak bench prints. The figures come from the schematic, in copies of the peak deck that also save H, G, D, SAMP and HOLD, run at tt, ss_cold and ff_hot for peaks of 0.3 and 0.7 V. Each copy gives the same error as the peak bench to within 0.01 mV.
 
 | Term | From | To | Contents |
 |---|---|---|---|
@@ -46,14 +46,23 @@ The peak bench itself (`signoff sim signoff/sahel_peak.toml peak --corner C --at
 | ss_cold | -1.38 mV, +38.9 ns | -1.43 mV, +35.9 ns | +0.46 mV, +33.8 ns |
 | ff_hot | +1.00 mV, +11.2 ns | +2.20 mV, +19.5 ns | +2.67 mV, +20.8 ns |
 
-The error stays within -1.43 to +2.67 mV, inside the ±3 mV margin that leaves room for mismatch and the extracted core. The trip time lies 15.5 ns before to 12.1 ns after its value at tt and 0.5 V (26.8 ns), against a target of ±12 ns. The early end is ff_hot at 0.3 V and the late end ss_cold at 0.3 V, where the bias currents, and with them the replica current and the speed of the write loop, differ by a factor of 1.7.
+The error stays within -1.43 to +2.67 mV, inside the ±3 mV margin that leaves room for mismatch and the extracted core. The trip time lies 15.5 ns before to 12.1 ns after its value at tt and 0.5 V (26.8 ns), against a design target of ±12 ns. The early end is ff_hot at 0.3 V and the late end ss_cold at 0.3 V, where the bias currents, and with them the replica current and the speed of the write loop, differ by a factor of 1.7.
 
 ## Gain between the phases
 
 The op-amp's output moves from G in write (0.7 to 1.2 V) to the held value in read, so its finite gain leaves a term that the two phases do not cancel. It is part of the lag and read-buffer columns above. The estimate below is the input-referred offset of the unloaded op-amp at G (just before SAMP falls) minus the offset at the read value, from a DC sweep at each corner.
 
-FINITE_GAIN
+| Corner | Peak | G in write | First cut | Present design |
+|---|---|---|---|---|
+| tt | 0.3 V | 0.97 V | +0.35 mV | +0.30 mV |
+| tt | 0.7 V | 1.00 V | +0.11 mV | FG_TT7 |
+| ss_cold | 0.3 V | 0.77 V | +0.29 mV | FG_SS3 |
+| ss_cold | 0.7 V | 0.79 V | +0.03 mV | FG_SS7 |
+| ff_hot | 0.3 V | 1.20 V | +0.48 mV | +0.65 mV |
+| ff_hot | 0.7 V | 1.22 V | +0.20 mV | FG_FF7 |
+
+The column of G gives the present design. The open-loop gain at OUTA = 0.3 V (read_pm) is 57.9 dB at tt, 61.7 dB at ss_cold and 47.0 dB at ff_hot, against the 66 dB target, and the term misses its 0.5 mV budget at ff_hot and 0.3 V. The op-amp's doubled current lowered the gain at both ends of the swing. The two weak diodes that bias the cascodes (XNB2, XPB3) now carry twice their first-cut current, and restoring their current density is the first thing to try.
 
 ## Mismatch and stretch figures
 
-MISMATCH
+The mismatch run (peak_sigma, 30 seeds at tt and 0.5 V) and the 50 ns figures follow.
