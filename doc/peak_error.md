@@ -55,11 +55,11 @@ The op-amp's output moves from G in write (0.7 to 1.2 V) to the held value in re
 | Corner | Peak | G in write | First cut | Present design |
 |---|---|---|---|---|
 | tt | 0.3 V | 0.97 V | +0.35 mV | +0.30 mV |
-| tt | 0.7 V | 1.00 V | +0.11 mV | FG_TT7 |
-| ss_cold | 0.3 V | 0.77 V | +0.29 mV | FG_SS3 |
-| ss_cold | 0.7 V | 0.79 V | +0.03 mV | FG_SS7 |
+| tt | 0.7 V | 1.00 V | +0.11 mV | not run |
+| ss_cold | 0.3 V | 0.77 V | +0.29 mV | not run |
+| ss_cold | 0.7 V | 0.79 V | +0.03 mV | not run |
 | ff_hot | 0.3 V | 1.20 V | +0.48 mV | +0.65 mV |
-| ff_hot | 0.7 V | 1.22 V | +0.20 mV | FG_FF7 |
+| ff_hot | 0.7 V | 1.22 V | +0.20 mV | not run |
 
 The column of G gives the present design. The open-loop gain at OUTA = 0.3 V (read_pm) is 57.9 dB at tt, 61.7 dB at ss_cold and 47.0 dB at ff_hot, against the 66 dB target, and the term misses its 0.5 mV budget at ff_hot and 0.3 V. The op-amp's doubled current lowered the gain at both ends of the swing. The two weak diodes that bias the cascodes (XNB2, XPB3) now carry twice their first-cut current, and restoring their current density is the first thing to try.
 
