@@ -47,5 +47,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata burst.dat v(src) v(in) v(pdout) v(tacout) v(found) v(rreq) v(done) v(xchan.wr)
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

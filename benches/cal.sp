@@ -60,5 +60,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata cal.dat v(clk) v(rst_n) v(done) v(cal_run) v(run) v(tacout) v(cmp) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

@@ -51,5 +51,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata channel.dat v(clk) v(rst_n) v(done) v(cal_run) v(tacout) v(in) v(pdout) v(found) v(rreq) v(xchan.wr) i(vdd)
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

@@ -51,5 +51,6 @@ set wr_vecnames
 run
 let h = v(xpd.h)
 wrdata droop.dat v(pdout) v(rreq) h v(vth) v(src)
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

@@ -58,5 +58,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata early_read.dat v(rst_n) v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr)
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

@@ -52,5 +52,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata iref_step.dat v(clk) v(trim0) i(vout) i(viref)
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

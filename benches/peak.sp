@@ -50,5 +50,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata peak.dat v(in) v(pdout) v(pk) v(rreq) v(wr)
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

@@ -64,5 +64,6 @@ alter itian1 acmag=1
 alter itian2 acmag=1
 ac dec 40 10 1g
 wrdata read_pm.txt ac1.v(ret1) ac1.i(vtian1) ac2.v(ret1) ac2.i(vtian1) ac1.v(ret2) ac1.i(vtian2) ac2.v(ret2) ac2.i(vtian2)
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

@@ -52,5 +52,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata rearm.dat v(rst_n) v(src) v(in) v(pdout) v(found) v(read) v(rreq) v(wr) v(armed)
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

@@ -68,6 +68,7 @@ let idd = i(vidd)
 let clk = v(clk)
 let iramp = i(vout)
 wrdata startup_fast.txt ramp ib_pd ib_pk ib_tac ib_ref idd clk iramp
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 
 .end

@@ -87,5 +87,6 @@ alter itian2 acmag=1
 alter itian3 acmag=1
 ac dec 40 10 1g
 wrdata write_pm.txt ac1.v(ret1) ac1.i(vtian1) ac2.v(ret1) ac2.i(vtian1) ac1.v(ret2) ac1.i(vtian2) ac2.v(ret2) ac2.i(vtian2) ac1.v(ret3) ac1.i(vtian3) ac2.v(ret3) ac2.i(vtian3)
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

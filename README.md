@@ -16,23 +16,25 @@ IN --1k-->---+--S_in--->| INN                                                   
                  |      |   OUTA --S_fb--> INN (hold, read)   OUTA --S_out--> PDOUT (read)    |
                  |      |   D --S_gd--> OUTA (hold)           H --S_r, keeper--> VTH           |
                  |      +----------------------------------------------------------------------+
-                 +--> pk_comp (OUTA against a replica of M1 at 50 nA) --> PK --> chan_ctrl --> FOUND
+                 +--> pk_comp (OUTA against a replica of M1 at 100 nA) --> PK --> chan_ctrl --> FOUND, READ
 bias_gen --> bias currents for pd_core, pk_comp, tac, iref_sc
 iref_sc (VREF, CLK) --> unit current --> tac (5-bit mirror, C_ramp 2 pF, latched comparator) --> TACOUT, CMP
-sahel_cal (CLK, RST_N, CMP) --> TRIM[4:0], CAL, CAL_RUN, CAL_RST, DONE --> tac, chan_ctrl
+sahel_logic = sahel_cal (CLK, RST_N, CMP --> TRIM[4:0], CAL, CAL_RUN, CAL_RST, DONE)
+            + sahel_ctrl (CLK, RST_N, CAL, PK, READ, RREQ --> ARMED) --> tac, chan_ctrl
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | pd_opamp | circuits/pd_opamp.spice | folded cascode, pfet_01v8_lvt input pair in its own n-well, wide-swing cascode output |
 | pd_core | circuits/pd_core.spice | pd_opamp, charging device M1, phase switches, keeper, C_H, write-loop compensation |
-| pk_comp | circuits/pk_comp.spice | five-transistor comparator against a replica of M1 at about 50 nA |
+| pk_comp | circuits/pk_comp.spice | five-transistor comparator against a replica of M1 at about 100 nA |
 | tac | circuits/tac.spice | 5-bit binary-weighted cascoded PMOS mirror, half-LSB cell, C_ramp, latched comparator |
 | iref_sc | circuits/iref_sc.spice | switched-capacitor reference, I = VREF f C_sc = 1.0 uA |
 | bias_gen | circuits/bias_gen.spice | self-biased generator with start-up |
-| chan_ctrl | circuits/chan_ctrl.spice | phase control from kit standard cells |
+| chan_ctrl | circuits/chan_ctrl.spice | FOUND and READ flip-flops, the switch order (RC steps into kit buffers), ramp start and stop |
 | sahel_channel | circuits/sahel_channel.spice | the channel top, included by the decks |
-| sahel_cal | rtl/sahel_cal.sv | calibration search, run in ngspice through d_cosim (Icarus) |
+| sahel_logic | rtl/sahel_logic.sv, rtl/sahel_cal.sv, rtl/sahel_ctrl.sv | calibration search and clocked phase control, run in ngspice through one d_cosim (Icarus) instance |
+| pd_core layout | layout/pd_core.py | klayout.db script that draws pd_core into `build/layout/pd_core.gds`, judged by `signoff/pd_core.toml` |
 
 ## Results
 
@@ -88,20 +90,22 @@ The two plots below come from the same run, on the schematic: the channel bench 
 | CAL_DONE | digital out | calibration done |
 | CMP, TRIM[4:0], CAL, CAL_RUN, CAL_RST | internal | between the channel and the calibration logic |
 
-RST_N must stay low for at least 10 us after VDD is valid with CLK running, so that the bias generator and the reference have settled before calibration starts. The channel testbench releases reset at exactly this minimum.
+RST_N must stay low for at least 10 us after VDD is valid with CLK running, so that the bias generator and the reference have settled before calibration starts. The reference's ramp current is within 0.1 % of its final value 4.2 to 9.1 us after the supply (start-up bench, schematic, after 10 us and 100 ns supply ramps at tt, ss_cold and ff_hot), and every testbench that calibrates releases reset at exactly this minimum.
 
 ## Operation
 
-Each pulse passes through four phases, decoded by `chan_ctrl` from PK, RREQ, CAL, RST_N and CLK.
+Each pulse passes through four phases. The clocked decisions (the reset count, the qualification of PK, the end of a read) are made by `sahel_ctrl` in the logic, which drives ARMED. The asynchronous ones (FOUND, the accepted read request, the order of the switches) are made by `chan_ctrl` on transistors.
 
 | Phase | Entered on | Peak detector | TAC |
 |---|---|---|---|
-| Reset | RST_N low, CAL high, or RREQ falling after a read | write configuration with G at VDD, H at VTH, FOUND clear | ramp held at 0 |
+| Reset | RST_N low, CAL high, or the end of a read (READ high and RREQ low at two clock edges) | write configuration with G at VDD, H at VTH, FOUND clear | ramp held at 0 |
 | Arm and track | reset for at least two clock periods and PK high for one whole period | write loop closed through M1, keeper on | ramp held at 0 |
 | Hold | FOUND rises | S_h and keeper off, then G to VDD, then the op-amp becomes a buffer | ramp runs |
 | Read | RREQ rises in hold | as hold, and PDOUT drives its load | ramp stops, TACOUT holds |
 
-The time of occurrence is TACOUT / (0.5 V/us), counted back from the rise of RREQ.
+A read request is accepted only while FOUND is high, so a request made before the peak is ignored on both edges. READ holds a request shorter than a clock period until the logic has seen it.
+
+The time of occurrence is the rise of RREQ minus TACOUT / (0.5 V/us) minus a fixed latency of LATENCY_NS ns, the time from the true peak to the start of the ramp. The latency was measured once, on the channel bench at tt with a 0.5 V pulse (schematic), and is used unchanged at every corner and amplitude.
 
 ## Building and testing
 
