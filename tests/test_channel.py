@@ -18,6 +18,7 @@ def test_channel_known_answers(tmp_path):
     assert result["amp_error_mv"] == pytest.approx(2.0, abs=0.02)
     assert result["time_error_ns"] == pytest.approx(-39.6 + 1e9 * LATENCY, abs=0.3)
     assert result["idd_ua"] == pytest.approx(100 + 200 * 0.5 / 3.0, rel=0.002)
+    assert result["latency_ns"] == pytest.approx(20, abs=0.3)
     assert result["found_at_done"] == 0
     assert result["found_edges"] == 1
 
