@@ -54,7 +54,6 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Idle kit cells still cost.** What stayed of chan_ctrl (16 delay cells for the switch order, ten output buffers and two flip-flops, about 300 transistors) took 45 % of the remaining CPU although nothing in it switched during calibration, because every device is loaded at every time point. Each switch-order step is now one RC section (a 25 kOhm high_po resistor and a 100 fF MIM capacitor) into a kit buffer, the gates drive the switches directly, and the calibration's ramp controls are merged with OR gates, since FOUND is always clear while CAL is high. chan_ctrl is now about 100 transistors, and the same 6 us take 141 s.
 
-**Latch clock during calibration.** The calibration comparator's latch evaluated at every falling edge of CLK, although the logic samples CMP once a trial. Gating the latch clock with RUN and RST, so that it runs only in the cycle where the ramp is stopped and not reset, took the same 6 us from 141 s to 108 s.
 
 ## Ramp and reference
 
@@ -94,7 +93,11 @@ The reset minimum that covers every corner is therefore 10 us, not the 3 us aime
 
 **Whole-channel runs.** The kit's standard cells of chan_ctrl (about 560 transistors) and the 10 MHz clock set the cost of the channel and burst benches: every clock edge takes about 40 time points, and every time point evaluates every device. Device bypass and a 10 ns maximum step, which removes most points between edges, cut the time. A looser reltol would halve it again, but it steps over latch decisions and flip-flop edges, so it is not used. The figures are in the CPU time notes.
 
-**KLU at ff_hot.** With ngspice's KLU solver, the internal nodes of the kit flip-flops rang at ff_hot with steps near 20 ps, so 53 ns of the peak bench took 4 minutes instead of 6 s, and every run at ff_hot ran past its time limit. The default solver is used.
+**KLU at ff_hot.** With ngspice's KLU solver, the internal nodes of the kit flip-flops rang at ff_hot with steps near 20 ps, so 53 ns of the peak bench took 4 minutes instead of 6 s, and every run at ff_hot ran past its time limit. With the clocked flip-flops moved into the logic, KLU no longer rings (the peak bench at ff_hot took 11 s with either solver), but it gained nothing on the whole channel at tt either (12.1 CPU minutes against 11.0 with the default solver), so the default solver stays.
+
+**XSPICE devices tighten the time step.** Once a deck holds an XSPICE device, ngspice cuts the truncation tolerance trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), which doubles the time points of every clock edge. Its option xtrtol would restore 7, but it moved the calibrated slope of the cal bench by 0.12 % (code 22 either way), so it is not used.
+
+**FOUND at time zero after a failed operating point.** At ff and 1.9 V, -20 C, the operating point of the early-read deck fails and the transient starts with nodes near half supply. FOUND rose for 0.2 ns at 0.4 ns, long before reset was released, and the measurement counted a false event. Events are now counted only after RST_N rises, because the channel makes none while it is held in reset.
 
 ## Layout
 
