@@ -1,25 +1,37 @@
 # sahel-peak: build, main job and tests
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-VVP := build/rtl/sahel_cal.vvp
+VVP := build/rtl/sahel_logic.vvp build/rtl/sahel_ctrl.vvp
 
-.PHONY: all build generated channel test unit signoff pending clean
+.PHONY: all build generated layout channel test unit signoff pending crossings clean
 
 all: channel
 
-build: $(VVP) generated
+build: $(VVP) generated layout
 
-$(VVP): rtl/sahel_cal.sv
+build/rtl/sahel_logic.vvp: rtl/sahel_logic.sv rtl/sahel_cal.sv rtl/sahel_ctrl.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
+
+build/rtl/sahel_ctrl.vvp: rtl/sahel_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
 
 # regenerate the committed stimulus files and fail if they drifted
 generated:
 	$(PYTHON) tools/make_pulses.py
 	$(PYTHON) tools/make_burst.py
-	git diff --exit-code -- benches/crrc2_pulse.inc benches/burst_stimulus.inc
+	$(PYTHON) tools/make_rearm.py
+	git diff --exit-code -- benches/crrc2_pulse.inc benches/burst_stimulus.inc benches/rearm_stimulus.inc
+
+# draw the core, and write its schematic without the estimated wire loads
+layout:
+	@mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/pd_core.py build/layout/pd_core.gds
+	sed '/^Cw_/d' circuits/pd_core.spice circuits/pd_opamp.spice > build/layout/pd_core.spice
 
 # the main job: the whole channel at typical
 channel: build
@@ -39,6 +51,10 @@ pending:
 	@cat signoff/pending
 
 test: build unit signoff pending
+
+# the shortest benches at the crossings of the ranges, outside CI
+crossings: build
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

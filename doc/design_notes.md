@@ -48,7 +48,13 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Node names that differ only in case.** Inner nodes `rst` and `arm` of chan_ctrl were the ports RST and ARM, because SPICE ignores case. They were renamed.
 
-**Hold race in chan_ctrl at ff_hot.** With 0.5 ns steps, the arm flip-flop took its new D at the same edge. The clock is buffered and the second flip-flop of each pair takes its D through a delay cell.
+**Hold race in chan_ctrl at ff_hot.** With 0.5 ns steps, the arm flip-flop took its new D at the same edge. The clock is buffered and the second flip-flop of each pair takes its D through a delay cell. The clocked part of the controller has since moved into the logic (`sahel_ctrl`), where the race cannot occur.
+
+**Cost of the clocked controller.** The six kit flip-flops of the reset count, the PK qualification, the end-of-read synchronizer and the arm state, with their clock buffer and hold delays, toggled at every clock edge and held the whole channel to about 45 CPU minutes a run. They are now `sahel_ctrl` in SystemVerilog, beside `sahel_cal` under `sahel_logic`, in the one d_cosim instance, and ARMED enters the channel through a kit buffer. The first 6 us of the channel deck fell from 477 s to 253 s of CPU.
+
+**Idle kit cells still cost.** What stayed of chan_ctrl (16 delay cells for the switch order, ten output buffers and two flip-flops, about 300 transistors) took 45 % of the remaining CPU although nothing in it switched during calibration, because every device is loaded at every time point. Each switch-order step is now one RC section (a 25 kOhm high_po resistor and a 100 fF MIM capacitor) into a kit buffer, the gates drive the switches directly, and the calibration's ramp controls are merged with OR gates, since FOUND is always clear while CAL is high. chan_ctrl is now about 100 transistors, and the same 6 us take 141 s.
+
+**Latch clock during calibration.** The calibration comparator's latch evaluated at every falling edge of CLK, although the logic samples CMP once a trial. Gating the latch clock with RUN and RST, so that it runs only in the cycle where the ramp is stopped and not reset, took the same 6 us from 141 s to 108 s.
 
 ## Ramp and reference
 
@@ -64,10 +70,88 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Comparator input bent the ramp.** A W = 10 um, L = 2 um input pair made a 2.4 % dip of the slope near VREF. A W = 6 um pair leaves about 1 %.
 
-**Slow start of the reference.** The IREF node carries about 13 pF of mirror gates and slews at 1 uA, so the reference settles about 8 us after the supply. Reset must therefore be held for 10 us after the supply is valid with the clock running. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
+**Slow start of the reference.** The IREF node carries about 13 pF of mirror gates, and once it is near its final level it settles with a time constant of C/gm, about 0.5 us at tt, so the last decade to 0.1 % alone takes more than 1 us. After a 100 ns supply ramp the OTA first slews PG down across the 2 pF of its zero network at the 1 uA tail current, which takes about 1.5 us. XMP then charges the 8 pF on X with up to 13 uA, XMP2 copies that current into XMNO, and IREF is pulled 0.2 V below its final level and settles from there. The start-up bench shows it on the schematic: the ramp current, averaged over four clock periods, is within 0.1 % of its final value after the times below, counted from the end of the supply ramp with the clock starting there.
+
+| Corner | 10 us ramp | 100 ns ramp |
+|---|---|---|
+| tt | 4.2 us | 7.1 us |
+| ss_cold | 7.3 us | 9.1 us |
+| ff_hot | 8.7 us | 6.6 us |
+
+At ff_hot the period averages scatter by about 0.1 % from period to period in steady state, so the 10 us figure there is set by that scatter more than by the circuit.
+
+The reset minimum that covers every corner is therefore 10 us, not the 3 us aimed at. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
+
+**Start-up aid, not yet found.** Two parts were tried and taken out again. In the reference, a copy of the OTA's X-side current flagged X within about 40 mV of VREF. Until then a PMOS charged X directly, the zero network was preset to the gate voltage of a copy of XMP at the bias current, and NI was held off. The reference then delivered its final current 1.5 us after a 100 ns ramp at tt. With NI held off, though, IREF is left near VDD and must then slew at 1 uA, so this part only helps together with an aid on IREF. In the TAC, a resistor between IREF and the unit gates carried the gates' charging current, and a comparator across it pulled the gates down while the diode was a few % short of IREF. The gates slewed in under 0.5 us but overshot by 0.17 V. While the gates of the 20 um units fall, their drains give up their share of the channel charge, so the diode's drain current stays near zero until the gates have passed their final level, and the comparator, which sees that drain current, holds the aid on. The resistor also let the clock ripple of XMNO reach IREF. Slewing the gates faster than about 0.4 V/us defeats any sensing at the drain, so a working aid needs a landing level that does not come from the diode itself.
+
+**Latch clocked every cycle.** The cal comparator's latch evaluated at every falling edge of CLK, after calibration too, and its nodes alone cost about 70 time points at every clock edge of a calibrating deck. The latch clock is now a NOR of CLK with RUN, RST and HALF, so the latch evaluates once a trial, in the hold cycle, and stays in precharge while the ramp runs, while it is reset and once calibration is done. The NOR latch behind it holds CMP at a logic level throughout.
+
+**Non-overlap generator on the clock.** The two-phase generator of the reference used seven kit cells, with two inverters of delay on each phase, so every clock edge rippled through six cells one after the other. Each transition costs ngspice 10 to 15 time points at reltol = 1e-4. A pair of cross-coupled NORs with one inverter for the PMOS switch now gives a non-overlap of one NOR delay with four cells and half the chain. Together with the stopped latch clock this cut the time points of the cal bench by 22 % and its CPU time by about a fifth. At tt without mismatch the search still ends at code 22, and the slope after calibration moved from +0.50 % to +0.32 % (schematic, cal deck).
+
+**Bias currents with clocked loads.** With the reference and the ramp as loads, the bias outputs carry a clock ripple of about 8 % peak to peak through the cascode outputs, so the start-up bench judges every current on its average over each clock period.
 
 ## Simulation time
 
 **Whole-channel runs.** The kit's standard cells of chan_ctrl (about 560 transistors) and the 10 MHz clock set the cost of the channel and burst benches: every clock edge takes about 40 time points, and every time point evaluates every device. Device bypass and a 10 ns maximum step, which removes most points between edges, cut the time. A looser reltol would halve it again, but it steps over latch decisions and flip-flop edges, so it is not used. The figures are in the CPU time notes.
 
 **KLU at ff_hot.** With ngspice's KLU solver, the internal nodes of the kit flip-flops rang at ff_hot with steps near 20 ps, so 53 ns of the peak bench took 4 minutes instead of 6 s, and every run at ff_hot ran past its time limit. The default solver is used.
+
+## Layout
+
+pd_core is drawn by `layout/pd_core.py`, a klayout.db script that `make layout` (part of `make build`) runs with `$PYTHON_EXE`. It writes `build/layout/pd_core.gds`, with pd_opamp and pd_core_body flat in one top cell, and `build/layout/pd_core.spice`, the two schematics without their estimated wire loads, which LVS compares against. `signoff run signoff/pd_core.toml` checks DRC in the kit's KLayout deck and in Magic, LVS, and the read-buffer phase margin on the extracted core alone.
+
+![pd_core layout](img/pd_core_layout.png)
+
+Each device is drawn in its own cell from the kit's layers. Gates run vertically, the source and drain lines lie on the channel side of the diffusion and the gate lines and body tap on the other side, all as horizontal metal 1. The cells sit in two rows, p-channel devices and the MIM capacitors above a routing channel and n-channel devices and the resistors below it. From every line a metal 2 stub drops to a metal 1 track of its net in the channel. The supplies have a track at each edge of the channel, joined at its left end.
+
+| Part | As drawn |
+|---|---|
+| XP1, XP2 | pfet_01v8_lvt, 8 fingers of 10 um each, in two rows of ABBA and BAAB units with a dummy at each end, in their own n-well tied to S and inside a ground ring |
+| XM1, XMD | pfet_01v8_hvt, 4 fingers of 3 um each, as ABBA units of two fingers |
+| XN1, XN2 | 16 fingers of 12.5 um each |
+| XRZ | 12 res_high_po_0p35 segments in series, 11 of 19.81 um and one of 19.83 um |
+| XRS, XRD | one res_high_po_0p35 segment each |
+| C_H, dummy load, XCC | cap_mim_m3_1, top plate (H, DUM, Z) on metal 4 |
+
+To change a device, edit its line in `devices()`: width, length and number of fingers. Its place is its position in `UPPER` or `LOWER`, read left to right. The script stops with a message if a stub finds no free column or a port reaches no device.
+
+With commit b38d2a9, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on the extracted core: 25,627 um2, 1,199 fF of wiring capacitance, and a read-buffer phase margin of 70.0 deg at tt, 71.6 deg at ss_cold and 68.6 deg at ff_hot (worse of hold and read).
+
+**Wire loads in the schematic.** LVS refuses a schematic with ideal capacitors, and circuits/pd_core.spice and circuits/pd_opamp.spice still carry the estimated wire loads for the channel benches. The build writes a copy without the `Cw_` lines, and `signoff/pd_core.toml` points LVS at it.
+
+**Latch-up distance.** With 20 um fingers, the far end of XN1 and XN2 lay more than 15 um from their tap, and Magic reported LU.2. Every finger is now 12.5 um wide or less.
+
+**Stub ends on via2.** A metal 2 stub ended 0.06 um past a via2, under the 0.085 um that two adjacent edges need. The MIM stubs now end in a 0.4 by 0.5 um pad.
+
+**N-well edge on the first device of a row.** The well of each run of p-channel devices was cut 0.045 um inside the first diffusion, because `db.DBox(box)` on a DBox rounds it to whole units. The KLayout deck does not check the well's enclosure of p diffusion, and Magic does. The box is now copied with `dup()`.
+
+**Hold node coupling.** In the first placement, the H track ran beside IN and HOLD_B, with 15 fF to IN and 4 fF to HOLD_B. Since HOLD_B switches after S_h opens, that alone would move the held value by about 3 mV. H now runs between two ground tracks laid along its whole length, and its stubs keep 1.2 um from every other stub. Its largest coupling to a switching net is 0.56 fF, to SAMP.
+
+**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 20 to 25 fF each where the schematic estimates 3 fF. The write-loop phase margin falls by about 6 deg. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot, against 46 deg on the schematic. This is still open. It was measured with the core's layout given in a copy of the channel's configuration (`signoff sim ... write_pm`, worst of the three charging currents): 46.4 deg at tt, 51.1 deg at ss_cold and 39.8 deg at ff_hot, extracted, against 52.7, 56.8 and 45.7 deg on the schematic. The peak bench at ff_hot and 0.7 V, run the same way, gives a peak error of 4.82 mV on the extracted core against 4.43 mV on the schematic.
+
+## Crossings
+
+The shortest benches are run once at the crossings of the supply, temperature, process and passive ranges by `make crossings`. The notes below come from its run of commit e88dba0 on the schematic, whose figures are in the crossings results.
+
+**A deck that signoff cannot read stops the call.** signoff reads every deck of a `signoff sim` call before it runs any, so the cal bench's missing logic include voided the other block benches at every crossing. The cal bench now has a call of its own, so its failure is written down and the others still run. The cal bench itself cannot run until its include is restored.
+
+**Write-loop margin follows the passives.** At ss_rc_low the write loop has 43.7 deg at 1 uA against the row's 45 deg, and ff_hot, the other corner with low resistors and capacitors, has 45.7 deg. The high corner gives 57 deg with either process. At the low corner RZ falls by 15 % and CC by 11 %, so the compensation zero moves up by about a third, towards the crossover. This is still open.
+
+**Compensation node left high after a short read.** In the early-read bench, the 0.3 V pulse that follows the 60 ns read is held 12.7 mV low at ff_cold_high and 10.7 mV low at ff_rc_high. G sits at VDD through hold, read and reset, so Z rises to 1.83 V, and when arm begins the clamp pulls it down only to 1.63 V in the 0.34 us before the pulse (it sits at 1.07 V before a pulse in the peak bench). The loop then lags, and H stops at 0.287 V on a 0.300 V peak before the read starts. No row covers this figure. This is still open.
+
+**FOUND edge from a failed operating point.** At ff_cold_high the operating point of the early-read bench ends in true gmin stepping at a state with most nodes near half supply. FOUND swings high for 0.2 ns at the start of the transient, inside reset, and the measurement counts it as a false event (early_read_false = 1). This is still open.
+
+## Planted faults
+
+The faults check of signoff plants each `[[fault]]` of a configuration in a copy of the project and its build, and expects a check that passes on the clean tree to fail. The patches are in `tests/faults/`, and each begins by saying that it is a deliberate test bug.
+
+| Fault | Configuration | Patch | Slip | Caught by |
+|---|---|---|---|---|
+| fault_layout | `signoff/pd_core.toml` | `input_pair_crossed.patch` | `input_pair()` of the layout script crosses the gates, so the units draining into F1 are gated by INN and those draining into F2 by H | lvs |
+| fault_circuit | `signoff/sahel_peak.toml` | `read_cleared_by_armed.patch` | the READ flip-flop of chan_ctrl takes a high D and is cleared by ARMED instead of FOUND, so a request made before the peak sets READ, and the end of that read resets the channel before the event is read | spec row early_read_lost |
+
+The layout patch changes one line of `input_pair()` with one line of context on each side, so it still applies when the sizes in `devices()` change. The copy rebuilds the GDS with `make layout`. The circuit patch needs no build, because the benches read chan_ctrl from `circuits/`.
+
+With commit 17f93c4, `signoff run signoff/pd_core.toml --only faults` passes in 8 s: netgen reports XP1 and XP2 wired differently. On the schematic, the early-read bench of the same commit gives early_read_lost = 1 at tt, ss_cold and ff_hot with the circuit patch, and 0 without it.
+
+Note that `--only faults` on `signoff/sahel_peak.toml` first runs the whole spec check on the clean tree, because the fault compares against its result. That takes hours. In a full run the clean result is already there, and the fault costs only the three early-read runs, about 2 CPU minutes. To try the fault alone, run `signoff sim signoff/sahel_peak.toml early_read --corner tt` in a patched copy.
