@@ -244,11 +244,11 @@ def mim(name, side, top_net, bottom_net):
 
 def devices():
     """Every device of pd_opamp and pd_core_body, with its fingers."""
-    m1 = fingers("D", "G", "MS", 2)
+    m1 = fingers("D", "G", "MS", 1)
     md = fingers("G", "G", "DS", 2)
     blocks = [
         # op-amp
-        simple("XNB0", "n", "IBIAS", "IBIAS", "VSS", "VSS", 20, 4, nf=2),
+        simple("XNB0", "n", "IBIAS", "IBIAS", "VSS", "VSS", 10, 4, nf=2),
         simple("XNB1", "n", "VBP", "IBIAS", "VSS", "VSS", 20, 4, nf=2),
         simple("XPB1", "p", "VBP", "VBP", "VDD", "VDD", 2, 1),
         simple("XPB2", "p", "VCN", "VBP", "VDD", "VDD", 2, 1),
@@ -278,13 +278,13 @@ def devices():
 
         # charging device, interleaved with its diode copy as ABBA units
         resistor("XRS", 13.93, 1, "VDD", "MS"),
-        resistor("XRD", 13.93, 1, "VDD", "DS"),
-        mos("XM1_XMD", "p", 0.5, 3, [m1, md, md, m1], "VDD", "hvtp"),
+        resistor("XRD", 6.965, 1, "VDD", "DS"),
+        mos("XM1_XMD", "p", 0.35, 3, [m1, md, md, m1], "VDD", "hvtp"),
 
         # write-loop compensation and its clamp
         resistor("XRZ", 237.74, 12, "G", "Z"),
         mim("XCC", 24.49, "Z", "VDD"),
-        simple("XQC", "p", "Q", "Z", "VDD", "VDD", 48, 0.5, nf=4, vt="hvtp"),
+        simple("XQC", "p", "Q", "Z", "VDD", "VDD", 24, 0.35, nf=2, vt="hvtp"),
         simple("XQN", "n", "Q", "IBIAS", "VSS", "VSS", 0.42, 8),
         simple("XQS", "p", "Z", "Q", "ZS", "VDD", 2, 0.15),
         simple("XQE", "n", "ZS", "SAMP", "VSS", "VSS", 1, 0.15),
