@@ -282,7 +282,9 @@ def devices():
         mos("XM1_XMD", "p", 0.35, 3, [m1, md, md, m1], "VDD", "hvtp"),
 
         # write-loop compensation and its clamp
-        resistor("XRZ", 237.74, 12, "G", "Z"),
+        simple("XSZN", "n", "G", "ARM", "GZ", "VSS", 0.42, 0.15),
+        simple("XSZP", "p", "G", "ARM_B", "GZ", "VDD", 0.84, 0.15),
+        resistor("XRZ", 237.74, 12, "GZ", "Z"),
         mim("XCC", 24.49, "Z", "VDD"),
         simple("XQC", "p", "Q", "Z", "VDD", "VDD", 24, 0.35, nf=2, vt="hvtp"),
         simple("XQN", "n", "Q", "IBIAS", "VSS", "VSS", 0.42, 8),
@@ -319,9 +321,9 @@ def devices():
 
 
 # Placement, left to right, above and below the channel
-UPPER = """XCD2 XCD1 XPB3 XPB2 XPB1 XPT XP1_XP2 XCH1 XCH2 XP5 XP6 XP7 XP8 XSOUTP XSFBP XSGP XPU XM1_XMD
+UPPER = """XCD2 XCD1 XPB3 XPB2 XPB1 XPT XP1_XP2 XCH1 XCH2 XP5 XP6 XP7 XP8 XSOUTP XSFBP XSGP XPU XM1_XMD XSZP
 XQS XQC XSINP XIRP XIHP XIWP XIAP XCC""".split()
-LOWER = """XN1 XNB0 XNB1 XNB3 XNB2 XSR XKL XKS XSH XN3 XN4 XSD2 XSD1 XSOUTN XSFBN XSGN XSGD XRS XRD XRZ
+LOWER = """XN1 XNB0 XNB1 XNB3 XNB2 XSR XKL XKS XSH XN3 XN4 XSD2 XSD1 XSOUTN XSFBN XSGN XSGD XRS XRD XRZ XSZN
 XQN XQE XSINN XIRN XIHN XIWN XIAN XN2""".split()
 
 
