@@ -29,9 +29,10 @@ XMD G G DS VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 
 * Write-loop compensation
 * The zero is cut off from G outside arm, while XPU holds G at VDD, so that Z
 * keeps the clamp's level through hold and read and the next write starts there.
-XSZN G ARM GZ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSZP G ARM_B GZ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XRZ GZ Z VSS sky130_fd_pr__res_high_po_0p35 l=237.74                                                 ; 250 kOhm, zero below the crossover at 0.1 uA
+* The switch sits at the Z end, where its capacitance does not load G.
+XRZ G ZR VSS sky130_fd_pr__res_high_po_0p35 l=237.74                                                 ; 250 kOhm, zero below the crossover at 0.1 uA
+XSZN ZR ARM Z VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSZP ZR ARM_B Z VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCC Z VDD sky130_fd_pr__cap_mim_m3_1 w=24.49 l=24.49                                                 ; 1.2 pF
 
 * Clamp of the compensation node in reset and arm
@@ -78,5 +79,5 @@ Cw_fb FB VSS 17f
 Cw_pdout PDOUT VSS 8f
 Cw_in IN VSS 10f
 Cw_z Z VSS 75f
-Cw_gz GZ VSS 12f
+Cw_zr ZR VSS 12f
 .ends pd_core_body

@@ -282,9 +282,9 @@ def devices():
         mos("XM1_XMD", "p", 0.35, 3, [m1, md, md, m1], "VDD", "hvtp"),
 
         # write-loop compensation and its clamp
-        simple("XSZN", "n", "G", "ARM", "GZ", "VSS", 0.42, 0.15),
-        simple("XSZP", "p", "G", "ARM_B", "GZ", "VDD", 0.84, 0.15),
-        resistor("XRZ", 237.74, 12, "GZ", "Z"),
+        simple("XSZN", "n", "ZR", "ARM", "Z", "VSS", 0.42, 0.15),
+        simple("XSZP", "p", "ZR", "ARM_B", "Z", "VDD", 0.84, 0.15),
+        resistor("XRZ", 237.74, 12, "G", "ZR"),
         mim("XCC", 24.49, "Z", "VDD"),
         simple("XQC", "p", "Q", "Z", "VDD", "VDD", 24, 0.35, nf=2, vt="hvtp"),
         simple("XQN", "n", "Q", "IBIAS", "VSS", "VSS", 0.42, 8),
