@@ -27,21 +27,17 @@ XRD VDD DS VSS sky130_fd_pr__res_high_po_0p35 l=6.965                           
 XMD G G DS VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; twice M1, mirrors half the op-amp current into M1, so the loop gain stops rising with current
 
 * Write-loop compensation
-* The zero is cut off from G outside arm, while XPU holds G at VDD, so that Z
-* keeps the clamp's level through hold and read and the next write starts there.
-* The switch sits at the Z end, where its capacitance does not load G.
-XRZ G ZR VSS sky130_fd_pr__res_high_po_0p35 l=237.74                                                 ; 250 kOhm, zero below the crossover at 0.1 uA
-XSZN ZR ARM Z VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSZP ZR ARM_B Z VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRZ G Z VSS sky130_fd_pr__res_high_po_0p35 l=237.74                                                  ; 250 kOhm, zero below the crossover at 0.1 uA
 XCC Z VDD sky130_fd_pr__cap_mim_m3_1 w=24.49 l=24.49                                                 ; 1.2 pF
 
-* Clamp of the compensation node in reset and arm
-* In arm the op-amp output sits at the top rail. Holding Z near M1's threshold
-* lets G fall to it through XRZ at once when a pulse arrives.
+* Clamp of the compensation node
+* In arm the op-amp output sits at the top rail, and in hold and read XPU holds
+* G at VDD. The clamp stays on in every phase, so that Z never leaves M1's
+* threshold and a write just after re-arming starts from there. It sinks about
+* 3 uA through XRZ in hold and read.
 XQC Q Z VDD VDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58            ; four times M1, so Z stops where M1 would carry 10 nA
 XQN Q IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42             ; 40 nA from the op-amp's input diode
-XQS Z Q ZS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQE ZS SAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQS Z Q VSS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input and gate switches
 XSINN IN WR INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -79,5 +75,4 @@ Cw_fb FB VSS 17f
 Cw_pdout PDOUT VSS 8f
 Cw_in IN VSS 10f
 Cw_z Z VSS 75f
-Cw_zr ZR VSS 12f
 .ends pd_core_body

@@ -282,14 +282,11 @@ def devices():
         mos("XM1_XMD", "p", 0.35, 3, [m1, md, md, m1], "VDD", "hvtp"),
 
         # write-loop compensation and its clamp
-        simple("XSZN", "n", "ZR", "ARM", "Z", "VSS", 0.42, 0.15),
-        simple("XSZP", "p", "ZR", "ARM_B", "Z", "VDD", 0.84, 0.15),
-        resistor("XRZ", 237.74, 12, "G", "ZR"),
+        resistor("XRZ", 237.74, 12, "G", "Z"),
         mim("XCC", 24.49, "Z", "VDD"),
         simple("XQC", "p", "Q", "Z", "VDD", "VDD", 24, 0.35, nf=2, vt="hvtp"),
         simple("XQN", "n", "Q", "IBIAS", "VSS", "VSS", 0.42, 8),
-        simple("XQS", "p", "Z", "Q", "ZS", "VDD", 2, 0.15),
-        simple("XQE", "n", "ZS", "SAMP", "VSS", "VSS", 1, 0.15),
+        simple("XQS", "p", "Z", "Q", "VSS", "VDD", 2, 0.15),
 
         # input and gate switches
         simple("XSINN", "n", "IN", "WR", "INN", "VSS", 0.42, 0.15),
@@ -321,10 +318,10 @@ def devices():
 
 
 # Placement, left to right, above and below the channel
-UPPER = """XCD2 XCD1 XPB3 XPB2 XPB1 XPT XP1_XP2 XCH1 XCH2 XP5 XP6 XP7 XP8 XSOUTP XSFBP XSGP XPU XM1_XMD XSZP
+UPPER = """XCD2 XCD1 XPB3 XPB2 XPB1 XPT XP1_XP2 XCH1 XCH2 XP5 XP6 XP7 XP8 XSOUTP XSFBP XSGP XPU XM1_XMD
 XQS XQC XSINP XIRP XIHP XIWP XIAP XCC""".split()
-LOWER = """XN1 XNB0 XNB1 XNB3 XNB2 XSR XKL XKS XSH XN3 XN4 XSD2 XSD1 XSOUTN XSFBN XSGN XSGD XRS XRD XRZ XSZN
-XQN XQE XSINN XIRN XIHN XIWN XIAN XN2""".split()
+LOWER = """XN1 XNB0 XNB1 XNB3 XNB2 XSR XKL XKS XSH XN3 XN4 XSD2 XSD1 XSOUTN XSFBN XSGN XSGD XRS XRD XRZ
+XQN XSINN XIRN XIHN XIWN XIAN XN2""".split()
 
 
 PORTS = "IN VTH IBIAS RST SAMP ARM WR HOLD RD OUTA FB PDOUT VDD VSS".split()

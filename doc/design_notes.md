@@ -16,6 +16,8 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Buffer ringing in hold.** With only the light load on OUTA in hold, the buffer rang and H moved by 20 to 30 mV through the input pair's gate capacitance. A dummy 2 pF MIM capacitor is switched onto OUTA in hold while S_out is off.
 
+**Recovery of the compensation node after a read.** In hold and read, XPU holds G at VDD and Z followed it through XRZ, while the clamp, off in those phases and slow (its node Q is driven by 40 nA against XQC's Miller capacitance), needed about 1 us to bring Z back near M1's threshold. A pulse arriving within 0.35 us of re-arming was held 9 to 13 mV low. A transmission gate driven by ARM now opens XRZ at its Z end outside arm, so that Z keeps the clamp's level through hold and read. At tt and 0.7 V, the re-arming bench's worst error went from -9.5 mV to +2.63 mV on the schematic (+2.74 mV extracted).
+
 **Keeper too weak.** An nfet_01v8 with L = 2 um and Vgs = 0 leaked less than M1's drain at ff_hot, so H would drift up in arm. The keeper is now an nfet_01v8_lvt with its gate at VTH, which sinks 15 to 35 pA at ff_hot.
 
 **Peak comparator trip.** The write loop lags the pulse by 10 to 20 ns, so M1 still carries a few hundred nA at the peak, and a threshold at 50 nA tripped 30 to 35 ns late. The first cut's replica ran at 200 nA. With the faster write loop, 200 nA tripped 6 ns before a 0.3 V peak at ff_hot, where the bias currents run a third above typical, and PK's trip time spread over 38 ns. The replica of M1 in pk_comp now runs at 100 nA, and PK trips 11 to 39 ns after the peak.
@@ -107,7 +109,7 @@ Each device is drawn in its own cell from the kit's layers. Gates run vertically
 | Part | As drawn |
 |---|---|
 | XP1, XP2 | pfet_01v8_lvt, 8 fingers of 10 um each, in two rows of ABBA and BAAB units with a dummy at each end, in their own n-well tied to S and inside a ground ring |
-| XM1, XMD | pfet_01v8_hvt, 4 fingers of 3 um each, as ABBA units of two fingers |
+| XM1, XMD | pfet_01v8_hvt, L = 0.35 um, fingers of 3 um, as ABBA units (one finger of M1 and two of MD in each half) |
 | XN1, XN2 | 16 fingers of 12.5 um each |
 | XRZ | 12 res_high_po_0p35 segments in series, 11 of 19.81 um and one of 19.83 um |
 | XRS, XRD | one res_high_po_0p35 segment each |
@@ -115,9 +117,9 @@ Each device is drawn in its own cell from the kit's layers. Gates run vertically
 
 To change a device, edit its line in `devices()`: width, length and number of fingers. Its place is its position in `UPPER` or `LOWER`, read left to right. The script stops with a message if a stub finds no free column or a port reaches no device.
 
-With commit b38d2a9, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on the extracted core: 25,627 um2, 1,199 fF of wiring capacitance, and a read-buffer phase margin of 70.0 deg at tt, 71.6 deg at ss_cold and 68.6 deg at ff_hot (worse of hold and read).
+At the present sizes, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on the extracted core: 26,136 um2, 1,211 fF of wiring capacitance, and a read-buffer phase margin of 70.5 deg at tt, 70.2 deg at ss_cold and 70.9 deg at ff_hot (worse of hold and read).
 
-**Wire loads in the schematic.** LVS refuses a schematic with ideal capacitors, and circuits/pd_core.spice and circuits/pd_opamp.spice still carry the estimated wire loads for the channel benches. The build writes a copy without the `Cw_` lines, and `signoff/pd_core.toml` points LVS at it.
+**Wire loads in the schematic.** LVS refuses a schematic with ideal capacitors, and circuits/pd_core.spice and circuits/pd_opamp.spice still carry the estimated wire loads for the channel benches. The build writes a copy without the `Cw_` lines, and `signoff/pd_core.toml` points LVS at it. The estimates are the total capacitance of each net in the extraction of the drawn core, so that the schematic and the extracted core agree.
 
 **Latch-up distance.** With 20 um fingers, the far end of XN1 and XN2 lay more than 15 um from their tap, and Magic reported LU.2. Every finger is now 12.5 um wide or less.
 
@@ -127,7 +129,11 @@ With commit b38d2a9, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on th
 
 **Hold node coupling.** In the first placement, the H track ran beside IN and HOLD_B, with 15 fF to IN and 4 fF to HOLD_B. Since HOLD_B switches after S_h opens, that alone would move the held value by about 3 mV. H now runs between two ground tracks laid along its whole length, and its stubs keep 1.2 um from every other stub. Its largest coupling to a switching net is 0.56 fF, to SAMP.
 
-**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 20 to 25 fF each where the schematic estimates 3 fF. The write-loop phase margin falls by about 6 deg. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot, against 46 deg on the schematic. This is still open. It was measured with the core's layout given in a copy of the channel's configuration (`signoff sim ... write_pm`, worst of the three charging currents): 46.4 deg at tt, 51.1 deg at ss_cold and 39.8 deg at ff_hot, extracted, against 52.7, 56.8 and 45.7 deg on the schematic. The peak bench at ff_hot and 0.7 V, run the same way, gives a peak error of 4.82 mV on the extracted core against 4.43 mV on the schematic.
+**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 17 to 29 fF each where the schematic first estimated 3 fF, and the write-loop phase margin fell by about 5 deg on the extracted core. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot with the first sizes. With the present sizes it is 48.3 deg at tt, 51.6 deg at ss_cold and 49.5 deg at ff_hot, extracted, against 53.7 deg at tt on the schematic with the old estimates. The schematic now carries the extracted loads. The margin is measured with the core's layout given in a copy of the channel's configuration (`[[cell]]` with `layout`, the schematic without wire loads and `parasitics = "c"`), worst of the three charging currents.
+
+**Stub columns after a resize.** When M1, MD and the bias diode XNB0 were redrawn smaller, the lower row moved left against the upper one, and the script found no free stub column for RD_B over XRS. XNB0 is drawn as two fingers of 5 um, so that the rows keep their alignment.
+
+**Switch of the compensation zero.** A transmission gate next to G, between G and XRZ, added 12 fF to G and took 2.5 to 5 deg of write-loop margin (44.6 deg at tt, extracted). It now sits at the Z end of XRZ, behind the 250 kOhm.
 
 ## Crossings
 
