@@ -16,7 +16,7 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Buffer ringing in hold.** With only the light load on OUTA in hold, the buffer rang and H moved by 20 to 30 mV through the input pair's gate capacitance. A dummy 2 pF MIM capacitor is switched onto OUTA in hold while S_out is off.
 
-**Recovery of the compensation node after a read.** In hold and read, XPU holds G at VDD and Z followed it through XRZ, while the clamp, off in those phases and slow (its node Q is driven by 40 nA against XQC's Miller capacitance), needed about 1 us to bring Z back near M1's threshold. A pulse arriving within 0.35 us of re-arming was held 9 to 13 mV low. A transmission gate driven by ARM now opens XRZ at its Z end outside arm, so that Z keeps the clamp's level through hold and read. At tt and 0.7 V, the re-arming bench's worst error went from -9.5 mV to +2.63 mV on the schematic (+2.74 mV extracted).
+**Recovery of the compensation node after a read.** In hold and read, XPU holds G at VDD and Z followed it through XRZ, while the clamp was off. After re-arming, the clamp, slow because its node Q is driven by 40 nA against XQC's Miller capacitance, needed about 1 us to bring Z back near M1's threshold, and a pulse arriving within 0.35 us of re-arming was held 9 to 13 mV low. A switch that opened XRZ outside arm kept Z from rising, but froze it at the level that the last write had left, below the clamp's. A pulse 0.4 us after the next re-arming was then held 4.4 mV low (re-arming bench, tt, 0.3 V, extracted), and the switch's capacitance on G cost up to 5 deg of write-loop margin. The switch was taken out. The clamp now stays on in every phase (XQS's source goes straight to VSS), so Z sits at its level through hold and read, at the cost of about 3 uA through XRZ in those phases.
 
 **Keeper too weak.** An nfet_01v8 with L = 2 um and Vgs = 0 leaked less than M1's drain at ff_hot, so H would drift up in arm. The keeper is now an nfet_01v8_lvt with its gate at VTH, which sinks 15 to 35 pA at ff_hot.
 
@@ -129,11 +129,9 @@ At the present sizes, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on t
 
 **Hold node coupling.** In the first placement, the H track ran beside IN and HOLD_B, with 15 fF to IN and 4 fF to HOLD_B. Since HOLD_B switches after S_h opens, that alone would move the held value by about 3 mV. H now runs between two ground tracks laid along its whole length, and its stubs keep 1.2 um from every other stub. Its largest coupling to a switching net is 0.56 fF, to SAMP.
 
-**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 17 to 29 fF each where the schematic first estimated 3 fF, and the write-loop phase margin fell by about 5 deg on the extracted core. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot with the first sizes. With the present sizes it is 48.3 deg at tt, 51.6 deg at ss_cold and 49.5 deg at ff_hot, extracted, against 53.7 deg at tt on the schematic with the old estimates. The schematic now carries the extracted loads. The margin is measured with the core's layout given in a copy of the channel's configuration (`[[cell]]` with `layout`, the schematic without wire loads and `parasitics = "c"`), worst of the three charging currents.
+**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 17 to 24 fF each where the schematic first estimated 3 fF, and the write-loop phase margin fell by about 5 deg on the extracted core. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot with the first sizes. With the present sizes it is 48.4 deg at tt, 51.6 deg at ss_cold and 49.6 deg at ff_hot, extracted, always at 0.1 uA of charging current. The schematic now carries the extracted loads. The margin is measured with the core's layout given in a copy of the channel's configuration (a `[[cell]]` with `layout`, the schematic without wire loads and `parasitics = "c"`), worst of the three charging currents.
 
 **Stub columns after a resize.** When M1, MD and the bias diode XNB0 were redrawn smaller, the lower row moved left against the upper one, and the script found no free stub column for RD_B over XRS. XNB0 is drawn as two fingers of 5 um, so that the rows keep their alignment.
-
-**Switch of the compensation zero.** A transmission gate next to G, between G and XRZ, added 12 fF to G and took 2.5 to 5 deg of write-loop margin (44.6 deg at tt, extracted). It now sits at the Z end of XRZ, behind the 250 kOhm.
 
 ## Crossings
 
