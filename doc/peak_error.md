@@ -48,6 +48,18 @@ The peak bench itself (`signoff sim signoff/sahel_peak.toml peak --corner C --at
 
 The error stays within -1.43 to +2.67 mV, inside the ±3 mV margin that leaves room for mismatch and the extracted core. The trip time lies 15.5 ns before to 12.1 ns after its value at tt and 0.5 V (26.8 ns), against a design target of ±12 ns. The early end is ff_hot at 0.3 V and the late end ss_cold at 0.3 V, where the bias currents, and with them the replica current and the speed of the write loop, differ by a factor of 1.7.
 
+## Extracted core
+
+The peak bench run with the drawn core (a copy of the channel's configuration that gives pd_core its `layout`, with `parasitics = "c"`) gives the errors and trip times below, at 200 ns peaking.
+
+| Corner | 0.3 V | 0.5 V | 0.7 V |
+|---|---|---|---|
+| tt | +0.37 mV, +20.8 ns | +1.25 mV, +26.2 ns | +1.74 mV, +27.0 ns |
+| ss_cold | -1.14 mV, +34.0 ns | -0.72 mV, +34.1 ns | +4.70 mV, +31.9 ns |
+| ff_hot | +0.39 mV, +9.4 ns | +1.82 mV, +19.5 ns | +2.52 mV, +21.2 ns |
+
+The 17 to 24 fF of wiring on G, D, OUTA and FB slow the lift of G after the peak, and at ss_cold and 0.7 V the charge added after the peak rises by about 4 mV over the schematic with its first estimates. This corner misses the ±4 mV row and is still open.
+
 ## Gain between the phases
 
 The op-amp's output moves from G in write (0.7 to 1.2 V) to the held value in read, so its finite gain leaves a term that the two phases do not cancel. It is part of the lag and read-buffer columns above. The estimate below is the input-referred offset of the unloaded op-amp at G (just before SAMP falls) minus the offset at the read value, from a DC sweep at each corner.
