@@ -117,7 +117,7 @@ Each device is drawn in its own cell from the kit's layers. Gates run vertically
 
 To change a device, edit its line in `devices()`: width, length and number of fingers. Its place is its position in `UPPER` or `LOWER`, read left to right. The script stops with a message if a stub finds no free column or a port reaches no device.
 
-At the present sizes, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on the extracted core: 26,136 um2, 1,211 fF of wiring capacitance, and a read-buffer phase margin of 70.5 deg at tt, 70.2 deg at ss_cold and 70.9 deg at ff_hot (worse of hold and read).
+With commit 466c055, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on the extracted core: 25,123 um2, 1,171 fF of wiring capacitance, and a read-buffer phase margin of 70.6 deg at tt, 70.2 deg at ss_cold and 71.0 deg at ff_hot (worse of hold and read).
 
 **Wire loads in the schematic.** LVS refuses a schematic with ideal capacitors, and circuits/pd_core.spice and circuits/pd_opamp.spice still carry the estimated wire loads for the channel benches. The build writes a copy without the `Cw_` lines, and `signoff/pd_core.toml` points LVS at it. The estimates are the total capacitance of each net in the extraction of the drawn core, so that the schematic and the extracted core agree.
 
