@@ -129,7 +129,7 @@ With commit 466c055, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on th
 
 **Hold node coupling.** In the first placement, the H track ran beside IN and HOLD_B, with 15 fF to IN and 4 fF to HOLD_B. Since HOLD_B switches after S_h opens, that alone would move the held value by about 3 mV. H now runs between two ground tracks laid along its whole length, and its stubs keep 1.2 um from every other stub. Its largest coupling to a switching net is 0.56 fF, to SAMP.
 
-**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 17 to 24 fF each where the schematic first estimated 3 fF, and the write-loop phase margin fell by about 5 deg on the extracted core. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot with the first sizes. With the present sizes it is 48.4 deg at tt, 51.6 deg at ss_cold and 49.6 deg at ff_hot, extracted, always at 0.1 uA of charging current. The schematic now carries the extracted loads. The margin is measured with the core's layout given in a copy of the channel's configuration (a `[[cell]]` with `layout`, the schematic without wire loads and `parasitics = "c"`), worst of the three charging currents.
+**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 17 to 24 fF each where the schematic first estimated 3 fF, and the write-loop phase margin fell by about 5 deg on the extracted core. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot with the first sizes. With the present sizes it is 48.4 deg at tt, 51.6 deg at ss_cold and 49.6 deg at ff_hot, extracted, always at 0.1 uA of charging current. The schematic now carries the extracted loads and gives 48.4 deg at tt and 49.5 deg at ff_hot. The margin is measured with the core's layout given in a copy of the channel's configuration (a `[[cell]]` with `layout`, the schematic without wire loads and `parasitics = "c"`), worst of the three charging currents.
 
 **Stub columns after a resize.** When M1, MD and the bias diode XNB0 were redrawn smaller, the lower row moved left against the upper one, and the script found no free stub column for RD_B over XRS. XNB0 is drawn as two fingers of 5 um, so that the rows keep their alignment.
 

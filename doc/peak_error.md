@@ -58,7 +58,7 @@ The peak bench run with the drawn core (a copy of the channel's configuration th
 | ss_cold | -1.14 mV, +34.0 ns | -0.72 mV, +34.1 ns | +4.70 mV, +31.9 ns |
 | ff_hot | +0.39 mV, +9.4 ns | +1.82 mV, +19.5 ns | +2.52 mV, +21.2 ns |
 
-The 17 to 24 fF of wiring on G, D, OUTA and FB slow the lift of G after the peak, and at ss_cold and 0.7 V the charge added after the peak rises by about 4 mV over the schematic with its first estimates. This corner misses the ±4 mV row and is still open.
+The 17 to 24 fF of wiring on G, D, OUTA and FB slow the lift of G after the peak, and at ss_cold and 0.7 V the charge added after the peak rises by about 4 mV over the schematic with its first estimates. The schematic with the extracted wire loads gives +3.22 mV there, so ground loads account for most of the shift and the coupling between nets for the rest. This corner misses the ±4 mV row on the extracted core (the re-arming bench agrees, at +4.5 to +4.9 mV for every event) and is still open. One peak run on the extracted core takes 19 s of CPU at tt.
 
 ## Gain between the phases
 
