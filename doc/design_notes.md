@@ -6,7 +6,7 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Open-loop gain near 60 dB at OUTA = 0.3 V.** The weak-inversion sink and its cascode each need about 0.15 V, and their output resistance rises only slowly with drain voltage, so neither longer channels nor another split of the 0.3 V reached 66 dB. Doubling the op-amp current for the write loop (below) lowered it further, to 57.9 dB at tt and 47.0 dB at ff_hot. The input-referred shift between the write level of G and a 0.3 V read is 0.30 mV at tt and 0.65 mV at ff_hot, where the gain also falls near the top of the swing (G at 1.2 V). This misses the 0.5 mV budget at ff_hot and is still open. Restoring the current density of the cascode bias diodes (XNB2, XPB3), or a gain-boosted output cascode, is the likely fix.
 
-**Write loop starting from the rail.** In arm, H sits at VTH above the baseline, so OUTA is at the top rail. With 8 pF of compensation, G took 300 ns to reach M1's threshold and a 0.3 V peak was missed by 19 mV. A clamp on the compensation node, referenced to a replica of M1, now holds it near M1's threshold in reset and arm.
+**Write loop starting from the rail.** In arm, H sits at VTH above the baseline, so OUTA is at the top rail. With 8 pF of compensation, G took 300 ns to reach M1's threshold and a 0.3 V peak was missed by 19 mV. A clamp on the compensation node, referenced to a replica of M1, now holds it near M1's threshold.
 
 **Loop gain following M1's transconductance.** M1's gm spans about 100 times from 0.1 to 10 uA, and RC compensation that held 45 degrees at every current needed 8 pF or more, which G could not slew. A diode copy of M1 on G mirrors the op-amp current into M1 and caps the loop gain at high current, so 250 kOhm and 1.2 pF now give 53 degrees at tt.
 
