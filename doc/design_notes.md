@@ -6,7 +6,7 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Open-loop gain near 60 dB at OUTA = 0.3 V.** The weak-inversion sink and its cascode each need about 0.15 V, and their output resistance rises only slowly with drain voltage, so neither longer channels nor another split of the 0.3 V reached 66 dB. Doubling the op-amp current for the write loop (below) lowered it further, to 57.9 dB at tt and 47.0 dB at ff_hot. The input-referred shift between the write level of G and a 0.3 V read is 0.30 mV at tt and 0.65 mV at ff_hot, where the gain also falls near the top of the swing (G at 1.2 V). This misses the 0.5 mV budget at ff_hot and is still open. Restoring the current density of the cascode bias diodes (XNB2, XPB3), or a gain-boosted output cascode, is the likely fix.
 
-**Write loop starting from the rail.** In arm, H sits at VTH above the baseline, so OUTA is at the top rail. With 8 pF of compensation, G took 300 ns to reach M1's threshold and a 0.3 V peak was missed by 19 mV. A clamp on the compensation node, referenced to a replica of M1, now holds it near M1's threshold in reset and arm.
+**Write loop starting from the rail.** In arm, H sits at VTH above the baseline, so OUTA is at the top rail. With 8 pF of compensation, G took 300 ns to reach M1's threshold and a 0.3 V peak was missed by 19 mV. A clamp on the compensation node, referenced to a replica of M1, now holds it near M1's threshold.
 
 **Loop gain following M1's transconductance.** M1's gm spans about 100 times from 0.1 to 10 uA, and RC compensation that held 45 degrees at every current needed 8 pF or more, which G could not slew. A diode copy of M1 on G mirrors the op-amp current into M1 and caps the loop gain at high current, so 250 kOhm and 1.2 pF now give 53 degrees at tt.
 
@@ -15,6 +15,8 @@ Each note is a design failure met while the first cut was built at the typical c
 **Charge added after the peak.** H overshot the peak by up to 16 mV (ss_cold, 0.7 V) before PK tripped, and more at 0.7 V than at 0.3 V. The series R and C from G to VDD keeps the gate drive of the rising edge, so to lift G by about 0.2 V and stop M1, the op-amp must also drive that step through the 250 kOhm. That takes an input error of several millivolts, during which M1 keeps charging H. A 100 kOhm resistor, tried for more margin at 0.1 uA, made it worse (+6.9 mV at tt, 0.7 V). The fix is more op-amp gm for the same step (see the tail above) and less capacitance on G, from M1 at W = 6 um and L = 0.35 um instead of 12 um and 0.5 um. The replica in pk_comp and the clamp device follow M1. The error now spans -1.43 to +2.67 mV over the three corners and amplitudes (peak bench, schematic).
 
 **Buffer ringing in hold.** With only the light load on OUTA in hold, the buffer rang and H moved by 20 to 30 mV through the input pair's gate capacitance. A dummy 2 pF MIM capacitor is switched onto OUTA in hold while S_out is off.
+
+**Recovery of the compensation node after a read.** In hold and read, XPU holds G at VDD and Z followed it through XRZ, while the clamp was off. After re-arming, the clamp, slow because its node Q is driven by 40 nA against XQC's Miller capacitance, needed about 1 us to bring Z back near M1's threshold, and a pulse arriving within 0.35 us of re-arming was held 9 to 13 mV low. A switch that opened XRZ outside arm kept Z from rising, but froze it at the level that the last write had left, below the clamp's. A pulse 0.4 us after the next re-arming was then held 4.4 mV low (re-arming bench, tt, 0.3 V, extracted), and the switch's capacitance on G cost up to 5 deg of write-loop margin. The switch was taken out. The clamp now stays on in every phase (XQS's source goes straight to VSS), so Z sits at its level through hold and read, at the cost of about 3 uA through XRZ in those phases.
 
 **Keeper too weak.** An nfet_01v8 with L = 2 um and Vgs = 0 leaked less than M1's drain at ff_hot, so H would drift up in arm. The keeper is now an nfet_01v8_lvt with its gate at VTH, which sinks 15 to 35 pA at ff_hot.
 
@@ -110,7 +112,7 @@ Each device is drawn in its own cell from the kit's layers. Gates run vertically
 | Part | As drawn |
 |---|---|
 | XP1, XP2 | pfet_01v8_lvt, 8 fingers of 10 um each, in two rows of ABBA and BAAB units with a dummy at each end, in their own n-well tied to S and inside a ground ring |
-| XM1, XMD | pfet_01v8_hvt, 4 fingers of 3 um each, as ABBA units of two fingers |
+| XM1, XMD | pfet_01v8_hvt, L = 0.35 um, fingers of 3 um, as ABBA units (one finger of M1 and two of MD in each half) |
 | XN1, XN2 | 16 fingers of 12.5 um each |
 | XRZ | 12 res_high_po_0p35 segments in series, 11 of 19.81 um and one of 19.83 um |
 | XRS, XRD | one res_high_po_0p35 segment each |
@@ -118,9 +120,9 @@ Each device is drawn in its own cell from the kit's layers. Gates run vertically
 
 To change a device, edit its line in `devices()`: width, length and number of fingers. Its place is its position in `UPPER` or `LOWER`, read left to right. The script stops with a message if a stub finds no free column or a port reaches no device.
 
-With commit b38d2a9, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on the extracted core: 25,627 um2, 1,199 fF of wiring capacitance, and a read-buffer phase margin of 70.0 deg at tt, 71.6 deg at ss_cold and 68.6 deg at ff_hot (worse of hold and read).
+With commit 466c055, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on the extracted core: 25,123 um2, 1,171 fF of wiring capacitance, and a read-buffer phase margin of 70.6 deg at tt, 70.2 deg at ss_cold and 71.0 deg at ff_hot (worse of hold and read).
 
-**Wire loads in the schematic.** LVS refuses a schematic with ideal capacitors, and circuits/pd_core.spice and circuits/pd_opamp.spice still carry the estimated wire loads for the channel benches. The build writes a copy without the `Cw_` lines, and `signoff/pd_core.toml` points LVS at it.
+**Wire loads in the schematic.** LVS refuses a schematic with ideal capacitors, and circuits/pd_core.spice and circuits/pd_opamp.spice still carry the estimated wire loads for the channel benches. The build writes a copy without the `Cw_` lines, and `signoff/pd_core.toml` points LVS at it. The estimates are the total capacitance of each net in the extraction of the drawn core, so that the schematic and the extracted core agree.
 
 **Latch-up distance.** With 20 um fingers, the far end of XN1 and XN2 lay more than 15 um from their tap, and Magic reported LU.2. Every finger is now 12.5 um wide or less.
 
@@ -130,7 +132,9 @@ With commit b38d2a9, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on th
 
 **Hold node coupling.** In the first placement, the H track ran beside IN and HOLD_B, with 15 fF to IN and 4 fF to HOLD_B. Since HOLD_B switches after S_h opens, that alone would move the held value by about 3 mV. H now runs between two ground tracks laid along its whole length, and its stubs keep 1.2 um from every other stub. Its largest coupling to a switching net is 0.56 fF, to SAMP.
 
-**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 20 to 25 fF each where the schematic estimates 3 fF. The write-loop phase margin falls by about 6 deg. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot, against 46 deg on the schematic. This is still open. It was measured with the core's layout given in a copy of the channel's configuration (`signoff sim ... write_pm`, worst of the three charging currents): 46.4 deg at tt, 51.1 deg at ss_cold and 39.8 deg at ff_hot, extracted, against 52.7, 56.8 and 45.7 deg on the schematic. The peak bench at ff_hot and 0.7 V, run the same way, gives a peak error of 4.82 mV on the extracted core against 4.43 mV on the schematic.
+**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 17 to 24 fF each where the schematic first estimated 3 fF, and the write-loop phase margin fell by about 5 deg on the extracted core. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot with the first sizes. With the present sizes it is 48.4 deg at tt, 51.6 deg at ss_cold and 49.6 deg at ff_hot, extracted, always at 0.1 uA of charging current. The schematic now carries the extracted loads and gives 48.4 deg at tt and 49.5 deg at ff_hot. The margin is measured with the core's layout given in a copy of the channel's configuration (a `[[cell]]` with `layout`, the schematic without wire loads and `parasitics = "c"`), worst of the three charging currents.
+
+**Stub columns after a resize.** When M1, MD and the bias diode XNB0 were redrawn smaller, the lower row moved left against the upper one, and the script found no free stub column for RD_B over XRS. XNB0 is drawn as two fingers of 5 um, so that the rows keep their alignment.
 
 ## Crossings
 
