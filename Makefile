@@ -27,11 +27,10 @@ generated:
 	$(PYTHON) tools/make_rearm.py
 	git diff --exit-code -- benches/crrc2_pulse.inc benches/burst_stimulus.inc benches/rearm_stimulus.inc
 
-# draw the core, and write its schematic without the estimated wire loads
+# draw the core
 layout:
 	@mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/pd_core.py build/layout/pd_core.gds
-	sed '/^Cw_/d' circuits/pd_core.spice circuits/pd_opamp.spice > build/layout/pd_core.spice
 
 # the main job: the whole channel at typical
 channel: build

@@ -65,14 +65,4 @@ XSD2 DUM1 RD_B DUM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XCD1 DUM VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36                                              ; read load stand-in while S_out is open
 XCD2 DUM VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
-* Wire loads, from the extraction of the drawn core
-Cw_inn INN VSS 62f
-Cw_g G VSS 23f
-Cw_d D VSS 20f
-Cw_h H VSS 146f
-Cw_outa OUTA VSS 21f
-Cw_fb FB VSS 17f
-Cw_pdout PDOUT VSS 8f
-Cw_in IN VSS 10f
-Cw_z Z VSS 72f
 .ends pd_core_body

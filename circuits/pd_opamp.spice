@@ -28,10 +28,4 @@ XP6 P2 O1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10
 XP7 O1 VCP P1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP8 OUT VCP P2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Wire loads, from the extraction of the drawn core
-Cw_s S VSS 106f
-Cw_f1 F1 VSS 67f
-Cw_f2 F2 VSS 74f
-Cw_o1 O1 VSS 20f
-Cw_out OUT VSS 3f
 .ends pd_opamp
