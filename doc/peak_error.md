@@ -67,14 +67,16 @@ The op-amp's output moves from G in write (0.7 to 1.2 V) to the held value in re
 | Corner | Peak | G in write | First cut | Present design |
 |---|---|---|---|---|
 | tt | 0.3 V | 0.97 V | +0.35 mV | +0.30 mV |
-| tt | 0.7 V | 1.00 V | +0.11 mV | not run |
-| ss_cold | 0.3 V | 0.77 V | +0.29 mV | not run |
-| ss_cold | 0.7 V | 0.79 V | +0.03 mV | not run |
+| tt | 0.7 V | 1.00 V | +0.11 mV | +0.11 mV |
+| ss_cold | 0.3 V | 0.77 V | +0.29 mV | +0.23 mV |
+| ss_cold | 0.7 V | 0.79 V | +0.03 mV | +0.04 mV |
 | ff_hot | 0.3 V | 1.20 V | +0.48 mV | +0.65 mV |
-| ff_hot | 0.7 V | 1.22 V | +0.20 mV | not run |
+| ff_hot | 0.7 V | 1.22 V | +0.20 mV | +0.42 mV |
 
 The column of G gives the present design. The open-loop gain at OUTA = 0.3 V (read_pm) is 57.9 dB at tt, 61.7 dB at ss_cold and 47.0 dB at ff_hot, against the 66 dB target, and the term misses its 0.5 mV budget at ff_hot and 0.3 V. The op-amp's doubled current lowered the gain at both ends of the swing. The two weak diodes that bias the cascodes (XNB2, XPB3) now carry twice their first-cut current, and restoring their current density is the first thing to try.
 
 ## Mismatch and stretch figures
 
-The mismatch run (peak_sigma, 30 seeds at tt and 0.5 V) and the 50 ns figures follow.
+Over 30 mismatch seeds at tt and 0.5 V (`signoff sim signoff/sahel_peak.toml peak --corner tt --at amp=0.5 --samples 30`, schematic), the peak error has a mean of +1.17 mV and a standard deviation of 0.29 mV (from +0.27 to +1.66 mV), against the specification's 1.5 mV. The trip time has a standard deviation of 2.5 ns.
+
+With 50 ns peaking, the same run gives -11.66 mV at tt and 0.5 V, against the stretch row's ±6 mV. The loop still lags a pulse this fast. The 50 ns figures at 0.7 V and at the other corners, and the 30-seed statistics at 0.3 and 0.7 V, have not been run for the present design.
