@@ -73,6 +73,12 @@ The two plots below come from the same run, on the schematic: the channel bench 
 
 ![Peak error against the peak at each corner](doc/img/peak_error.png)
 
+## Layout
+
+The peak-detector core (pd_opamp and pd_core_body) is drawn by `layout/pd_core.py`, a short klayout.db script that `make` runs into `build/layout/pd_core.gds`. It measures 300.9 by 83.5 um (25,123 um2). The input pair is common-centroid in two cross-coupled rows with dummies at the ends, in its own n-well tied to its source inside a ground ring. M1 and its diode copy are interleaved, the capacitors are MIM and the resistors high_po segments. H runs between two ground tracks. Every bench that holds pd_core simulates the extracted layout (capacitance only), and `signoff/pd_core.toml` checks DRC in KLayout and Magic, LVS and the read-phase margin of the core alone. `tools/layout_png.py` draws the picture below with the kit's layer colours.
+
+![pd_core layout](doc/img/pd_core_layout.png)
+
 ## Ports
 
 | Port | Type | Value |
@@ -109,12 +115,12 @@ The time of occurrence is the rise of RREQ minus TACOUT / (0.5 V/us) minus a fix
 
 ## Building and testing
 
-The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this machine, which judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items, `signoff/pending`.
+The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with numpy, scipy, matplotlib and pytest, KLayout's Python module (`klayout.db`, taken from `$PYTHON_EXE` when it is set) for the layout script, Magic and netgen for the checks of the drawn core, and `signoff`, the sign-off command of this machine, which judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic and runs the whole channel at typical: calibration, one pulse, its held amplitude and time stamp |
-| `make test` | builds everything, runs the tests of the measurement code, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | builds the logic, draws the core and runs the whole channel at typical: calibration, one pulse, its held amplitude and time stamp |
+| `make test` | builds everything, runs the tests of the measurement code, runs `signoff run` on every configuration in `signoff/` (`sahel_peak.toml` for the channel, `pd_core.toml` for the drawn core), and prints `signoff/pending` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (for example slow, hot and at low supply), outside CI, and writes the results page `doc/crossings.md` |
 | `signoff sim signoff/sahel_peak.toml BENCH --corner tt` | runs one bench at one corner |
 
@@ -122,4 +128,4 @@ The testbenches are plain ngspice decks in `benches/`. Their figures are compute
 
 ## Open items
 
-This first cut works at the typical corner. The rows and parts that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints. Among them are the peak error at the slow and fast corners, the Verilog-A model, the logic's own bench and flow, the layout of pd_core and the planted faults. The doc folder holds the design review, the design notes (each failure met, with its cause and fix) and the CPU time of the benches.
+The rows and parts that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints. On the extracted core the peak error at ss_cold and 0.7 V (+4.70 mV) and the re-arming events there miss the specification's 4 mV. The Verilog-A model, the logic's own bench, reset test and flow, the linearity bench, and the planted faults of the model and the logic are not built yet. A start-up aid for the reference, which would bring the reset minimum from 10 us to 3 us, is still open. The doc folder holds the design review, the design notes (each failure met, with its cause and fix), the peak error broken down by source, the crossings of the ranges and the CPU time of the benches.

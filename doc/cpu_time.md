@@ -1,29 +1,33 @@
 # CPU time of the benches
 
-Each run uses one ngspice thread. The times below are the CPU time of single runs in the `signoff run` of `make test` on a clean clone (gear integration, default solver, device bypass), read from the process table while eight runs shared the machine's 8 cores, so they are approximate.
+Each run uses one ngspice thread in its own folder, with gear integration, the default solver, device bypass and reltol = 1e-4. Every deck ends by printing the CPU time of its own ngspice process (`tools/ngspice_cpu.py`), and `tools/cpu_table.py build/signoff` collects those lines into the table below.
 
-| Bench | Corner | Sim time | CPU a run | Budget | Runs in `signoff run` |
-|---|---|---|---|---|---|
-| startup | tt | 12 us | 1.5 s | 30 s | 3 |
-| read_pm | tt | AC | 3 s | 10 s | 3 |
-| write_pm | tt | AC | 6 s | 10 s | 3 |
-| iref_step | tt | 9 us | 40 to 64 s | 60 s | 3 |
-| peak | tt, ss_cold, ff_hot | 2.4 us | 1 to 1.5 min | 30 s | 48 (9 corners and amplitudes, 30 mismatch seeds, 9 at 50 ns peaking) |
-| droop | ff_hot | 12.8 us | about 6 min | 30 s | 2 |
-| cal | tt | 15 us | about 5 min | 90 s | 10 mismatch seeds |
-| channel | tt, ss_cold, ff_hot | 24.6 us | about 45 min | 4 min | 3 |
-| burst | tt | 35.9 us | about 68 min | 6 min | 1 |
+The budget is 150 CPU minutes for the whole `make test`, no single run over 20 CPU minutes, and `make` (the channel at tt) within 10 minutes.
 
-The whole `make test` took 87 minutes on 8 cores (its `signoff run`, 85 minutes), against the 30 minutes aimed at, because the burst run alone takes over an hour.
+## Clean-clone run
 
-The peak, droop, cal, channel and burst benches miss their CPU budgets, and the open item `cpu_budget` stands for them. Every device is evaluated at every time point, and the 60 kit cells of chan_ctrl hold about 560 of the channel's 900 transistors. Each edge of the 10 MHz clock costs about 40 time points at reltol = 1e-4 (about 20 at 1e-3). Measured on 3 us of the channel after reset release at tt, with trapezoidal integration:
+CI_TABLE
 
-| Setting | CPU for 3 us |
-|---|---|
-| reltol = 1e-4 | 455 s |
-| reltol = 1e-4, KLU | 225 s |
-| reltol = 1e-4, KLU, bypass, vntol = 1e-5, abstol = 1e-10 | 155 s |
-| reltol = 1e-3 | 212 s |
-| reltol = 1e-3, chan_ctrl removed | 60 s |
+## Profile of the channel deck
 
-A looser reltol is not used, because at 1e-3 the calibration latch and the FOUND flip-flop are stepped over and decide wrongly. KLU is not used either: at ff_hot it let the internal nodes of the kit flip-flops ring with steps near 20 ps, so 53 ns of the peak bench took 4 minutes instead of 6 s.
+The channel deck at tt was cut to its first 6 us (the supply ramp of 2 us, 1 us of reset, then 3 us of calibration with the clock running) and run alone in ngspice with `rusage all`, once for each candidate change. The runs shared the machine with other simulations, so the CPU times carry a few percent of noise; the counts of time points do not. Rows marked probe remove a part only to see what it costs, and are not designs.
+
+| Change | Accepted points | Rejected points | Iterations | CPU |
+|---|---|---|---|---|
+| first cut: six kit flip-flops of the controller on CLK | 13953 | 5094 | 64709 | 477 s |
+| clocked control in `sahel_logic` through d_cosim | 12716 | 4784 | 58493 | 253 s |
+| the same with KLU | 12706 | 4719 | 58275 | 216 s |
+| probe: delay cells of chan_ctrl replaced by wires | 12626 | 4650 | 57668 | 169 s |
+| probe: output buffers of chan_ctrl replaced by wires | 12594 | 4582 | 57370 | 199 s |
+| probe: flip-flops of chan_ctrl removed | 12590 | 4657 | 57569 | 197 s |
+| probe: chan_ctrl removed | 9387 | 3454 | 42368 | 63 s |
+| lean chan_ctrl: RC steps, gates drive the switches | 12566 | 4615 | 57616 | 141 s |
+| the same with KLU | 12582 | 4653 | 57934 | 117 s |
+| lean chan_ctrl, latch clock gated to the comparison cycle | 11854 | 4348 | 54235 | 108 s |
+| probe: the reference's clock stopped as well | 6833 | 2428 | 29940 | 78 s |
+
+Each clock edge takes 100 to 130 time points within about 1.3 ns, with steps of 5 to 10 ps, while the kit cells on the clock switch one after the other. Idle devices cost too, because every device is loaded at every time point, so the controller was cut in transistors as well as in clocked cells.
+
+The levers were taken in this order: the clocked control moved into the logic, the lean chan_ctrl, the calibration latch clocked only in the comparison cycle of a trial, and the reference's phase generator cut from seven kit cells to four. KLU was measured on the whole channel deck at tt and gained nothing there (12.1 against 11.0 CPU minutes), so the default solver stays. ngspice cuts its truncation tolerance from 7 to 1 in every deck that holds an XSPICE device; its option xtrtol would undo that, but it moved the calibrated slope of the cal bench by 0.12 %, so it is not used.
+
+The reset minimum of 10 us sets a third of the channel deck's cost, because the clock runs through it. A start-up aid for the reference that brings the minimum to 3 us is still an open item, and with it `make` would come well inside its 10 minutes.
