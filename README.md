@@ -38,36 +38,48 @@ sahel_logic = sahel_cal (CLK, RST_N, CMP --> TRIM[4:0], CAL, CAL_RUN, CAL_RST, D
 
 ## Results
 
-The table below is the one that `signoff run signoff/sahel_peak.toml`, run by `make test` on a clean clone of commit 7d54fd1 on 2026-12-20, left in `build/signoff/sahel_peak/spec/table.md`. Every figure comes from the schematic, that is transistors with junction areas and estimated wire loads; no layout is drawn or extracted yet. A row that is missed stands in `signoff/pending` with its reason, and a stretch row gates nothing.
+The table below is the one that `signoff run signoff/sahel_peak.toml`, run by `make test` (`.ci/run`) on a clean clone of commit d19a04c on 2026-12-21, left in `build/signoff/sahel_peak/spec/table.md`, with a column added for the source of each figure. Every bench that holds pd_core simulated its extracted layout (capacitance only) with the other blocks as transistors with junction areas and estimated wire loads, and the other benches simulated the schematic. signoff's status reads "on the schematic" for every row because the other blocks are not drawn. The same run ended `signoff run signoff/pd_core.toml` in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and the read-phase margin of the core alone 70.6, 70.2 and 71.0 degrees at tt, ss_cold and ff_hot. A row that is missed stands in `signoff/pending` with its reason, and a stretch row gates nothing.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Peak error, 200 ns CR-RC2 pulse through 1 kOhm, read phase into 2 pF, untrimmed | at least -4, at most 4 | 4.4263 | mV | ff_hot amp=0.7 | -3.0641 | 4.4263 | missed on the schematic |
-| Peak error under mismatch, 0.5 V peak, 30 seeds at typical | at most 1.5 | 0.32736 | mV | tt, sigma of 30 samples | 0.32736 | 0.32736 | met on the schematic |
-| Droop of the held peak over a 10 us hold, 85 C, fast corner | at least -0.5, at most 0.5 | 0.068485 | mV | ff_hot amp=0.7 | 0.05994 | 0.068485 | met on the schematic |
-| Read-phase buffer phase margin into 2 pF | at least 55 | 70.326 | deg | ff_hot | 70.326 | 73.518 | met on the schematic |
-| Write-loop phase margin (op-amp, charging device, hold capacitor) at 0.1 uA, 1 uA and 10 uA charging current | at least 45 | 45.672 | deg | ff_hot | 45.672 | 56.845 | met on the schematic |
-| Ramp slope after calibration, error from 0.5 V/us, whole channel on transistors | at least -2, at most 2 | 0.9167 | % | ff_hot | -0.10695 | 0.9167 | met on the schematic |
-| Ramp slope after calibration under mismatch, reference, TAC and calibration logic, 10 seeds at typical | at least -2, at most 2 | 1.0886 | % | tt sample 3 | -0.65724 | 1.0886 | met on the schematic |
-| Clock cycles from reset release to calibration done | at most 100 | 92 | cycles | tt | 92 | 92 | met on the schematic |
-| Ramp slope error before calibration (mid trim code), printed only | no limit | -7.84 | % | tt | -10.162 | -7.84 | measured on the schematic (stretch) |
-| Whole channel, one pulse after calibration: held amplitude error | at least -4, at most 4 | 2.9198 | mV | ff_hot | -1.4253 | 2.9198 | met on the schematic |
-| Whole channel, one pulse after calibration: time-of-occurrence error at 1 us from peak to read request | at least -50, at most 50 | -42.656 | ns | ss_cold | -42.656 | -9.1866 | met on the schematic |
-| Whole channel, burst of pulses at typical: held amplitude error of every pulse | at least -4, at most 4 | 3.9043 | mV | tt | -0.07991 | 3.9043 | met on the schematic |
-| Whole channel, burst of pulses at typical: time-of-occurrence error of every pulse | at least -50, at most 50 | -29.506 | ns | tt | -29.506 | -14.745 | met on the schematic |
-| Supply current of the whole channel, averaged over a pulse cycle with the clock running | at most 300 | 70 | uA | tt | 70 | 70 | met on the schematic |
-| Bias generator start-up: settling after a 10 us supply ramp | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Switched-capacitor reference loop: overshoot of its output current after a load step | at most 20 | 2.5416 | % | ss_cold | 0.17978 | 2.5416 | met on the schematic |
-| Verilog-A model against transistors on peak error, 0.5 V peak | at least -1, at most 1 |  | mV |  |  |  | not measured |
-| Self-checking bench of the calibration logic against the model, through d_cosim | at most 0 |  | failures |  |  |  | not measured |
-| Reset test in Icarus: outputs left unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| Calibration logic through the stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
-| Setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Peak error at 50 ns peaking | at least -6, at most 6 | -169.42 | mV | ss_cold amp=0.7 tpk=5e-08 | -169.42 | 14.566 | missed on the schematic (stretch) |
-| Amplitude INL over 0.3 to 0.7 V at typical | at most 1 |  | mV |  |  |  | not measured (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Peak error, 200 ns CR-RC2 pulse through 1 kOhm, read phase into 2 pF, untrimmed | at least -4, at most 4 | 4.6953 | mV | ss_cold amp=0.7 | -1.1408 | 4.6953 | missed on the schematic | extracted pd_core, other blocks schematic |
+| Peak error under mismatch, 0.5 V peak, 30 seeds at typical | at most 1.5 | 0.30083 | mV | tt, sigma of 30 samples | 0.30083 | 0.30083 | met on the schematic | extracted pd_core, other blocks schematic |
+| Droop of the held peak over a 10 us hold, 85 C, fast corner | at least -0.5, at most 0.5 | 0.10009 | mV | ff_hot amp=0.3 | 0.032427 | 0.10009 | met on the schematic | extracted pd_core, other blocks schematic |
+| Read-phase buffer phase margin into 2 pF | at least 55 | 70.279 | deg | ss_cold | 70.279 | 71.632 | met on the schematic | extracted pd_core, other blocks schematic |
+| Write-loop phase margin (op-amp, charging device, hold capacitor) at 0.1 uA, 1 uA and 10 uA charging current | at least 45 | 48.389 | deg | tt | 48.389 | 51.635 | met on the schematic | extracted pd_core, other blocks schematic |
+| Ramp slope after calibration, error from 0.5 V/us, whole channel on transistors | at least -2, at most 2 | 1.2125 | % | tt | 0.010917 | 1.2125 | met on the schematic | extracted pd_core, other blocks schematic |
+| Ramp slope after calibration under mismatch, reference, TAC and calibration logic, 10 seeds at typical | at least -2, at most 2 | 0.50849 | % | tt sample 6 | -0.47848 | 0.50849 | met on the schematic | schematic |
+| Clock cycles from reset release to calibration done | at most 100 | 92 | cycles | tt | 92 | 92 | met on the schematic | extracted pd_core, other blocks schematic |
+| Ramp slope error before calibration (mid trim code), printed only | no limit | -8.0426 | % | tt | -10.212 | -8.0426 | measured on the schematic (stretch) | extracted pd_core, other blocks schematic |
+| Whole channel, one pulse after calibration: held amplitude error | at least -4, at most 4 | 1.8835 | mV | ff_hot | -0.62611 | 1.8835 | met on the schematic | extracted pd_core, other blocks schematic |
+| Whole channel, one pulse after calibration: time-of-occurrence error at 1 us from peak to read request | at least -50, at most 50 | 14.661 | ns | ff_hot | -8.3052 | 14.661 | met on the schematic | extracted pd_core, other blocks schematic |
+| Whole channel, burst of pulses at typical: held amplitude error of every pulse | at least -4, at most 4 | 1.7486 | mV | tt | 0.30185 | 1.7486 | met on the schematic | extracted pd_core, other blocks schematic |
+| Whole channel, burst of pulses at typical: time-of-occurrence error of every pulse | at least -50, at most 50 | 9.4998 | ns | tt | 4.7271 | 9.4998 | met on the schematic | extracted pd_core, other blocks schematic |
+| Supply current of the whole channel, averaged over a pulse cycle with the clock running | at most 300 | 116.75 | uA | tt | 116.75 | 116.75 | met on the schematic | extracted pd_core, other blocks schematic |
+| Bias generator start-up: settling after a 10 us supply ramp | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic | schematic |
+| Switched-capacitor reference loop: overshoot of its output current after a load step | at most 20 | 2.6317 | % | ss_cold | 0.14302 | 2.6317 | met on the schematic | schematic |
+| Verilog-A model against transistors on peak error, 0.5 V peak | at least -1, at most 1 |  | mV |  |  |  | not measured |  |
+| Self-checking bench of the calibration logic against the model, through d_cosim | at most 0 |  | failures |  |  |  | not measured |  |
+| Reset test in Icarus: outputs left unknown after reset | at most 0 |  | outputs |  |  |  | not measured |  |
+| Calibration logic through the stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |  |
+| Setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Peak error at 50 ns peaking | at least -6, at most 6 | -84.415 | mV | ss_cold amp=0.7 tpk=5e-08 | -84.415 | 2.4954 | missed on the schematic (stretch) | extracted pd_core, other blocks schematic |
+| Amplitude INL over 0.3 to 0.7 V at typical | at most 1 |  | mV |  |  |  | not measured (stretch) |  |
+| Test pulses across re-arming, 0.3 and 0.7 V: false events | at most 0 | 0 | events | tt amp=0.3 | 0 | 0 | met on the schematic | extracted pd_core, other blocks schematic |
+| Test pulses across re-arming, 0.3 and 0.7 V: worst held amplitude error of the events kept | at least -4, at most 4 | 4.8535 | mV | ss_cold amp=0.7 | -1.1683 | 4.8535 | missed on the schematic | extracted pd_core, other blocks schematic |
+| Read request 50 ns before a 0.7 V peak, and one shorter than a clock period: false events | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic | extracted pd_core, other blocks schematic |
+| Read request 50 ns before a 0.7 V peak, and one shorter than a clock period: events lost or left unread | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic | extracted pd_core, other blocks schematic |
 
-The two plots below come from the same run, on the schematic: the channel bench at tt (power-up, calibration, one 0.5 V pulse read 1 us after its peak), and the peak error of the peak bench at each corner. `tools/plots.py` draws them from the run's folder.
+The time error grows with the delay from the peak to the read request, because the residual slope error scales with it. From the channel rows of the same run (time error at 1 us plus the slope error times the rest of the delay, extracted pd_core):
+
+| Corner | Slope error | Time error, read at 0.4 us | at 1 us | at 2.4 us (end of the TACOUT range) |
+|---|---|---|---|---|
+| tt | +1.21 % | +3.7 ns | +11.0 ns | +27.9 ns |
+| ss_cold | +0.01 % | -8.4 ns | -8.3 ns | -8.2 ns |
+| ff_hot | +0.88 % | +9.4 ns | +14.7 ns | +27.0 ns |
+
+The two plots below come from the same run: the channel bench at tt (power-up, calibration, one 0.5 V pulse read 1 us after its peak), and the peak error of the peak bench at each corner. `tools/plots.py` draws them from the run's folder.
 
 ![Whole channel at tt](doc/img/channel_tt.png)
 
@@ -111,7 +123,7 @@ Each pulse passes through four phases. The clocked decisions (the reset count, t
 
 A read request is accepted only while FOUND is high, so a request made before the peak is ignored on both edges. READ holds a request shorter than a clock period until the logic has seen it.
 
-The time of occurrence is the rise of RREQ minus TACOUT / (0.5 V/us) minus a fixed latency of LATENCY_NS ns, the time from the true peak to the start of the ramp. The latency was measured once, on the channel bench at tt with a 0.5 V pulse (schematic), and is used unchanged at every corner and amplitude.
+The time of occurrence is the rise of RREQ minus TACOUT / (0.5 V/us) minus a fixed latency of 28 ns, the time from the true peak to the start of the ramp. The latency was set once from the channel bench at tt with a 0.5 V pulse and is used unchanged at every corner and amplitude. In the clean-clone run the channel bench measured it (`latency_ns`, extracted pd_core) at 27.1 ns at tt, 35.7 ns at ss_cold and 20.0 ns at ff_hot.
 
 ## Building and testing
 

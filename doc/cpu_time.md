@@ -6,7 +6,26 @@ The budget is 150 CPU minutes for the whole `make test`, no single run over 20 C
 
 ## Clean-clone run
 
-CI_TABLE
+The table comes from the `.ci/run` of commit d19a04c on a clean clone on 2026-12-21, with the extracted core in every bench that holds pd_core. Up to eight runs shared the machine's 8 cores, so a run's CPU is higher than it would be alone (the channel at tt took 11.0 CPU minutes alone, before the core was drawn, against 12.1 beside other runs). The whole `.ci/run` took 27.5 minutes of wall time, of which `signoff run` on `sahel_peak.toml` took 25.4 minutes.
+
+| Configuration | Bench | Runs | CPU a run | CPU in all |
+|---|---|---|---|---|
+| pd_core | read_pm | 3 | 2 to 3 s | 0.1 min |
+| sahel_peak/faults/fault_circuit/run | early_read | 3 | 39 to 44 s | 2.1 min |
+| sahel_peak | burst | 1 | 1042 to 1042 s | 17.4 min |
+| sahel_peak | cal | 10 | 156 to 193 s | 30.1 min |
+| sahel_peak | channel | 3 | 822 to 864 s | 42.1 min |
+| sahel_peak | droop | 2 | 40 to 41 s | 1.3 min |
+| sahel_peak | early_read | 3 | 44 to 58 s | 2.6 min |
+| sahel_peak | iref_step | 3 | 25 to 32 s | 1.4 min |
+| sahel_peak | peak | 48 | 15 to 26 s | 16.6 min |
+| sahel_peak | read_pm | 3 | 2 to 4 s | 0.2 min |
+| sahel_peak | rearm | 6 | 174 to 193 s | 18.3 min |
+| sahel_peak | startup | 3 | 101 to 114 s | 5.4 min |
+| sahel_peak | write_pm | 3 | 5 to 7 s | 0.3 min |
+| all | | 91 | | 138.0 min |
+
+The whole test used 138 CPU minutes, inside the 150 allowed, and the longest run (the burst) 17.4 minutes, inside the 20 allowed. The channel at tt took 13.7 CPU minutes in this run, so `make` misses its 10 minutes, and the open item `cpu_budget` stands for it. The faults check reran the early-read rows at three corners on a copy with the planted circuit fault (the line of `faults/fault_circuit`).
 
 ## Profile of the channel deck
 
