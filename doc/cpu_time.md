@@ -6,7 +6,7 @@ The budget is 150 CPU minutes for the whole `make test`, no single run over 20 C
 
 ## Clean-clone run
 
-The table comes from the `.ci/run` of commit d19a04c on a clean clone on 2026-12-21, with the extracted core in every bench that holds pd_core. Up to eight runs shared the machine's 8 cores, so a run's CPU is higher than it would be alone (the channel at tt took 11.0 CPU minutes alone, before the core was drawn, against 12.1 beside other runs). The whole `.ci/run` took 27.5 minutes of wall time, of which `signoff run` on `sahel_peak.toml` took 25.4 minutes.
+The table comes from the `.ci/run` of commit d19a04c on a clean clone on 2026-12-21, with the extracted core in every bench that holds pd_core. Up to eight runs shared the machine's 8 cores, so a run's CPU is somewhat higher than it would be on an idle machine. The whole `.ci/run` took 27.5 minutes of wall time, of which `signoff run` on `sahel_peak.toml` took 25.4 minutes.
 
 | Configuration | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 The CI corners pair slow process with cold and a low supply, and fast process with hot and a high supply. The crossings below pair them the other way, and set the kit's resistor and capacitor corners against the transistors. Each block's shortest bench is run once at each crossing, on the schematic (transistors with junction areas and estimated wire loads), with no mismatch. The crossings are not part of CI.
 
-You rebuild this page with `make crossings`, which runs `crossings/sahel_peak_crossings.toml` through `signoff sim` with two simulations at a time and leaves each call's log in `build/crossings/CROSSING/`. The figures below come from the run of commit e88dba0 on 2026-12-21, which took 12 CPU minutes and 7 minutes of wall time. The peak bench runs at 0.3 and 0.7 V with 200 ns peaking, so the 50 ns stretch row is not run. The startup bench holds the bias generator alone. The reference's start-up is shown only by the channel bench, which is not run here. The cal bench runs with no mismatch and so has no row of its own.
+You rebuild this page with `make crossings`, which runs `crossings/sahel_peak_crossings.toml` through `signoff sim` with two simulations at a time and leaves each call's log in `build/crossings/CROSSING/`. The figures below come from the run of commit a5dd9d5-dirty on 2026-12-21, which took 32 CPU minutes and 23 minutes of wall time. The peak bench runs at 0.3 and 0.7 V with 200 ns peaking, so the 50 ns stretch row is not run. The startup bench holds the bias generator alone. The reference's start-up is shown only by the channel bench, which is not run here. The cal bench runs with no mismatch and so has no row of its own.
 
 ## Crossings
 
@@ -20,13 +20,13 @@ Each cell is the worst value that signoff printed for the row at that crossing, 
 
 | Row | Limit | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| read_pm | at least 55 | 71.0326 | 70.8021 | 72.6741 | 71.5247 | 72.0584 |
-| write_pm | at least 45 | 45.8541 | 51.4959 | 56.0773 | **missed** 43.6859 | 57.4008 |
+| read_pm | at least 55 | 71.0356 | 71.0788 | 69.9657 | 70.7356 | 70.3984 |
+| write_pm | at least 45 | 45.4864 | 51.1487 | 50.9832 | **missed** 41.6634 | 53.9147 |
 | bias_startup | at most 5 | 0 | 0 | 0 | 0 | 0 |
-| iref_stability | at most 20 | 0.137447 | 0.104176 | 0.155372 | 0.300489 | 0.0904025 |
-| early_read_false | at most 0 | 0 | 0 | **missed** 1 | 0 | 0 |
+| iref_stability | at most 20 | 0.177084 | 0.283174 | 0.0732693 | 0.198212 | 0.0540545 |
+| early_read_false | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | early_read_lost | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| peak_error | at least -4, at most 4 | **missed** 5.13035 (amp=0.7 tpk=2e-07) | 3.91144 (amp=0.7 tpk=2e-07) | 2.88878 (amp=0.7 tpk=2e-07) | **missed** 4.73462 (amp=0.7 tpk=2e-07) | 1.62533 (amp=0.7 tpk=2e-07) |
+| peak_error | at least -4, at most 4 | 3.83435 (amp=0.7 tpk=2e-07) | 1.77371 (amp=0.7 tpk=2e-07) | 0.768061 (amp=0.7 tpk=2e-07) | 3.09906 (amp=0.7 tpk=2e-07) | -0.612676 (amp=0.7 tpk=2e-07) |
 
 ## Figures
 
@@ -37,86 +37,87 @@ Every figure that a bench printed, in the unit of its name. A run that failed, p
 
 | Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| outa_hold_v | 0.30016 | 0.30043 | 0.30027 | 0.30013 | 0.30028 |
-| outa_read_v | 0.30016 | 0.30043 | 0.30027 | 0.30013 | 0.30028 |
-| pm_deg | 71.033 | 70.802 | 72.674 | 71.525 | 72.058 |
-| pm_hold_deg | 86.87 | 81.121 | 78.921 | 83.162 | 81.006 |
-| pm_read_deg | 71.033 | 70.802 | 72.674 | 71.525 | 72.058 |
-| gain_db | 57.008 | 54.123 | 59.326 | 60.217 | 57.938 |
+| outa_hold_v | 0.30017 | 0.30026 | 0.30014 | 0.30011 | 0.30015 |
+| outa_read_v | 0.30017 | 0.30026 | 0.30014 | 0.30011 | 0.30015 |
+| pm_deg | 71.036 | 71.079 | 69.966 | 70.736 | 70.398 |
+| pm_hold_deg | 92.009 | 88.099 | 82.479 | 88.46 | 85.986 |
+| pm_read_deg | 71.036 | 71.079 | 69.966 | 70.736 | 70.398 |
+| gain_db | 48.112 | 51.009 | 61.567 | 54.002 | 58.8 |
 
 ### write_pm
 
 | Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| g_100n_v | 0.90624 | 0.96552 | 0.96547 | 0.89777 | 0.95623 |
-| g_1u_v | 0.76241 | 0.82065 | 0.83876 | 0.76717 | 0.82039 |
-| g_10u_v | 0.43794 | 0.48671 | 0.53926 | 0.48417 | 0.48065 |
-| pm_deg | 45.854 | 51.496 | 56.077 | 43.686 | 57.401 |
-| pm_100n_deg | 49.026 | 53.118 | 56.077 | 47.446 | 57.401 |
-| pm_1u_deg | 45.854 | 51.496 | 57.688 | 43.686 | 59.63 |
-| pm_10u_deg | 57.08 | 63.508 | 74.899 | 55.368 | 75.2 |
+| g_100n_v | 0.93621 | 1.0126 | 1.008 | 0.9281 | 1.0024 |
+| g_1u_v | 0.78477 | 0.85994 | 0.87124 | 0.78805 | 0.85552 |
+| g_10u_v | 0.44103 | 0.50678 | 0.56184 | 0.48936 | 0.50091 |
+| pm_deg | 45.486 | 51.149 | 50.983 | 41.663 | 53.915 |
+| pm_100n_deg | 45.486 | 51.149 | 50.983 | 41.663 | 53.915 |
+| pm_1u_deg | 54.815 | 60.223 | 63.164 | 51.764 | 65.892 |
+| pm_10u_deg | 63.917 | 70.137 | 73.224 | 62.426 | 75.227 |
 
 ### startup
 
 | Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| ib_pd_ua | 2.3511 | 2.1494 | 1.7019 | 2.5444 | 1.6324 |
-| ib_pk_ua | 1.1868 | 1.0866 | 0.86307 | 1.284 | 0.82738 |
-| ib_tac_ua | 1.1868 | 1.0866 | 0.86307 | 1.284 | 0.82738 |
-| ib_ref_ua | 1.1868 | 1.0866 | 0.86307 | 1.284 | 0.82738 |
-| idd_ua | 9.5753 | 8.8129 | 7.0605 | 10.369 | 6.7505 |
+| ib_pd_ua | 2.3507 | 2.1488 | 1.7018 | 2.5436 | 1.6318 |
+| ib_pk_ua | 1.1867 | 1.0864 | 0.86308 | 1.2837 | 0.82713 |
+| ib_tac_ua | 1.1867 | 1.0864 | 0.86308 | 1.2837 | 0.82713 |
+| ib_ref_ua | 1.1867 | 1.0864 | 0.86308 | 1.2837 | 0.82713 |
+| idd_ua | 31.484 | 32.635 | 34.123 | 33.902 | 32.286 |
 | settle_us | 0 | 0 | 0 | 0 | 0 |
+| iref_settle_us | 5.2005 | 5.8005 | 4.7006 | 4.7005 | 4.9005 |
+| ramp_ua | 1.0317 | 1.0353 | 1.0338 | 0.90098 | 1.1746 |
+| fast_settle_us | 0.30053 | 0.30053 | 0.30051 | 0.30051 | 0.30054 |
+| fast_iref_settle_us | 6.8005 | 6.2005 | 9.3005 | 7.2005 | 7.4005 |
 
 ### iref_step
 
 | Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| overshoot_pct | 0.13745 | 0.10418 | 0.15537 | 0.30049 | 0.090402 |
-| initial_ua | 0.78562 | 0.78821 | 0.78631 | 0.68521 | 0.89502 |
-| final_ua | 1.2621 | 1.2673 | 1.2679 | 1.1024 | 1.439 |
-| iref_dev_pct | 0.031689 | 0.018556 | 0.032975 | 0.031381 | 0.026323 |
+| overshoot_pct | 0.17708 | 0.28317 | 0.073269 | 0.19821 | 0.054054 |
+| initial_ua | 0.78576 | 0.78822 | 0.78535 | 0.68602 | 0.89494 |
+| final_ua | 1.2622 | 1.2676 | 1.2661 | 1.1024 | 1.4387 |
+| iref_dev_pct | 0.022159 | 0.030092 | 0.02786 | 0.020984 | 0.03126 |
 
 ### early_read
 
 | Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| read_error_mv | -0.97677..5.125 | -0.026215..3.8933 | -12.698..2.7854 | -2.7166..4.716 | -10.724..1.6444 |
+| read_error_mv | 0.72126..3.7907 | 0.56008..1.7659 | 0.079045..0.77731 | 0.34784..3.073 | -0.60334..0.11284 |
 | pulses | 3 | 3 | 3 | 3 | 3 |
-| found_edges | 3 | 3 | 4 | 3 | 3 |
+| found_edges | 3 | 3 | 3 | 3 | 3 |
 | reads | 3 | 3 | 3 | 3 | 3 |
-| false_events | 0 | 0 | 1 | 0 | 0 |
+| false_events | 0 | 0 | 0 | 0 | 0 |
 | lost_events | 0 | 0 | 0 | 0 | 0 |
 
 ### peak (amp=0.3 tpk=2e-07)
 
 | Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| error_mv | -0.75187 | -0.07811 | 0.072026 | -2.2073 | 0.017981 |
-| trip_ns | 1.7058 | 8.9079 | 20.46 | -8.4235 | 30.62 |
-| peak_v | 0.30001 | 0.30002 | 0.30002 | 0.29998 | 0.30002 |
+| error_mv | 0.73196 | 0.56522 | 0.12702 | 0.37115 | 0.17632 |
+| trip_ns | 21.795 | 20.458 | 20.327 | 12.302 | 30.878 |
+| peak_v | 0.30003 | 0.30003 | 0.30003 | 0.30003 | 0.30003 |
 
 ### peak (amp=0.7 tpk=2e-07)
 
 | Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| error_mv | 5.1303 | 3.9114 | 2.8888 | 4.7346 | 1.6253 |
-| trip_ns | 24.089 | 27.535 | 31.032 | 17.984 | 37.453 |
-| peak_v | 0.70006 | 0.70007 | 0.70006 | 0.70004 | 0.70009 |
+| error_mv | 3.8344 | 1.7737 | 0.76806 | 3.0991 | -0.61268 |
+| trip_ns | 26.637 | 28.499 | 28.004 | 19.833 | 35.351 |
+| peak_v | 0.70008 | 0.7001 | 0.70008 | 0.70007 | 0.70011 |
 
 ### cal
 
 | Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| (none) | **failed** | **failed** | **failed** | **failed** | **failed** |
+| slope_err_pct | 0.17333 | 0.35863 | -0.66719 | 0.50585 | 0.13526 |
+| code | 22 | 22 | 21 | 23 | 21 |
+| cycles | 92 | 92 | 92 | 92 | 92 |
+| precal_err_pct | -8.1985 | -7.7788 | -15.659 | -9.1604 | -7.0674 |
+| last_trial_err_pct | 1.229 | 1.5865 | -1.0524 | 0.13876 | -0.22902 |
+| last_trial_code | 23 | 23 | 21 | 23 | 21 |
 
 ## Failures
 
-- At ss_hot_low, row peak_error is missed on the schematic: 5.13035 mV (at least -4, at most 4) at ss_hot_low amp=0.7 tpk=2e-07; 2 values from -0.75187 to 5.1303, 1 outside
-- At ss_hot_low, the cal call failed: signoff sim did not finish: SIGNOFF ERROR: .include in benches/cal.sp: there is no file benches/cal_logic.inc
-- At ff_hot_low, the cal call failed: signoff sim did not finish: SIGNOFF ERROR: .include in benches/cal.sp: there is no file benches/cal_logic.inc
-- At ff_cold_high, row early_read_false is missed on the schematic: 1 events (at most 0) at ff_cold_high
-- At ff_cold_high, the cal call failed: signoff sim did not finish: SIGNOFF ERROR: .include in benches/cal.sp: there is no file benches/cal_logic.inc
-- At ss_rc_low, row write_pm is missed on the schematic: 43.6859 deg (at least 45) at ss_rc_low
-- At ss_rc_low, row peak_error is missed on the schematic: 4.73462 mV (at least -4, at most 4) at ss_rc_low amp=0.7 tpk=2e-07; 2 values from -2.2073 to 4.7346, 1 outside
-- At ss_rc_low, the cal call failed: signoff sim did not finish: SIGNOFF ERROR: .include in benches/cal.sp: there is no file benches/cal_logic.inc
-- At ff_rc_high, the cal call failed: signoff sim did not finish: SIGNOFF ERROR: .include in benches/cal.sp: there is no file benches/cal_logic.inc
+- At ss_rc_low, row write_pm is missed on the schematic: 41.6634 deg (at least 45) at ss_rc_low
