@@ -1,8 +1,8 @@
 # Crossings of the specification's ranges
 
-The CI corners pair slow process with cold and a low supply, and fast process with hot and a high supply. The crossings below pair them the other way, and set the kit's resistor and capacitor corners against the transistors. Each block's shortest bench is run once at each crossing, on the schematic (transistors with junction areas and estimated wire loads), with no mismatch. The crossings are not part of CI.
+The CI corners pair slow process with cold and a low supply, and fast process with hot and a high supply. The crossings below pair them the other way, and set the kit's resistor and capacitor corners against the transistors. Each block's shortest bench is run once at each crossing, with no mismatch, on the extracted layout of pd_core and the schematics of the other blocks (transistors with junction areas and estimated wire loads). signoff's verdicts read "on the schematic" because the other blocks are not drawn. The crossings are not part of CI.
 
-You rebuild this page with `make crossings`, which runs `crossings/sahel_peak_crossings.toml` through `signoff sim` with two simulations at a time and leaves each call's log in `build/crossings/CROSSING/`. The figures below come from the run of commit a5dd9d5-dirty on 2026-12-21, which took 32 CPU minutes and 23 minutes of wall time. The peak bench runs at 0.3 and 0.7 V with 200 ns peaking, so the 50 ns stretch row is not run. The startup bench holds the bias generator alone. The reference's start-up is shown only by the channel bench, which is not run here. The cal bench runs with no mismatch and so has no row of its own.
+You rebuild this page with `make crossings`, which runs `crossings/sahel_peak_crossings.toml` through `signoff sim` with two simulations at a time and leaves each call's log in `build/crossings/CROSSING/`. The figures below come from the run of commit a5dd9d5-dirty on 2026-12-21, which took 32 CPU minutes and 23 minutes of wall time. The peak bench runs at 0.3 and 0.7 V with 200 ns peaking, so the 50 ns stretch row is not run. The startup bench holds the bias generator with the reference and the ramp mirror as its loads. The cal bench runs with no mismatch and so has no row of its own.
 
 ## Crossings
 

@@ -138,15 +138,15 @@ With commit 466c055, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on th
 
 ## Crossings
 
-The shortest benches are run once at the crossings of the supply, temperature, process and passive ranges by `make crossings`. The notes below come from its run of commit e88dba0 on the schematic, whose figures are in the crossings results.
+The shortest benches are run once at the crossings of the supply, temperature, process and passive ranges by `make crossings`, on the extracted core. The figures are in the crossings results.
 
-**A deck that signoff cannot read stops the call.** signoff reads every deck of a `signoff sim` call before it runs any, so the cal bench's missing logic include voided the other block benches at every crossing. The cal bench now has a call of its own, so its failure is written down and the others still run. The cal bench itself cannot run until its include is restored.
+**A deck that signoff cannot read stops the call.** signoff reads every deck of a `signoff sim` call before it runs any, so a cal bench that had lost its logic include voided the other block benches at every crossing. The cal bench has a call of its own, so a failure of it is written down and the others still run.
 
-**Write-loop margin follows the passives.** At ss_rc_low the write loop has 43.7 deg at 1 uA against the row's 45 deg, and ff_hot, the other corner with low resistors and capacitors, has 45.7 deg. The high corner gives 57 deg with either process. At the low corner RZ falls by 15 % and CC by 11 %, so the compensation zero moves up by about a third, towards the crossover. This is still open.
+**Write-loop margin follows the passives.** At ss_rc_low the write loop has 41.7 deg at 0.1 uA on the extracted core against the row's 45 deg, while the CI corners give 48.4 to 51.6 deg. At the low corner RZ falls by 15 % and CC by 11 %, so the compensation zero moves up by about a third, towards the crossover. This is still open.
 
-**Compensation node left high after a short read.** In the early-read bench, the 0.3 V pulse that follows the 60 ns read is held 12.7 mV low at ff_cold_high and 10.7 mV low at ff_rc_high. G sits at VDD through hold, read and reset, so Z rises to 1.83 V, and when arm begins the clamp pulls it down only to 1.63 V in the 0.34 us before the pulse (it sits at 1.07 V before a pulse in the peak bench). The loop then lags, and H stops at 0.287 V on a 0.300 V peak before the read starts. No row covers this figure. This is still open.
+**Compensation node left high after a short read.** In the early-read bench, the 0.3 V pulse that followed a 60 ns read was held 10 to 13 mV low at ff_cold_high and ff_rc_high, because Z had risen towards VDD through hold and read and the clamp had not pulled it back before the pulse. The clamp now stays on in every phase (see the peak detector notes), and every event of the early-read bench is now held within -0.6 to +3.8 mV at the five crossings.
 
-**FOUND edge from a failed operating point.** At ff_cold_high the operating point of the early-read bench ends in true gmin stepping at a state with most nodes near half supply. FOUND swings high for 0.2 ns at the start of the transient, inside reset, and the measurement counts it as a false event (early_read_false = 1). This is still open.
+**FOUND edge from a failed operating point.** At ff_cold_high the operating point of the early-read bench ends at a state with most nodes near half supply, and FOUND swung high for 0.2 ns at the start of the transient, inside reset. Events are now counted only after reset is released, and early_read_false is 0 at every crossing.
 
 ## Planted faults
 
