@@ -100,7 +100,7 @@ The plan of the channel was reviewed against its requirements before design work
    * - R6
      - The peak error rose by about 7 mV from 0.3 to 0.7 V at every corner and missed at 0.7 V at both extremes.
      - serious
-     - The error was broken down by source and the largest terms were fixed at their cause (see the peak error notes).
+     - The error was broken down by source, and the write loop, its largest term, was made faster (twice the op-amp current, a smaller M1, a replica at 100 nA). On the extracted core the error is -1.14 to +2.52 mV except at ss_cold and 0.7 V (+4.70 mV, open).
      - ``peak`` at every corner and amplitude, and the error table in ``doc/peak_error.md``.
    * - R7
      - The write loop had 45.7 degrees at ff_hot, so the parasitics of the drawn core could break it.
@@ -130,7 +130,7 @@ The plan of the channel was reviewed against its requirements before design work
    * - R12
      - PK lags the input in reset, so an arming edge soon after a pulse crosses VTH arms the channel on a rising pulse with H at VTH.
      - minor
-     - The re-arming bench sweeps the test pulse across the end of the read, the reset count and the arming edge.
+     - The re-arming bench sweeps the test pulse across the end of the read, the reset count and the arming edge. It gave no false event, but showed that a pulse arriving soon after re-arming was held 9 mV low because the compensation node had risen during hold and read; its clamp now stays on in every phase. At ss_cold and 0.7 V every event, re-armed or not, is still held 4.5 to 4.9 mV high on the extracted core (open).
      - ``rearm`` (rows ``rearm_false`` and ``rearm_error``) at 0.3 and 0.7 V at every corner.
    * - R13
      - The logic runs in d_cosim and draws nothing in ngspice, so the supply current leaves out its 10 MHz current.
