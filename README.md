@@ -87,7 +87,7 @@ The two plots below come from the same run: the channel bench at tt (power-up, c
 
 ## Layout
 
-The peak-detector core (pd_opamp and pd_core_body) is drawn by `layout/pd_core.py`, a short klayout.db script that `make` runs into `build/layout/pd_core.gds`. It measures 300.9 by 83.5 um (25,123 um2). The input pair is common-centroid in two cross-coupled rows with dummies at the ends, in its own n-well tied to its source inside a ground ring. M1 and its diode copy are interleaved, the capacitors are MIM and the resistors high_po segments. H runs between two ground tracks. Every bench that holds pd_core simulates the extracted layout (capacitance only), and `signoff/pd_core.toml` checks DRC in KLayout and Magic, LVS and the read-phase margin of the core alone. `tools/layout_png.py` draws the picture below with the kit's layer colours.
+The peak-detector core (pd_opamp and pd_core_body) is drawn by `layout/pd_core.py`, a short klayout.db script that `make` runs into `build/layout/pd_core.gds`. It measures 300.9 by 83.5 um (25,123 um2, `pd_core.area_um2` of the clean-clone run named under Results). The input pair is common-centroid in two cross-coupled rows with dummies at the ends, in its own n-well tied to its source inside a ground ring. M1 and its diode copy are interleaved, the capacitors are MIM and the resistors high_po segments. H runs between two ground tracks. Every bench that holds pd_core simulates the extracted layout (capacitance only), and `signoff/pd_core.toml` checks DRC in KLayout and Magic, LVS and the read-phase margin of the core alone. `tools/layout_png.py` draws the picture below with the kit's layer colours.
 
 ![pd_core layout](doc/img/pd_core_layout.png)
 
@@ -108,7 +108,7 @@ The peak-detector core (pd_opamp and pd_core_body) is drawn by `layout/pd_core.p
 | CAL_DONE | digital out | calibration done |
 | CMP, TRIM[4:0], CAL, CAL_RUN, CAL_RST | internal | between the channel and the calibration logic |
 
-RST_N must stay low for at least 10 us after VDD is valid with CLK running, so that the bias generator and the reference have settled before calibration starts. The reference's ramp current is within 0.1 % of its final value 4.2 to 9.1 us after the supply (start-up bench, schematic, after 10 us and 100 ns supply ramps at tt, ss_cold and ff_hot), and every testbench that calibrates releases reset at exactly this minimum.
+RST_N must stay low for at least 10 us after VDD is valid with CLK running, so that the bias generator and the reference have settled before calibration starts. The reference's ramp current is within 0.1 % of its final value 4.2 to 9.1 us after the supply (start-up bench of the clean-clone run named under Results, schematic, after 10 us and 100 ns supply ramps at tt, ss_cold and ff_hot), and every testbench that calibrates releases reset at exactly this minimum.
 
 ## Operation
 

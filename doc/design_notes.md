@@ -48,7 +48,7 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Ringing of the trapezoidal rule in the start-up bench.** The output currents alternated by 2 % step to step during the ramp. The start-up bench integrates with gear.
 
-**Node names that differ only in case.** Inner nodes `rst` and `arm` of chan_ctrl were the ports RST and ARM, because SPICE ignores case. They were renamed.
+**Node names that differ only in case.** Inner nodes `rst` and `arm` of chan_ctrl were the ports RST and ARM, because SPICE ignores case. They were renamed. The same happened again when READ became a port: the inner net `read` and its wire load were the port's, and ngspice stopped on a device defined twice. The flip-flop now drives the port READ directly.
 
 **Hold race in chan_ctrl at ff_hot.** With 0.5 ns steps, the arm flip-flop took its new D at the same edge. The clock is buffered and the second flip-flop of each pair takes its D through a delay cell. The clocked part of the controller has since moved into the logic (`sahel_ctrl`), where the race cannot occur.
 
