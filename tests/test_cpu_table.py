@@ -33,3 +33,12 @@ def test_a_run_without_its_time_is_counted_as_missing(tmp_path):
 
 def test_no_runs_fails(tmp_path):
     assert cpu_table.main(["cpu_table", str(tmp_path)]) == 1
+
+
+def test_a_command_counts_once(tmp_path):
+    folder = tmp_path / "sahel_peak" / "spec" / "linearity" / "tt"
+    (folder / "amp_0.30").mkdir(parents=True)
+    (folder / "amp_0.30" / "deck.log").write_text("ngspice CPU time: 20.0 s\n")
+    (folder / "command.log").write_text("ngspice CPU time: 20.0 s\ncommand CPU time: 45.0 s\n")
+    found = cpu_table.runs(tmp_path)
+    assert found == [("sahel_peak", "linearity", "tt", 45.0)]

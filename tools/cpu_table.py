@@ -6,13 +6,14 @@ import pathlib
 import re
 import sys
 
-PATTERN = re.compile(r"ngspice CPU time: ([0-9.]+) s")
+PATTERN = re.compile(r"(?:ngspice|command) CPU time: ([0-9.]+) s")
 
 
 def runs(root):
-    """(configuration, bench, run, seconds) for every run.log under root."""
+    """(configuration, bench, run, seconds) for every deck's run.log and command's command.log under root."""
     found = []
-    for log in sorted(pathlib.Path(root).glob("**/run.log")):
+    logs = list(pathlib.Path(root).glob("**/run.log")) + list(pathlib.Path(root).glob("**/command.log"))
+    for log in sorted(logs):
         parts = log.relative_to(root).parts
         if "spec" not in parts:
             continue
