@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a signoff run: the channel at typical and the peak error."""
+"""Datasheet plots from a signoff run: the channel at typical, the ramp and the peak error."""
 
 import csv
 import pathlib
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -63,12 +64,45 @@ def peak_plot(spec, target):
     plt.close(figure)
 
 
+def rising(time, value, level, after=0.0):
+    """Times where value rises through level, after a given time."""
+    above = value > level
+    index = np.where(above[1:] & ~above[:-1] & (time[1:] > after))[0] + 1
+    return time[index]
+
+
+def ramp_plot(spec, target):
+    vectors = read_wrdata(spec / "channel" / "tt" / "channel.dat")
+    time, tacout = vectors["time"], vectors["v(tacout)"]
+    vdd = vectors["v(rst_n)"].max()
+    trials = rising(time, vectors["v(cal_run)"], vdd / 2)
+    found = rising(time, vectors["v(found)"], vdd / 2)
+    if len(trials) == 0 or len(found) == 0:
+        raise ValueError("channel.dat holds no calibration trial or no FOUND edge")
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for start, stop, label in ((trials[0], trials[0] + 1.6e-6, "first trial, mid code 16 (before calibration)"),
+                               (found[0], found[0] + 1.2e-6, "after calibration, half-LSB cell on")):
+        window = (time >= start) & (time <= stop)
+        axis.plot(1e6 * (time[window] - start), tacout[window], label=label)
+    ideal = np.linspace(0, 1.6, 2)
+    axis.plot(ideal, 0.5 * ideal, "k--", linewidth=0.8, label="0.5 V/us")
+    axis.set_xlabel("time from ramp start (us)")
+    axis.set_ylabel("TACOUT (V)")
+    axis.set_title("TAC ramp at tt before and after calibration (whole channel)")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
 def main():
     spec = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/sahel_peak/spec"
     channel_plot(spec, ROOT / "doc/img/channel_tt.png")
     print("wrote doc/img/channel_tt.png")
     peak_plot(spec, ROOT / "doc/img/peak_error.png")
     print("wrote doc/img/peak_error.png")
+    ramp_plot(spec, ROOT / "doc/img/ramp_tt.png")
+    print("wrote doc/img/ramp_tt.png")
 
 
 if __name__ == "__main__":
