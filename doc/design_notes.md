@@ -85,6 +85,12 @@ The reset minimum that covers every corner is therefore 10 us, not the 3 us aime
 
 **Start-up aid, not yet found.** Two parts were tried and taken out again. In the reference, a copy of the OTA's X-side current flagged X within about 40 mV of VREF. Until then a PMOS charged X directly, the zero network was preset to the gate voltage of a copy of XMP at the bias current, and NI was held off. The reference then delivered its final current 1.5 us after a 100 ns ramp at tt. With NI held off, though, IREF is left near VDD and must then slew at 1 uA, so this part only helps together with an aid on IREF. In the TAC, a resistor between IREF and the unit gates carried the gates' charging current, and a comparator across it pulled the gates down while the diode was a few % short of IREF. The gates slewed in under 0.5 us but overshot by 0.17 V. While the gates of the 20 um units fall, their drains give up their share of the channel charge, so the diode's drain current stays near zero until the gates have passed their final level, and the comparator, which sees that drain current, holds the aid on. The resistor also let the clock ripple of XMNO reach IREF. Slewing the gates faster than about 0.4 V/us defeats any sensing at the drain, so a working aid needs a landing level that does not come from the diode itself.
 
+**Third start-up aid, and the loop's zero as the limit.** The third part took its landing level from the ramp units themselves. While an aid signal was high, the off side of every steering switch went to IREF instead of VSS, so the 82.5 units of the fixed part, the trim bits and the half-LSB cell, which are all steered off in reset, joined the 67-unit diode, and a copy of XMNO 1.23 times as wide sank their share of the unit current. Every unit then runs at its final current density, and IREF settles with C/gm of 150 units instead of 67, about 0.2 us at tt instead of 0.45 us. The aid was timed by a bench source in a copy of the start-up deck at tt, with no timer in the blocks. Ended 4 us after a 100 ns ramp, it brought IREF back from 0.11 V to within 0.5 mV of its level in 1.4 us, and the ramp current was 0.7 % low when it ended. The current still came within 0.1 % only 6.9 us after the ramp, against 6.7 us without the aid, because NI had not settled. Ended at 2.5 us, during the overshoot of NI, the aid made things worse (7.4 us), since the wider sink pulled IREF further down.
+
+The limit is the zero network of the reference loop (400 kOhm and 2 pF, 0.8 us). After a 100 ns ramp, PG slews at the 1 uA tail for about 2.5 us, X overshoots to 0.82 V, NZ is left 40 mV below its level, and the loop then recovers with the time constant of its zero. With every node of the reference started at its operating level (X, PG, NZ, NI and IREF as initial conditions, supply already up), the ramp current still took 2.4 us to come within 0.1 % at tt, and with NZ started 10 mV off it took 4.8 us. NZ must therefore land within about 1 mV of a level that the switched-capacitor current sets. A replica of XMP on the bias current cannot give that, because at ss_cold the bias generator delivers 0.78 uA and the reference about 1.14 uA, the ramp current at mid code (start-up deck, schematic). A fast loop during the aid, with four times the OTA tail current and Rc halved, brought NZ within 2 mV of its level by 2.3 us. The larger tail, though, moves the loop's equilibrium by about 1.5 mV on X and NZ, so the return to normal operation left a 0.5 % error that again decays with the 0.8 us of the zero (0.37 % 3.9 us after the ramp). Halving Rc alone leaves PG slewing at 1 uA and gained nothing. None of these parts is in the circuit, and the reset minimum stays at 10 us.
+
+A working aid therefore needs both halves. The IREF half above can be one of them, because it is switched off with the aid signal and leaves only the off leakage of two small switches on IREF, but it has been run only in the start-up deck and not against the stability, calibration and channel rows. The loop half must slew PG fast and still settle to exactly the equilibrium of normal operation, for example with a slew assist that is off within a few tens of mV of VREF and a smaller Rc during the aid. Its timing must end about 1 us before reset, so that the mismatch of the extra units and of the copy of XMNO has decayed when calibration starts.
+
 **Latch clocked every cycle.** The cal comparator's latch evaluated at every falling edge of CLK, after calibration too, and its nodes alone cost about 70 time points at every clock edge of a calibrating deck. The latch clock is now a NOR of CLK with RUN, RST and HALF, so the latch evaluates once a trial, in the hold cycle, and stays in precharge while the ramp runs, while it is reset and once calibration is done. The NOR latch behind it holds CMP at a logic level throughout.
 
 **Non-overlap generator on the clock.** The two-phase generator of the reference used seven kit cells, with two inverters of delay on each phase, so every clock edge rippled through six cells one after the other. Each transition costs ngspice 10 to 15 time points at reltol = 1e-4. A pair of cross-coupled NORs with one inverter for the PMOS switch now gives a non-overlap of one NOR delay with four cells and half the chain. Together with the stopped latch clock this cut the time points of the cal bench by 22 % and its CPU time by about a fifth. At tt without mismatch the search still ends at code 22, and the slope after calibration moved from +0.50 % to +0.32 % (schematic, cal deck).
