@@ -89,3 +89,39 @@ def value_at(time, value, when):
     if when < time[0] or when > time[-1]:
         raise ValueError(f"{when} lies outside the record")
     return float(np.interp(when, time, value))
+
+
+def read_raw(path):
+    """Read a real-valued binary rawfile written by ngspice's write command.
+
+    Returns a dict from vector name to array, as read_wrdata does.
+    """
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path} is not a binary rawfile")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    for index, line in enumerate(header):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [row.split()[1] for row in header[index + 1:] if row.strip()]
+            break
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"{path} has no variable or point count") from error
+    if "complex" in fields.get("Flags", "") or len(names) != count:
+        raise ValueError(f"{path}: expected {count} real vectors, found {len(names)}")
+    values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
+    if values.size < count * points:
+        raise ValueError(f"{path} is cut short: {values.size} of {count * points} values")
+    table = values[:count * points].reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds nan or inf")
+    return {name: table[:, column] for column, name in enumerate(names)}

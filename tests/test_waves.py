@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sahel.waves import crossing, edges, read_wrdata, value_at
+from sahel.waves import crossing, edges, read_raw, read_wrdata, value_at
 
 
 def test_read_real_and_complex_columns(tmp_path):
@@ -43,3 +43,29 @@ def test_value_at_inside_only():
     assert value_at(time, np.array([0.0, 2.0]), 0.25) == pytest.approx(0.5)
     with pytest.raises(ValueError):
         value_at(time, np.array([0.0, 2.0]), 1.5)
+
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    blob = ("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes()
+    path.write_bytes(blob)
+
+
+def test_raw_known_values(tmp_path):
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(a)", "v(b)"], [[0, 1.0, 2.0], [1e-9, 1.5, -2.0]])
+    vectors = read_raw(path)
+    assert list(vectors["v(a)"]) == [1.0, 1.5]
+    assert list(vectors["v(b)"]) == [2.0, -2.0]
+    assert vectors["time"][1] == 1e-9
+
+
+def test_raw_cut_short_or_missing_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(a)"], [[0, 1.0], [1e-9, 1.5]], points=3)
+    with pytest.raises(ValueError):
+        read_raw(path)
+    with pytest.raises(ValueError):
+        read_raw(tmp_path / "none.raw")
