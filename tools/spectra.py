@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+"""Amplitude spectra of Poisson-timed pulses on the channel's Verilog-A model (make spectra).
+
+Writes doc/spectra.md and doc/img/spectrum.png. Runs outside CI.
+"""
+
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sahel import spectra  # noqa: E402
+from sahel.command import ERROR, expand  # noqa: E402
+from sahel.waves import read_raw  # noqa: E402
+
+SEED = 7
+PEAKING = 200e-9
+LINES = [(0.35, 0.25), (0.50, 0.15), (0.65, 0.25)]
+CONTINUUM = (0.3, 0.7, 0.35)
+RATES = [(2e4, 1000), (1e5, 2000), (3e5, 2000)]
+FIRST = 12e-6
+SETTLE = 0.4e-6
+PILE_TOLERANCE = 1e-3
+MATCH_WINDOW = 0.2e-6
+
+# .noise estimate at PDOUT (read buffer and hold capacitor), tt, extracted pd_core
+NOISE_RMS = 167e-6
+
+KIT = "sky130A/libs.tech/combined"
+HEADER = """* tt, typical passives, 27 C
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include {kit}/continuous/parameters_fet_tt.spice
+.include {kit}/continuous/parameters_res_nom.spice
+.include {kit}/continuous/parameters_cap_nom.spice
+.include {kit}/continuous/models_global.spice
+.include {kit}/continuous/models_fet.spice
+.include {kit}/continuous/models_bjt.spice
+.include {kit}/continuous/models_diodes.spice
+.include {kit}/continuous/models_resistors.spice
+.include {kit}/continuous/models_capacitors.spice
+.include {kit}/corners/tt.spice
+.include {kit}/corners/tt/specialized_cells.spice
+.include {kit}/rescap/res_typical__cap_typical.spice
+.include {kit}/rescap/res_typical__cap_typical__lin.spice
+.option seed=1 reltol=1e-4 bypass=1 method=gear
+.temp 27
+.param vdd=1.8
+"""
+
+DECK = """Spectra record: the channel's model on a Poisson train of pulses
+.include header.spice
+.include $ROOT/benches/logic.inc
+.include $ROOT/benches/logic_bench_channel.inc
+.include {cells}
+.param scale=1
+.include stimulus.inc
+
+* supply, threshold, reference and clock
+Vdd vdd 0 {{vdd}}
+Vth vth_src 0 0.25
+Rth vth_src vth 1k
+Cth vth 0 1p
+Vref vref_src 0 0.8
+Rref vref_src vref 1k
+Vclk clk_src 0 pulse(0 {{vdd}} 0 1n 1n 49n 100n)
+Rclk clk_src clk 100
+Vrst rst_src 0 pwl(0 0 1u 0 1.001u {{vdd}})
+Rrst rst_src rst_n 100
+
+* pulse train through 1 kOhm from a 0.2 V baseline
+Vbase base 0 0.2
+Rsrc src in 1k
+
+* channel model and the logic
+Xch in vth vref clk rst_n rreq pdout tacout found cmp pk read armed cal cal_run cal_rst done
++ trim0 trim1 trim2 trim3 trim4 vdd 0 sahel_channel_model
+Xlogic clk rst_n cmp pk read rreq trim0 trim1 trim2 trim3 trim4 cal cal_run cal_rst done armed
++ vdd 0 sahel_logic_cosim
+
+* reader: a request ten clock periods after FOUND, held for five
+ainputs [clk found] [clk_d found_d] reader_in
+.model reader_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=50p fall_delay=50p
+areader [clk_d found_d] [rreq_d] reader_rtl
+.model reader_rtl d_cosim simulation="ivlng" delay=50p sim_args=["{reader}"]
+aoutputs [rreq_d] [rreq_a] reader_out
+.model reader_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=1n t_fall=1n
+Rrreq rreq_a rreq 100
+
+* read load
+Cpdout pdout 0 2p
+Ctacout tacout 0 0.2p
+
+.tran 1n {{tstop}} 0 5n
+.save v(pdout) v(rreq) v(found)
+
+.control
+set filetype=binary
+run
+write spectra.raw v(pdout) v(rreq) v(found)
+shell python3 $ROOT/tools/ngspice_cpu.py
+.endc
+.end
+"""
+
+
+def stimulus(starts, heights):
+    time, value = spectra.train_pwl(starts, heights, PEAKING)
+    pairs = [f"{t:.6e} {v:.6e}" for t, v in zip(time, value)]
+    lines = ["* Poisson train (written by tools/spectra.py)", "Vtrain src base pwl(0 0"]
+    lines += [f"+ {pair}" for pair in pairs]
+    lines.append("+ )")
+    lines.append(f".param tstop={starts[-1] + 3e-6:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def run_rate(folder, rate, count, seed, kit_cells):
+    folder.mkdir(parents=True, exist_ok=True)
+    starts, heights, kind = spectra.poisson_train(rate, count, LINES, CONTINUUM, seed, start=FIRST)
+    (folder / "stimulus.inc").write_text(stimulus(starts, heights))
+    (folder / "header.spice").write_text(HEADER.format(kit=pathlib.Path(os.environ["PDK_ROOT"]) / KIT))
+    reader = folder / "reader.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(reader), str(ROOT / "benches/spectra_reader.sv")], check=True)
+    deck = DECK.format(cells=kit_cells, reader=reader)
+    (folder / "spectra.sp").write_text("\n".join(expand(deck.splitlines())) + "\n")
+    init = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa",
+            f"osdi '{ROOT / 'build/model/sahel_channel.osdi'}'"]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    print(f"rate {rate:.0f}/s: {count} pulses, {starts[-1] * 1e3:.2f} ms", flush=True)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(folder / "spectra.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "spectra.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
+    text = (folder / "spectra.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or errors or not (folder / "spectra.raw").exists():
+        raise RuntimeError(f"ngspice failed in {folder}: {errors[:1] or done.returncode}")
+    return starts, heights, kind, read_raw(folder / "spectra.raw")
+
+
+def events(vectors, vdd=1.8):
+    time = vectors["time"]
+    reads = time[1:][(vectors["v(rreq)"][1:] > vdd / 2) & (vectors["v(rreq)"][:-1] <= vdd / 2)]
+    found = time[1:][(vectors["v(found)"][1:] > vdd / 2) & (vectors["v(found)"][:-1] <= vdd / 2)]
+    held = np.interp(reads + SETTLE, time, vectors["v(pdout)"])
+    return reads, found, held
+
+
+def analyse(rate, starts, heights, kind, vectors, generator):
+    reads, found, held = events(vectors)
+    matched = spectra.match_reads(reads, found, starts, PEAKING, MATCH_WINDOW)
+    piled = spectra.classify(starts, heights, PEAKING, PILE_TOLERANCE)
+    noisy = held + generator.normal(0.0, NOISE_RMS, held.size)
+    kept = matched >= 0
+    read_pulses = set(matched[kept])
+    result = {
+        "rate": rate,
+        "sent": len(starts),
+        "reads": len(reads),
+        "unmatched": int(np.sum(~kept)),
+        "lost": len(starts) - len(read_pulses),
+        "piled": int(np.sum(piled[matched[kept]])),
+        "held": noisy,
+        "lines": [],
+    }
+    for index, (peak, _) in enumerate(LINES):
+        chosen = kept.copy()
+        chosen[kept] = (kind[matched[kept]] == index) & ~piled[matched[kept]]
+        error = noisy[chosen] - peak
+        width = spectra.fwhm(error) if chosen.sum() > 1 else float("nan")
+        result["lines"].append((peak, int(chosen.sum()), 1e3 * np.mean(error), 1e3 * width))
+    return result
+
+
+def plot(results, target):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(7, 4))
+    bins = np.arange(0.29, 0.72, 0.001)
+    for result in results:
+        axis.hist(result["held"], bins=bins, histtype="step", label=f"{result['rate'] / 1e3:.0f} kcps")
+    axis.set_xlabel("held amplitude (V)")
+    axis.set_ylabel("events per mV")
+    axis.set_yscale("log")
+    axis.set_title("Channel model: spectra of Poisson-timed pulses (lines at 0.35, 0.50, 0.65 V)")
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
+def record(results, cpu, target):
+    lines = [
+        "# Spectra on the channel model",
+        "",
+        "This record was written by `make spectra` (tools/spectra.py). The channel is its Verilog-A model "
+        "(model/sahel_channel.va, compiled by OpenVAF, with its default parameters, which were fitted at tt) "
+        "driven by the calibration and phase-control logic through d_cosim. A reader requests each read ten clock "
+        "periods after FOUND and holds the request for five. The pulses are CR-RC2 with 200 ns peaking on a 0.2 V "
+        f"baseline, Poisson-timed with seed {SEED}, drawn from lines at 0.35, 0.50 and 0.65 V (shares 25, 15 and 25 %) "
+        "and a flat continuum from 0.3 to 0.7 V (35 %). The model is noiseless, so each held value gets a seeded "
+        f"Gaussian of {1e6 * NOISE_RMS:.0f} uV rms, the .noise estimate at PDOUT of the read buffer and the hold "
+        "capacitor (noise bench at tt, extracted pd_core).",
+        "",
+        "A pulse is lost when no read holds it, and a read is piled up when a neighbour moves its pulse's own peak "
+        f"by more than {1e3 * PILE_TOLERANCE:.0f} mV. The resolution of a line is the FWHM of the held values of its "
+        "events that are not piled up, as 2.355 sigma.",
+        "",
+        "| Rate | Pulses | Reads | Reads of no pulse | Lost | Piled-up reads |",
+        "|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        lines.append(f"| {result['rate'] / 1e3:.0f} kcps | {result['sent']} | {result['reads']} | "
+                     f"{result['unmatched']} | {100 * result['lost'] / result['sent']:.1f} % | "
+                     f"{100 * result['piled'] / max(result['reads'], 1):.1f} % |")
+    lines += ["", "| Rate | Line | Events | Mean error | FWHM | FWHM of the height |", "|---|---|---|---|---|---|"]
+    for result in results:
+        for peak, count, mean, width in result["lines"]:
+            lines.append(f"| {result['rate'] / 1e3:.0f} kcps | {peak:.2f} V | {count} | {mean:+.2f} mV | "
+                         f"{width:.2f} mV | {100 * width / 1e3 / (peak - spectra.BASELINE):.2f} % |")
+    lines += ["", f"The three runs took {cpu / 60:.1f} CPU minutes in all.", "",
+              "![Spectra on the channel model](img/spectrum.png)", ""]
+    target.write_text("\n".join(lines))
+
+
+def main():
+    from sahel.command import cells_used, kit_cells
+
+    build = ROOT / "build" / "spectra"
+    build.mkdir(parents=True, exist_ok=True)
+    cells = build / "kit_cells.spice"
+    cells.write_text(kit_cells(cells_used([ROOT / "benches/logic.inc"])))
+    generator = np.random.default_rng(SEED)
+    results = []
+    for index, (rate, count) in enumerate(RATES):
+        folder = build / f"rate_{rate:.0f}"
+        starts, heights, kind, vectors = run_rate(folder, rate, count, SEED + index, cells)
+        result = analyse(rate, starts, heights, kind, vectors, generator)
+        print(f"rate {rate:.0f}/s: {result['reads']} reads, {result['lost']} lost, {result['piled']} piled up",
+              flush=True)
+        results.append(result)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+    plot(results, ROOT / "doc/img/spectrum.png")
+    record(results, cpu, ROOT / "doc/spectra.md")
+    print(f"wrote doc/spectra.md and doc/img/spectrum.png, {cpu / 60:.1f} CPU minutes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
