@@ -14,18 +14,19 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/sahel_logic.sv \
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/sahel_logic.sdc
 
-# ABC reads a bare period in picoseconds, which the SDC's nanoseconds would
-# otherwise set to 100 ps
+# ORFS would take ABC's period in picoseconds from the SDC's first -period,
+# which is in nanoseconds
 export ABC_CLOCK_PERIOD_IN_PS = 100000
 
 # The post-CTS hook reads the SDC again, when SDC_FILE is no longer set
 export SAHEL_LOGIC_SDC = $(SDC_FILE)
 
 # Timing corners
-# The slow corner sits below the channel's 1.7 V and the fast one above its
-# 1.9 V, both at the library's temperature extremes.
+# Both libraries lie beyond the channel's supply range, and both are the
+# cold ones: at 1.60 V the kit's cells are slower cold than hot, and at
+# 1.95 V faster.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
@@ -35,8 +36,8 @@ export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
 
 # Repair
-# Timing is repaired once, after the tree, against the port budgets that
-# count from the registers' mean clock arrival.
+# The tree's own timing repair is skipped. The hook repairs instead, once the
+# port budgets count from the registers' mean clock arrival.
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
