@@ -148,6 +148,68 @@ The shortest benches are run once at the crossings of the supply, temperature, p
 
 **FOUND edge from a failed operating point.** At ff_cold_high the operating point of the early-read bench ends at a state with most nodes near half supply, and FOUND swung high for 0.2 ns at the start of the transient, inside reset. Events are now counted only after reset is released, and early_read_false is 0 at every crossing.
 
+## Logic
+
+Two command benches of `signoff/sahel_peak.toml` check `sahel_logic` outside the channel. Neither depends on a corner, so each runs once. Run them from the project's root after `make build`:
+
+    signoff sim signoff/sahel_peak.toml logic_reset
+    signoff sim signoff/sahel_peak.toml flow
+
+### Reset test
+
+`sahel/benches/logic_reset.py` compiles `benches/logic_reset_tb.sv` with the three files of `rtl/` (`iverilog -g2012`) in the run folder and runs it in `vvp`. The testbench holds two copies of the logic with every input unknown for 250 ns. The inputs then become defined (PK high, CMP, READ and RREQ low) and the 10 MHz clock starts. The cold copy has RST_N low from that moment, and the warm copy has it high for three rising edges first. Each is held in reset for two clock periods and released 20 ns after a falling edge. Every output bit of both copies is compared at falling edges: in reset, in the two periods of the reset synchronizer, in the first trial and after calibration, when the search has ended at code 31 and PK has armed the channel.
+
+| Figure | Meaning |
+|---|---|
+| `unknown_outputs` | output bits, over both copies, that were x or z at any comparison (row logic_reset, at most 0) |
+| `wrong_outputs` | comparisons of a known bit that gave the wrong value |
+| `checks` | bit comparisons made, 200 |
+
+A wrong value with no unknown bit fails the bench, since the figure would read 0. Wrong values that follow an unknown bit are only counted, because the row fails already. The bench fails as well when the compile or the simulation fails, or when a count is missing from the log.
+
+### OpenROAD flow
+
+`sahel/benches/flow.py` runs the stock flow (`make -f $FLOW_HOME/Makefile`, target finish) in the run folder, with WORK_HOME there and one thread (NUM_CORES = 1), so that nothing is written under `$FLOW_HOME`. The flow's own `make lvs` fails as installed and is not run. The design's settings are in `flow/config.mk` and its constraints in `flow/sahel_logic.sdc`.
+
+| Setting | Value |
+|---|---|
+| Platform | sky130hd |
+| Front end | SYNTH_HDL_FRONTEND = slang (Yosys's built-in `read_slang`) |
+| Corners | slow: sky130_fd_sc_hd__ss_n40C_1v60, fast: sky130_fd_sc_hd__ff_n40C_1v95 |
+| Clock | 100 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| Derate | 5 % early and late, on cells and nets |
+| Inputs | driven by sky130_fd_sc_hd__buf_2, CMP at most 60 ns after the clock and the others at most 20 ns, all at least 0 ns |
+| Outputs | 10 fF each, at most 20 ns, at least 0 ns |
+| Floorplan | 30 % core utilization, placement density 0.55 |
+| Repair | HOLD_SLACK_MARGIN = 0.1 ns, SKIP_CTS_REPAIR_TIMING = 1, POST_CTS_TCL = `flow/post_cts.tcl` |
+
+CMP gets 60 ns because the comparator's latch decides at the falling edge. The port budgets count from the registers' mean clock arrival (`at_mean_arrival` from `/opt/signoff/sdc.tcl`). After the tree, `flow/post_cts.tcl` sets `::clock_tree_built`, reads the SDC again under the name SAHEL_LOGIC_SDC, repairs timing and legalizes. After the final report's extraction, `flow/corner_slack.tcl` writes the worst setup and hold slack at each corner to `6_corner_slack.rpt`.
+
+| Figure | Source |
+|---|---|
+| `violations` | the last DRC count of the detailed router plus the nets of the last antenna check, both from the route log (row flow_violations, at most 0) |
+| `setup_slack_ns`, `hold_slack_ns` | the worse of the two corners in `6_corner_slack.rpt` (rows flow_setup and flow_hold, at least 0) |
+| `power_uw` | the larger total of the two corners in the power section of `6_finish.rpt`, at 10 MHz with the flow's default switching activity, an estimate for the datasheet |
+| `cpu_min`, `wall_min` | CPU and wall time of the whole flow |
+
+A missing report or a value that cannot be read fails the bench.
+
+| Figure | slow | fast | Bench figure |
+|---|---|---|---|
+| Setup slack | 38.071 ns | 39.362 ns | 38.071 ns |
+| Hold slack | 0.469 ns | 0.156 ns | 0.156 ns |
+| Total power | 16.2 uW | 24.3 uW | 24.3 uW |
+
+The routed block has 0 DRC and 0 antenna violations. These figures come from the flow bench of commit b412f67, on the routed layout with the flow's own extraction. The flow took 2.9 CPU minutes in one thread, and pin access took about 42 s of that in each of global and detailed routing. The reset test takes about 2 s.
+
+**No corner option for the worst slack.** This OpenROAD's `report_worst_slack` takes no `-corner` (STA-0562), which stopped the final report. The slack report reads `sta::worst_slack_scene` for each corner instead.
+
+**Slow library.** The flow first timed its slow corner with the hot ss library (100 C, 1.60 V). On the routed block the cold one (-40 C, 1.60 V) gave 0.24 ns less setup slack, because at 1.60 V the kit's cells are slower cold than hot, and at 1.95 V the cold ff library gave less hold slack than the hot one. Both corners now use the cold libraries.
+
+**ABC's target period.** ORFS takes ABC's target period, in picoseconds, from the first `-period` of the SDC, which would have made it 100 ps. `flow/config.mk` sets ABC_CLOCK_PERIOD_IN_PS to 100000.
+
+**Planted logic fault.** The fault_logic entry applies `tests/faults/cycle_left_out_of_reset.patch`, which leaves the trial cycle count of sahel_cal out of its reset. In simulation the count then stays unknown, so CAL_RUN is unknown from the first trial on and the search never ends. On a patched copy of commit 69cf11a the reset test gives unknown_outputs = 2 (CAL_RUN of both copies) and wrong_outputs = 42, against 0 and 0 without the patch. It needs no build, because the bench compiles from `rtl/`.
+
 ## Planted faults
 
 The faults check of signoff plants each `[[fault]]` of a configuration in a copy of the project and its build, and expects a check that passes on the clean tree to fail. The patches are in `tests/faults/`, and each begins by saying that it is a deliberate test bug.
