@@ -120,12 +120,13 @@ module logic_reset_tb;
     cold_rst_n = 1'b0;
     warm_rst_n = 1'b1;
 
-    // Hold cold in reset for two periods, released between edges
-    repeat (2) @(posedge clk);
-    #(Period / 2 + 20) cold_rst_n = 1'b1;
+    // Release cold after two rising edges, 20 ns after a falling edge
+    repeat (2) @(negedge clk);
+    check("cold", cold_out, InReset, cold_seen, "in reset");
+    #20 cold_rst_n = 1'b1;
     $display("cold released at %0t ns", $time);
 
-    // Hold warm in reset for two periods from the next falling edge
+    // Reset warm at the next falling edge and release it alike
     @(negedge clk);
     warm_rst_n = 1'b0;
     $display("warm reset at %0t ns", $time);

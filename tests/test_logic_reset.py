@@ -73,7 +73,7 @@ def test_empty_log_fails():
 def test_logic_resets(tmp_path):
     print("reset test on the logic in rtl/")
     found = logic_reset.figures(tmp_path, [])
-    assert found == {"unknown_outputs": 0, "wrong_outputs": 0, "checks": 200}
+    assert found == {"unknown_outputs": 0, "wrong_outputs": 0, "checks": 210}
 
 
 def test_compile_failure_fails(tmp_path, monkeypatch):

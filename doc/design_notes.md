@@ -163,7 +163,7 @@ Two command benches of `signoff/sahel_peak.toml` check `sahel_logic` outside the
 |---|---|
 | `unknown_outputs` | output bits, over both copies, that were x or z at any comparison (row logic_reset, at most 0) |
 | `wrong_outputs` | comparisons of a known bit that gave the wrong value |
-| `checks` | bit comparisons made, 200 |
+| `checks` | bit comparisons made, 210 |
 
 A wrong value with no unknown bit fails the bench, since the figure would read 0. Wrong values that follow an unknown bit are only counted, because the row fails already. The bench fails as well when the compile or the simulation fails, or when a count is missing from the log.
 
