@@ -200,7 +200,7 @@ A missing report or a value that cannot be read fails the bench.
 | Hold slack | 0.469 ns | 0.156 ns | 0.156 ns |
 | Total power | 16.2 uW | 24.3 uW | 24.3 uW |
 
-The routed block has 0 DRC and 0 antenna violations. These figures come from the flow bench of commit b412f67, on the routed layout with the flow's own extraction. The flow took 2.9 CPU minutes in one thread, and pin access took about 42 s of that in each of global and detailed routing. The reset test takes about 2 s.
+The routed block has 0 DRC and 0 antenna violations. These figures come from the flow bench of commit b412f67, on the routed layout with the flow's own extraction. The flow took 2.9 CPU minutes in one thread, and pin access took about 42 s of that in each of global and detailed routing. The reset test takes about 2 s, and gives unknown_outputs = 0 and wrong_outputs = 0 in 210 checks at commit 79161e6.
 
 **No corner option for the worst slack.** This OpenROAD's `report_worst_slack` takes no `-corner` (STA-0562), which stopped the final report. The slack report reads `sta::worst_slack_scene` for each corner instead.
 
@@ -208,7 +208,7 @@ The routed block has 0 DRC and 0 antenna violations. These figures come from the
 
 **ABC's target period.** ORFS takes ABC's target period, in picoseconds, from the first `-period` of the SDC, which would have made it 100 ps. `flow/config.mk` sets ABC_CLOCK_PERIOD_IN_PS to 100000.
 
-**Planted logic fault.** The fault_logic entry applies `tests/faults/cycle_left_out_of_reset.patch`, which leaves the trial cycle count of sahel_cal out of its reset. In simulation the count then stays unknown, so CAL_RUN is unknown from the first trial on and the search never ends. On a patched copy of commit 69cf11a the reset test gives unknown_outputs = 2 (CAL_RUN of both copies) and wrong_outputs = 42, against 0 and 0 without the patch. It needs no build, because the bench compiles from `rtl/`.
+**Planted logic fault.** The fault_logic entry applies `tests/faults/cycle_left_out_of_reset.patch`, which leaves the trial cycle count of sahel_cal out of its reset. In simulation the count then stays unknown, so CAL_RUN is unknown from the first trial on and the search never ends. On a patched copy of commit 79161e6 the reset test gives unknown_outputs = 2 (CAL_RUN of both copies) and wrong_outputs = 42, against 0 and 0 without the patch. It needs no build, because the bench compiles from `rtl/`.
 
 ## Planted faults
 
