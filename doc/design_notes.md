@@ -204,7 +204,7 @@ The routed block has 0 DRC and 0 antenna violations. These figures come from the
 
 **No corner option for the worst slack.** This OpenROAD's `report_worst_slack` takes no `-corner` (STA-0562), which stopped the final report. The slack report reads `sta::worst_slack_scene` for each corner instead.
 
-**Slow library.** The flow first timed its slow corner with the hot ss library (100 C, 1.60 V). On the routed block the cold one (-40 C, 1.60 V) gave 0.24 ns less setup slack, because at 1.60 V the kit's cells are slower cold than hot, and at 1.95 V the cold ff library gave less hold slack than the hot one. Both corners now use the cold libraries.
+**Slow library.** The flow first timed its slow corner with the hot ss library (100 C, 1.60 V). On the routed block the cold one (-40 C, 1.60 V) gave 0.24 ns less setup slack, because at 1.60 V the kit's cells are slower cold than hot. At 1.95 V the cold ff library gave less hold slack than the hot one (0.094 against 0.106 ns), so both corners now use the cold libraries.
 
 **ABC's target period.** ORFS takes ABC's target period, in picoseconds, from the first `-period` of the SDC, which would have made it 100 ps. `flow/config.mk` sets ABC_CLOCK_PERIOD_IN_PS to 100000.
 
