@@ -224,6 +224,7 @@ The faults check of signoff plants each `[[fault]]` of a configuration in a copy
 |---|---|---|---|---|
 | fault_layout | `signoff/pd_core.toml` | `input_pair_crossed.patch` | `input_pair()` of the layout script crosses the gates, so the units draining into F1 are gated by INN and those draining into F2 by H | lvs |
 | fault_circuit | `signoff/sahel_peak.toml` | `read_cleared_by_armed.patch` | the READ flip-flop of chan_ctrl takes a high D and is cleared by ARMED instead of FOUND, so a request made before the peak sets READ, and the end of that read resets the channel before the event is read | spec row early_read_lost |
+| fault_logic | `signoff/sahel_peak.toml` | `cycle_left_out_of_reset.patch` | the trial cycle count of sahel_cal is left out of its reset, so CAL_RUN is unknown after reset | spec row logic_reset |
 
 The layout patch changes one line of `input_pair()` with one line of context on each side, so it still applies when the sizes in `devices()` change. The copy rebuilds the GDS with `make layout`. The circuit patch needs no build, because the benches read chan_ctrl from `circuits/`.
 
