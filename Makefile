@@ -5,12 +5,13 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/sahel_logic.vvp build/rtl/sahel_ctrl.vvp
+OSDI := build/model/sahel_channel.osdi
 
 .PHONY: all build generated layout channel test unit signoff pending crossings clean
 
 all: channel
 
-build: $(VVP) generated layout
+build: $(VVP) $(OSDI) generated layout
 
 build/rtl/sahel_logic.vvp: rtl/sahel_logic.sv rtl/sahel_cal.sv rtl/sahel_ctrl.sv
 	@mkdir -p $(dir $@)
@@ -19,6 +20,11 @@ build/rtl/sahel_logic.vvp: rtl/sahel_logic.sv rtl/sahel_cal.sv rtl/sahel_ctrl.sv
 build/rtl/sahel_ctrl.vvp: rtl/sahel_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# compile the channel model for ngspice
+$(OSDI): model/sahel_channel.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # regenerate the committed stimulus files and fail if they drifted
 generated:

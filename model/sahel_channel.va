@@ -1,0 +1,159 @@
+// sahel-peak channel model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Control inputs as smooth levels from 0 to 1, switching at half supply
+`define LEVEL(node) (0.5 + 0.5*tanh((V(node, vss) - 0.5*V(vdd, vss))/vlogic))
+
+// Softplus, written so that it never overflows
+`define SOFTPLUS(x) (max((x), 0.0) + ln(1.0 + exp(-abs(x))))
+
+
+// Peak detector core and peak comparator
+module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, vss);
+    inout in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, vss;
+    electrical in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, vss;
+    electrical h, outa, g, z, trip;
+
+    // charging device M1, I = m1_i0 * softplus((Vsg - m1_vt)/m1_vs)^m1_k
+    parameter real m1_i0 = 1.12e-6 from (0:inf);
+    parameter real m1_vt = 0.598;
+    parameter real m1_vs = 0.0468 from (0:inf);
+    parameter real m1_k = 1.46 from [1:3];
+
+    // op-amp: transconductance, output current limit, gain and offset
+    parameter real oa_gm = 420e-6 from (0:inf);
+    parameter real oa_imax = 40e-6 from (0:inf);
+    parameter real oa_gain = 1000 from (1:inf);
+    parameter real oa_vos = 0;
+    parameter real c_outa = 60e-15 from (0:inf);
+
+    // gate node, compensation and its clamp
+    parameter real c_gate = 60e-15 from (0:inf);
+    parameter real r_comp = 250e3 from (0:inf);
+    parameter real c_comp = 1.2e-12 from (0:inf);
+    parameter real clamp_i = 10e-9 from (0:inf);
+    parameter real clamp_g = 100e-6 from (0:inf);
+
+    // hold node and switches
+    parameter real c_hold = 2e-12 from (0:inf);
+    parameter real hold_leak = 0;
+    parameter real shift_0 = 0;
+    parameter real shift_1 = 0;
+    parameter real r_reset = 20e3 from (0:inf);
+    parameter real r_gate = 3e3 from (0:inf);
+    parameter real r_pullup = 5e3 from (0:inf);
+    parameter real r_out = 1e3 from (0:inf);
+
+    // peak comparator: replica current, width and delay
+    parameter real pk_irep = 100e-9 from (0:inf);
+    parameter real pk_width = 10e-3 from (0:inf);
+    parameter real pk_tau = 2e-9 from (0:inf);
+    parameter real r_pk = 500 from (0:inf);
+
+    parameter real vlogic = 0.05 from (0:inf);
+
+    real supply, on_rst, on_samp, on_arm, on_wr, on_hold, on_rd;
+    real vsg_gate, i_m1, i_md, vsg_clamp, vsg_trip, level;
+    real inn, vd, i_oa, rail, clamp, shift, target;
+
+    analog begin
+        supply = V(vdd, vss);
+        on_rst = `LEVEL(rst);
+        on_samp = `LEVEL(samp);
+        on_arm = `LEVEL(arm);
+        on_wr = `LEVEL(wr);
+        on_hold = `LEVEL(hold);
+        on_rd = `LEVEL(rd);
+
+        // one-way conductance of M1 and its diode copy MD (twice M1)
+        vsg_gate = V(vdd, g);
+        i_m1 = m1_i0*pow(`SOFTPLUS((vsg_gate - m1_vt)/m1_vs), m1_k);
+        i_md = 2.0*i_m1;
+
+        // gate drives of M1 at the clamp and replica currents
+        level = pow(clamp_i/m1_i0, 1.0/m1_k);
+        vsg_clamp = m1_vt + m1_vs*ln(exp(level) - 1.0);
+        level = pow(pk_irep/m1_i0, 1.0/m1_k);
+        vsg_trip = m1_vt + m1_vs*ln(exp(level) - 1.0);
+
+        // op-amp: IN on the inverting input in write, OUTA in hold and read
+        inn = on_wr*V(in, vss) + (1.0 - on_wr)*V(outa, vss);
+        vd = V(h, vss) - inn - oa_vos;
+        i_oa = oa_imax*tanh((oa_gm*vd - oa_gm/oa_gain*(V(outa, vss) - 0.5*supply))/oa_imax);
+        rail = 1e-3*0.01*(`SOFTPLUS((V(outa, vss) - supply + 0.05)/0.01) - `SOFTPLUS((0.05 - V(outa, vss))/0.01));
+        I(outa, vss) <+ -i_oa + rail + ddt(c_outa*V(outa, vss));
+
+        // gate node: S_g in arm, pull-up outside arm, MD, gate capacitance
+        I(outa, g) <+ on_arm*V(outa, g)/r_gate;
+        I(vdd, g) <+ (1.0 - on_arm)*V(vdd, g)/r_pullup + i_md;
+        I(g, vdd) <+ ddt(c_gate*V(g, vdd));
+
+        // compensation from G to VDD, clamped near M1's threshold
+        I(g, z) <+ V(g, z)/r_comp;
+        I(z, vdd) <+ ddt(c_comp*V(z, vdd));
+        clamp = clamp_g*0.02*`SOFTPLUS((V(z, vss) - supply + vsg_clamp)/0.02);
+        I(z, vss) <+ clamp;
+
+        // hold node: M1 through S_h, S_r to VTH, leakage in hold
+        I(h, vss) <+ ddt(c_hold*V(h, vss)) - on_samp*i_m1;
+        I(h, vth) <+ on_rst*V(h, vth)/r_reset;
+        I(h, vss) <+ on_hold*hold_leak;
+
+        // step from write to read phase, as HOLD rises
+        shift = shift_0 + shift_1*(V(h, vss) - 0.5);
+        I(h, vss) <+ -c_hold*shift*ddt(on_hold);
+
+        // read output through S_out
+        I(outa, pdout) <+ on_rd*V(outa, pdout)/r_out;
+        I(pdout, vss) <+ 1e-12*V(pdout, vss);
+
+        // peak comparator: PK high while M1 carries less than the replica
+        target = 0.5*supply*(1.0 + tanh((V(outa, vss) - supply + vsg_trip)/pk_width));
+        I(trip, vss) <+ V(trip, vss) - target + ddt(pk_tau*V(trip, vss));
+        I(pk, vss) <+ (V(pk, vss) - V(trip, vss))/r_pk;
+    end
+endmodule
+
+
+// Ramp, its reference and the calibration comparator
+module sahel_ramp_model(trim0, trim1, trim2, trim3, trim4, half, run, rst, vref, tacout, cmp, vdd, vss);
+    inout trim0, trim1, trim2, trim3, trim4, half, run, rst, vref, tacout, cmp, vdd, vss;
+    electrical trim0, trim1, trim2, trim3, trim4, half, run, rst, vref, tacout, cmp, vdd, vss;
+
+    // ramp current: fixed part, one trim LSB and the half-LSB cell
+    parameter real ramp_fixed = 0.765e-6 from (0:inf);
+    parameter real ramp_lsb = 15e-9 from (0:inf);
+    parameter real ramp_half = 7.5e-9 from [0:inf);
+    parameter real scale = 1 from (0:inf);
+    parameter real c_ramp = 2e-12 from (0:inf);
+    parameter real ramp_top = 1.5 from (0:inf);
+    parameter real r_reset = 1e3 from (0:inf);
+
+    // cal comparator
+    parameter real cmp_offset = 0;
+    parameter real cmp_width = 0.2e-3 from (0:inf);
+    parameter real r_cmp = 500 from (0:inf);
+
+    parameter real vlogic = 0.05 from (0:inf);
+
+    real supply, code, current, target;
+
+    analog begin
+        supply = V(vdd, vss);
+
+        // trim code and ramp current, cut off as the mirror runs out of headroom
+        code = `LEVEL(trim0) + 2.0*`LEVEL(trim1) + 4.0*`LEVEL(trim2) + 8.0*`LEVEL(trim3) + 16.0*`LEVEL(trim4);
+        current = scale*(ramp_fixed + ramp_lsb*code + ramp_half*`LEVEL(half));
+        current = current*`LEVEL(run)*0.5*(1.0 + tanh((ramp_top - V(tacout, vss))/0.05));
+
+        // ramp capacitor and reset switch
+        I(vss, tacout) <+ current;
+        I(tacout, vss) <+ ddt(c_ramp*V(tacout, vss)) + `LEVEL(rst)*V(tacout, vss)/r_reset;
+
+        // CMP high while the ramp is above VREF
+        target = 0.5*supply*(1.0 + tanh((V(tacout, vref) - cmp_offset)/cmp_width));
+        I(cmp, vss) <+ (V(cmp, vss) - target)/r_cmp;
+    end
+endmodule
