@@ -157,3 +157,109 @@ module sahel_ramp_model(trim0, trim1, trim2, trim3, trim4, half, run, rst, vref,
         I(cmp, vss) <+ (V(cmp, vss) - target)/r_cmp;
     end
 endmodule
+
+
+// ---- Phase controller model, for the logic bench ----
+
+// Smooth level of a node against a share of the supply
+`define LEVEL_AT(node, share) (0.5 + 0.5*tanh((V(node, vss) - (share)*V(vdd, vss))/vlogic))
+
+// Smooth level of a state node held between 0 and 1 V
+`define STATE(node) (0.5 + 0.5*tanh((V(node, vss) - 0.5)/0.05))
+
+
+// Phase control of the channel, as chan_ctrl
+module chan_ctrl_model(pk, rreq, armed, cal, cal_run, cal_rst, rst, samp, arm, wr, hold, rd, run, trst,
+                       found, read, vdd, vss);
+    inout pk, rreq, armed, cal, cal_run, cal_rst, rst, samp, arm, wr, hold, rd, run, trst, found, read, vdd, vss;
+    electrical pk, rreq, armed, cal, cal_run, cal_rst, rst, samp, arm, wr, hold, rd, run, trst, found, read, vdd, vss;
+    electrical enable, found_primed, found_state, read_primed, read_state, step1, step2, step3;
+
+    // enable step after ARMED and each step of the switch order
+    parameter real t_enable = 2.5e-9 from (0:inf);
+    parameter real t_step = 2.5e-9 from (0:inf);
+
+    // set and clear time of a flip-flop stage, and its keeper
+    parameter real t_latch = 0.2e-9 from (0:inf);
+    parameter real t_keep = 10e-9 from (0:inf);
+
+    parameter real r_drive = 500 from (0:inf);
+    parameter real vlogic = 0.05 from (0:inf);
+
+    real supply, on_armed, on_cal, on_cal_run, on_cal_rst, on_enable;
+    real pk_low, pk_high, rreq_low, rreq_high;
+    real on_found, on_read, on_step1, on_step2, on_step3;
+    real set, clear, gate;
+
+    analog begin
+        supply = V(vdd, vss);
+        on_armed = `LEVEL(armed);
+        on_cal = `LEVEL(cal);
+        on_cal_run = `LEVEL(cal_run);
+        on_cal_rst = `LEVEL(cal_rst);
+
+        // clock inputs with separate low and high thresholds
+        // A flip-flop becomes two level latches, a primer set while its clock is
+        // low and the output set from the primer while the clock is high. The
+        // thresholds keep the two from being open together on a slow edge, which
+        // would let the primer race through.
+        pk_low = 1.0 - `LEVEL_AT(pk, 0.3);
+        pk_high = `LEVEL_AT(pk, 0.7);
+        rreq_low = 1.0 - `LEVEL_AT(rreq, 0.3);
+        rreq_high = `LEVEL_AT(rreq, 0.7);
+
+        // release of FOUND a short step after ARMED
+        I(enable, vss) <+ (V(enable, vss) - on_armed)*1e-3 + ddt(1e-3*t_enable*V(enable, vss));
+        on_enable = `STATE(enable);
+
+        // FOUND on a rising PK while enabled
+        on_found = `STATE(found_state);
+        set = on_enable*pk_low;
+        clear = 1.0 - on_enable;
+        I(found_primed, vss) <+ ddt(1e-3*t_latch*V(found_primed, vss))
+            + 1e-3*(set*(1.0 - clear)*(V(found_primed, vss) - 1.0) + clear*V(found_primed, vss))
+            + 1e-3*t_latch/t_keep*(V(found_primed, vss) - `STATE(found_primed));
+        set = on_enable*`STATE(found_primed)*pk_high;
+        I(found_state, vss) <+ ddt(1e-3*t_latch*V(found_state, vss))
+            + 1e-3*(set*(1.0 - clear)*(V(found_state, vss) - 1.0) + clear*V(found_state, vss))
+            + 1e-3*t_latch/t_keep*(V(found_state, vss) - on_found);
+
+        // READ on a rising RREQ while FOUND is high, cleared with FOUND
+        on_read = `STATE(read_state);
+        set = on_found*rreq_low;
+        clear = 1.0 - on_found;
+        I(read_primed, vss) <+ ddt(1e-3*t_latch*V(read_primed, vss))
+            + 1e-3*(set*(1.0 - clear)*(V(read_primed, vss) - 1.0) + clear*V(read_primed, vss))
+            + 1e-3*t_latch/t_keep*(V(read_primed, vss) - `STATE(read_primed));
+        set = on_found*`STATE(read_primed)*rreq_high;
+        I(read_state, vss) <+ ddt(1e-3*t_latch*V(read_state, vss))
+            + 1e-3*(set*(1.0 - clear)*(V(read_state, vss) - 1.0) + clear*V(read_state, vss))
+            + 1e-3*t_latch/t_keep*(V(read_state, vss) - on_read);
+
+        // switch order at FOUND, one step after another
+        I(step1, vss) <+ (V(step1, vss) - on_found)*1e-3 + ddt(1e-3*t_step*V(step1, vss));
+        on_step1 = `STATE(step1);
+        I(step2, vss) <+ (V(step2, vss) - on_step1)*1e-3 + ddt(1e-3*t_step*V(step2, vss));
+        on_step2 = `STATE(step2);
+        I(step3, vss) <+ (V(step3, vss) - on_step2)*1e-3 + ddt(1e-3*t_step*V(step3, vss));
+        on_step3 = `STATE(step3);
+
+        // phase switches
+        I(rst, vss) <+ (V(rst, vss) - supply*(1.0 - on_armed))/r_drive;
+        I(samp, vss) <+ (V(samp, vss) - supply*(1.0 - on_found))/r_drive;
+        I(arm, vss) <+ (V(arm, vss) - supply*on_armed*(1.0 - on_step1))/r_drive;
+        I(wr, vss) <+ (V(wr, vss) - supply*(1.0 - on_step2)*(1.0 - on_step3))/r_drive;
+        I(hold, vss) <+ (V(hold, vss) - supply*on_step2*on_step3)/r_drive;
+        I(rd, vss) <+ (V(rd, vss) - supply*on_read)/r_drive;
+
+        // ramp start and stop, merged with the calibration's controls
+        gate = on_found*(1.0 - on_read);
+        I(run, vss) <+ (V(run, vss) - supply*(gate + on_cal_run - gate*on_cal_run))/r_drive;
+        gate = (1.0 - on_cal)*(1.0 - on_found);
+        I(trst, vss) <+ (V(trst, vss) - supply*(gate + on_cal_rst - gate*on_cal_rst))/r_drive;
+
+        // outputs to the logic
+        I(found, vss) <+ (V(found, vss) - supply*on_found)/r_drive;
+        I(read, vss) <+ (V(read, vss) - supply*on_read)/r_drive;
+    end
+endmodule
