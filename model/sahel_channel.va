@@ -159,13 +159,13 @@ module sahel_ramp_model(trim0, trim1, trim2, trim3, trim4, half, run, rst, vref,
 endmodule
 
 
-// ---- Phase controller model, for the logic bench ----
+// Models of the logic bench
 
-// Smooth level of a node against a share of the supply
-`define LEVEL_AT(node, share) (0.5 + 0.5*tanh((V(node, vss) - (share)*V(vdd, vss))/vlogic))
-
-// Smooth level of a state node held between 0 and 1 V
-`define STATE(node) (0.5 + 0.5*tanh((V(node, vss) - 0.5)/0.05))
+// Smooth levels, written as 0.5*(1 + tanh)
+// OpenVAF evaluates k*(c + c*x) as x when k*c is 1, dropping the constant,
+// so 2.0*(0.5 + 0.5*x) comes out as x. This form doubles correctly.
+`define LEVEL_AT(node, share) (0.5*(1.0 + tanh((V(node, vss) - (share)*V(vdd, vss))/vlogic)))
+`define STATE(node) (0.5*(1.0 + tanh((V(node, vss) - 0.5)/0.05)))
 
 
 // Phase control of the channel, as chan_ctrl

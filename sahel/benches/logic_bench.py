@@ -525,6 +525,7 @@ def run_deck(env, includes, stimulus):
 
 def main():
     env = command.environment()
+    env["dir"].mkdir(parents=True, exist_ok=True)
     kit = env["dir"] / "kit_cells.spice"
     kit.write_text(command.kit_cells(command.cells_used([command.ROOT / "benches" / "logic.inc"])))
     includes = [env["header"], env["netlist"], kit]
@@ -554,4 +555,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError) as error:
+        print(f"logic bench stopped: {error}", file=sys.stderr)
+        sys.exit(1)
