@@ -154,6 +154,46 @@ The shortest benches are run once at the crossings of the supply, temperature, p
 
 **FOUND edge from a failed operating point.** At ff_cold_high the operating point of the early-read bench ends at a state with most nodes near half supply, and FOUND swung high for 0.2 ns at the start of the transient, inside reset. Events are now counted only after reset is released, and early_read_false is 0 at every crossing.
 
+## Logic bench
+
+The logic bench runs the RTL of `sahel_logic` through d_cosim against the Verilog-A model of the channel. Each deck holds `sahel_logic_cosim`, `sahel_peak_model` (pd_core with pk_comp), `sahel_ramp_model` (iref_sc with tac) and `chan_ctrl_model`, wired as in `sahel_channel` (`benches/logic_bench_channel.inc`). The inputs come through 100 Ohm with 1 ns edges, the pulses are CR-RC2 shapes through 1 kOhm from a 0.2 V baseline, and PDOUT drives 2 pF. Run it with `signoff sim signoff/sahel_peak.toml logic_bench` after `make build`. The command `python3 -m sahel.benches.logic_bench` writes each deck from `benches/logic_bench.sp` and the stimulus of its case, runs one transient a deck in its own folder, and prints one line a case, then `failures`, `cases` and its CPU time.
+
+`chan_ctrl_model` has the ports and the function of chan_ctrl. OpenVAF compiles continuous-time models only, so each kit flip-flop becomes two smooth latches on state nodes held between 0 and 1 V: a primer that is set while the clock input is low, and the output, set from the primer while the clock input is high. Both are cleared by the flip-flop's reset. The clock inputs (PK for FOUND, RREQ for READ) use separate thresholds at 30 % and 70 % of the supply, so the two latches are never open together on a slow edge of PK. The release of FOUND after ARMED and each step of the switch order are RC lags of 2.5 ns, which cross half level 1.7 ns after their input, as in chan_ctrl.
+
+| Case | Deck | Passes when |
+|---|---|---|
+| cal_below_range, cal_code_21, cal_code_10, cal_above_range | one search each, at the scale of the untrimmed current that puts VREF half an LSB above the ramp of the code named, or at 0.95 and 1.05 of the ends of the trim range | five trials of 16 periods, each bit kept exactly when the ramp that the trial saw stayed below VREF, the final code that of the model's equation, DONE within 95 cycles of the release, then DONE high, CAL, CAL_RUN and CAL_RST low and the code steady |
+| cal_during_pulse | sequence, 0.7 V pulse at 4 us | no FOUND and no ARMED during calibration, the same trials and code as the search without the pulse (the second search of the deck), the next pulse (A) found and read |
+| early_read | sequence, pulse A (0.7 V) with a request from 50 ns before its peak | READ ignores the early request, A is read by the next request |
+| short_read | sequence, pulse B (0.5 V) with a 60 ns request that holds no rising clock edge | B is read, the channel leaves hold, and pulse C (0.3 V) is found and read |
+| reset_in_read | sequence, RST_N low for 0.4 us while C is read | ARMED, FOUND, READ and DONE low and CAL high within 10 ns, the search runs again within 95 cycles, pulse D (0.7 V) is found and read |
+| cal_nominal | sequence, the second search (scale 1) | as the search decks |
+| read_no_pulse | sequence, a request with no pulse | FOUND and READ stay low and the channel stays armed for 2.5 us from the request |
+| rearm | ten cycles of a 0.3 V primer read out, then a 0.7 V pulse 475 to 565 ns after the end of that read, 10 ns apart | every primer read, no false event, and every test pulse kept is read |
+
+The expected code is the largest one whose ramp stays below VREF at the end of a trial, with the ramp model's own parameters and the 0.2 pF TACOUT load, half-LSB cell off:
+
+V = scale (ramp_fixed + ramp_lsb code) 16 T / (c_ramp + 0.2 pF)
+
+It saturates at 0 and 31 outside the range. An event belongs to a pulse when FOUND rises from 60 ns before to 150 ns after its peak at the pin, and every other rise of FOUND after the release is a false event. The held value is taken 150 ns after READ rises, or 5 ns before it falls if the read is shorter, and must lie within the specification's ±4 mV of the peak at the pin. A deck that fails to run, a missing vector or an unreadable record stops the command with a non-zero exit.
+
+With commit fb58ad1, the bench gives 3 failures out of 11 cases (model, typical parameters) in 86 to 98 CPU seconds over two runs. Every held value lies between +0.70 mV (0.7 V) and +1.19 mV (0.3 V), and three of the ten test pulses of the re-arming case are kept. The three failures are the searches that end inside the trim range, whose codes are one above the equation (see the ramp model note below).
+
+| Case | Result |
+|---|---|
+| cal_below_range | code 31, DONE after 92 cycles |
+| cal_code_21 | code 22, equation 21: fails |
+| cal_code_10 | code 11, equation 10: fails |
+| cal_above_range | code 0 |
+| cal_nominal | code 23, equation 22: fails |
+| cal_during_pulse | code 23, the same search as without the pulse |
+| early_read, short_read, reset_in_read, read_no_pulse | pass |
+| rearm | 3 test pulses kept, worst +0.70 mV, no false event |
+
+**Ramp model one LSB low.** Every trial ramp of `sahel_ramp_model` came out one trim LSB below its equation (-1.01 LSB at every scale), so every search inside the range ends one code high. OpenVAF evaluates k*(c + c*x) as x when k*c is 1, so the term `2.0*`LEVEL(trim1)` of the trim code, with LEVEL written as 0.5 + 0.5*tanh, gives tanh instead of 1 + tanh. The code is then one less than the trim bits at every setting. Optimization level 0 gives the same result. Writing LEVEL as 0.5*(1.0 + tanh(...)) removes the error: the cal_code_21 and cal_code_10 decks then end at codes 21 and 10, within 0.12 mV of the equation. The macro belongs to the fitted part of the model, so the bench keeps these cases as failures until the macro is rewritten. The new module's own levels are written in the safe form.
+
+**Time points at every HOLD edge.** The first set of decks took 129 CPU seconds. Up to 3,100 time points fell within 1 ns of a rising edge of HOLD, because the step term of `sahel_peak_model` takes ddt of LEVEL(hold), which OpenVAF turns into an implicit equation that the step control must follow while LEVEL(hold) climbs its exponential tail. With the term taken out, in a copy outside the project, the 30 ns round FOUND took 330 time points instead of 3,400. Neither a faster nor a slower HOLD edge from chan_ctrl_model changed the count. Each read costs two such edges, so the bench now holds as few reads as its cases need: the reset case and the nominal search share the sequence deck, whose second search also serves as the reference of the pulse during calibration, and four search decks cover the range.
+
 ## Planted faults
 
 The faults check of signoff plants each `[[fault]]` of a configuration in a copy of the project and its build, and expects a check that passes on the clean tree to fail. The patches are in `tests/faults/`, and each begins by saying that it is a deliberate test bug.
