@@ -60,6 +60,7 @@ def test_equation_known_answers():
     assert bench.expected_code(0.8, PARAMETERS) == 31
     assert bench.expected_code(1.5, PARAMETERS) == 0
     assert bench.expected_code(bench.scale_for(10, PARAMETERS), PARAMETERS) == 10
+    assert bench.expected_code(1.0, {**PARAMETERS, "cmp_offset": 0.01}) == 23
 
 
 def test_parameters_are_read_from_the_module(tmp_path):
@@ -71,6 +72,8 @@ def test_parameters_are_read_from_the_module(tmp_path):
     assert bench.model_parameters(model, "ramp") == {"ramp_lsb": 15e-9, "c_ramp": 2e-12}
     with pytest.raises(ValueError):
         bench.model_parameters(model, "missing")
+    with pytest.raises(ValueError):
+        bench.model_parameters(model, "ramp", ("ramp_fixed",))
 
 
 def test_search_that_follows_the_equation_passes():

@@ -39,16 +39,18 @@ VECTORS = ["time", "v(clk)", "v(rst_n)", "v(in)", "v(pdout)", "v(found)", "v(rea
 
 # Model parameters and the expected search
 
-def model_parameters(path, module):
+def model_parameters(path, module, required=()):
     """Default values of the real parameters of one module of a Verilog-A file."""
     text = pathlib.Path(path).read_text()
     match = re.search(rf"^module\s+{module}\b(.*?)^endmodule", text, re.M | re.S)
     if not match:
         raise ValueError(f"module {module} not found in {path}")
     found = re.findall(r"parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)", match.group(1))
-    if not found:
-        raise ValueError(f"module {module} has no parameters")
-    return {name: float(value) for name, value in found}
+    values = {name: float(value) for name, value in found}
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise ValueError(f"module {module} has no parameter {', '.join(missing)}")
+    return values
 
 
 def ramp_at(code, scale, parameters):
@@ -57,9 +59,15 @@ def ramp_at(code, scale, parameters):
     return current * TRIAL_PERIODS * PERIOD / (parameters["c_ramp"] + TACOUT_LOAD)
 
 
+def trip_level(parameters):
+    """Ramp level at which the model's comparator turns CMP high."""
+    return VREF + parameters.get("cmp_offset", 0.0)
+
+
 def expected_code(scale, parameters):
     """Largest code whose ramp stays below VREF, or 0 if none does."""
-    below = [code for code in range(2 ** TRIM_BITS) if ramp_at(code, scale, parameters) < VREF]
+    below = [code for code in range(2 ** TRIM_BITS)
+             if ramp_at(code, scale, parameters) < trip_level(parameters)]
     return max(below) if below else 0
 
 
@@ -209,7 +217,7 @@ def check_calibration(result, scale, parameters):
         if trial["code"] != code:
             problems.append(f"trial {index + 1} ran code {trial['code']}, the search called for {code}")
             break
-        if trial["ramp"] >= VREF:
+        if trial["ramp"] >= trip_level(parameters):
             code &= ~probe
         probe >>= 1
         code |= probe
@@ -529,7 +537,7 @@ def main():
     kit = env["dir"] / "kit_cells.spice"
     kit.write_text(command.kit_cells(command.cells_used([command.ROOT / "benches" / "logic.inc"])))
     includes = [env["header"], env["netlist"], kit]
-    parameters = model_parameters(MODEL, "sahel_ramp_model")
+    parameters = model_parameters(MODEL, "sahel_ramp_model", ("ramp_fixed", "ramp_lsb", "c_ramp"))
     outcomes = []
 
     def report(new, cpu):
