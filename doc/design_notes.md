@@ -156,7 +156,7 @@ The shortest benches are run once at the crossings of the supply, temperature, p
 
 ## Logic bench
 
-The logic bench runs the RTL of `sahel_logic` through d_cosim against the Verilog-A model of the channel. Each deck holds `sahel_logic_cosim`, `sahel_peak_model` (pd_core with pk_comp), `sahel_ramp_model` (iref_sc with tac) and `chan_ctrl_model`, wired as in `sahel_channel` (`benches/logic_bench_channel.inc`). The inputs come through 100 Ohm with 1 ns edges, the pulses are CR-RC2 shapes through 1 kOhm from a 0.2 V baseline, and PDOUT drives 2 pF. Run it with `signoff sim signoff/sahel_peak.toml logic_bench` after `make build`. The command `python3 -m sahel.benches.logic_bench` writes each deck from `benches/logic_bench.sp` and the stimulus of its case, runs one transient a deck in its own folder, and prints one line a case, then `failures`, `cases` and its CPU time.
+The logic bench runs the RTL of `sahel_logic` through d_cosim against the Verilog-A model of the channel. Each deck holds `sahel_logic_cosim`, `sahel_peak_model` (pd_core with pk_comp), `sahel_ramp_model` (iref_sc with tac) and `chan_ctrl_model`, wired as in `sahel_channel` (`benches/logic_bench_channel.inc`). The inputs come through 100 Ohm with 1 ns edges, the pulses are CR-RC2 shapes through 1 kOhm from a 0.2 V baseline, and PDOUT drives 2 pF. Run it with `signoff sim signoff/sahel_peak.toml logic_bench` after `make build`. The command `python3 -m sahel.benches.logic_bench` writes each deck from `benches/logic_bench.sp` and the stimulus of its case, runs one transient a deck in its own folder, and prints one line a case, then `failures`, `cases` and its CPU time. Each deck leaves `deck.sp`, `stimulus.inc`, `deck.log` and the record `logic_bench.dat` in its folder under `build/signoff/sahel_peak.sim.logic_bench/spec/logic_bench/tt/`, so you can rerun a failing case with `ngspice -b deck.sp` there.
 
 `chan_ctrl_model` has the ports and the function of chan_ctrl. OpenVAF compiles continuous-time models only, so each kit flip-flop becomes two smooth latches on state nodes held between 0 and 1 V: a primer that is set while the clock input is low, and the output, set from the primer while the clock input is high. Both are cleared by the flip-flop's reset. The clock inputs (PK for FOUND, RREQ for READ) use separate thresholds at 30 % and 70 % of the supply, so the two latches are never open together on a slow edge of PK. The release of FOUND after ARMED and each step of the switch order are RC lags of 2.5 ns, which cross half level 1.7 ns after their input, as in chan_ctrl.
 
