@@ -177,7 +177,7 @@ V = scale (ramp_fixed + ramp_lsb code) 16 T / (c_ramp + 0.2 pF)
 
 It saturates at 0 and 31 outside the range. An event belongs to a pulse when FOUND rises from 60 ns before to 150 ns after its peak at the pin, and every other rise of FOUND after the release is a false event. The held value is taken 150 ns after READ rises, or 5 ns before it falls if the read is shorter, and must lie within the specification's ±4 mV of the peak at the pin. A deck that fails to run, a missing vector or an unreadable record stops the command with a non-zero exit.
 
-With commit fb58ad1, the bench gives 3 failures out of 11 cases (model, typical parameters) in 86 to 98 CPU seconds over two runs. Every held value lies between +0.70 mV (0.7 V) and +1.19 mV (0.3 V), and three of the ten test pulses of the re-arming case are kept. The three failures are the searches that end inside the trim range, whose codes are one above the equation (see the ramp model note below).
+With commit 5f4180b, the bench gives 3 failures out of 11 cases (model, typical parameters) in 86 to 100 CPU seconds over three runs of the same decks. Every held value lies between +0.70 mV (0.7 V) and +1.19 mV (0.3 V), and three of the ten test pulses of the re-arming case are kept. The three failures are the searches that end inside the trim range, whose codes are one above the equation (see the ramp model note below).
 
 | Case | Result |
 |---|---|
