@@ -171,7 +171,7 @@ The logic bench runs the RTL of `sahel_logic` through d_cosim against the Verilo
 | read_no_pulse | sequence, a request with no pulse | FOUND and READ stay low and the channel stays armed for 2.5 us from the request |
 | rearm | ten cycles of a 0.3 V primer read out, then a 0.7 V pulse 475 to 565 ns after the end of that read, 10 ns apart | every primer read, no false event, and every test pulse kept is read |
 
-The expected code is the largest one whose ramp stays below VREF at the end of a trial, with the ramp model's own parameters and the 0.2 pF TACOUT load, half-LSB cell off:
+The expected code is the largest one whose ramp stays below VREF (plus the model's `cmp_offset`) at the end of a trial, with the ramp model's own parameters and the 0.2 pF TACOUT load, half-LSB cell off:
 
 V = scale (ramp_fixed + ramp_lsb code) 16 T / (c_ramp + 0.2 pF)
 
