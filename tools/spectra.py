@@ -29,39 +29,16 @@ SETTLE = 0.4e-6
 PILE_TOLERANCE = 1e-3
 MATCH_WINDOW = 0.2e-6
 
+RTL = ["sahel_logic.sv", "sahel_cal.sv", "sahel_ctrl.sv"]
+
 # .noise estimate at PDOUT (read buffer and hold capacitor), tt, extracted pd_core
 NOISE_RMS = 167e-6
 
-KIT = "sky130A/libs.tech/combined"
-HEADER = """* tt, typical passives, 27 C
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include {kit}/continuous/parameters_fet_tt.spice
-.include {kit}/continuous/parameters_res_nom.spice
-.include {kit}/continuous/parameters_cap_nom.spice
-.include {kit}/continuous/models_global.spice
-.include {kit}/continuous/models_fet.spice
-.include {kit}/continuous/models_bjt.spice
-.include {kit}/continuous/models_diodes.spice
-.include {kit}/continuous/models_resistors.spice
-.include {kit}/continuous/models_capacitors.spice
-.include {kit}/corners/tt.spice
-.include {kit}/corners/tt/specialized_cells.spice
-.include {kit}/rescap/res_typical__cap_typical.spice
-.include {kit}/rescap/res_typical__cap_typical__lin.spice
-.option seed=1 reltol=1e-4 bypass=1 method=gear
-.temp 27
-.param vdd=1.8
-"""
-
 DECK = """Spectra record: the channel's model on a Poisson train of pulses
-.include header.spice
-.include $ROOT/benches/logic.inc
+.param vdd=1.8
+.temp 27
+.option reltol=1e-4 method=gear
 .include $ROOT/benches/logic_bench_channel.inc
-.include {cells}
 .param scale=1
 .include stimulus.inc
 
@@ -81,26 +58,26 @@ Rrst rst_src rst_n 100
 Vbase base 0 0.2
 Rsrc src in 1k
 
-* channel model and the logic
+* channel model
 Xch in vth vref clk rst_n rreq pdout tacout found cmp pk read armed cal cal_run cal_rst done
 + trim0 trim1 trim2 trim3 trim4 vdd 0 sahel_channel_model
-Xlogic clk rst_n cmp pk read rreq trim0 trim1 trim2 trim3 trim4 cal cal_run cal_rst done armed
-+ vdd 0 sahel_logic_cosim
 
-* reader: a request ten clock periods after FOUND, held for five
-ainputs [clk found] [clk_d found_d] reader_in
-.model reader_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=50p fall_delay=50p
-areader [clk_d found_d] [rreq_d] reader_rtl
-.model reader_rtl d_cosim simulation="ivlng" delay=50p sim_args=["{reader}"]
-aoutputs [rreq_d] [rreq_a] reader_out
-.model reader_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=1n t_fall=1n
+* logic and reader in one Icarus image, trim MSB first
+ainputs [clk rst_n cmp pk read found] [clk_d rst_n_d cmp_d pk_d read_d found_d] logic_in
+.model logic_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=50p fall_delay=50p
+alogic [clk_d rst_n_d cmp_d pk_d read_d found_d]
++ [trim4_d trim3_d trim2_d trim1_d trim0_d cal_d cal_run_d cal_rst_d done_d armed_d rreq_d] logic_rtl
+.model logic_rtl d_cosim simulation="ivlng" delay=50p sim_args=["{image}"]
+aoutputs [trim0_d trim1_d trim2_d trim3_d trim4_d cal_d cal_run_d cal_rst_d done_d armed_d rreq_d]
++ [trim0 trim1 trim2 trim3 trim4 cal cal_run cal_rst done armed rreq_a] logic_out
+.model logic_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=1n t_fall=1n
 Rrreq rreq_a rreq 100
 
-* read load
+* read loads
 Cpdout pdout 0 2p
 Ctacout tacout 0 0.2p
 
-.tran 1n {{tstop}} 0 5n
+.tran 20n {{tstop}} 0 50n
 .save v(pdout) v(rreq) v(found)
 
 .control
@@ -123,17 +100,16 @@ def stimulus(starts, heights):
     return "\n".join(lines) + "\n"
 
 
-def run_rate(folder, rate, count, seed, kit_cells):
+def run_rate(folder, rate, count, seed):
     folder.mkdir(parents=True, exist_ok=True)
     starts, heights, kind = spectra.poisson_train(rate, count, LINES, CONTINUUM, seed, start=FIRST)
     (folder / "stimulus.inc").write_text(stimulus(starts, heights))
-    (folder / "header.spice").write_text(HEADER.format(kit=pathlib.Path(os.environ["PDK_ROOT"]) / KIT))
-    reader = folder / "reader.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(reader), str(ROOT / "benches/spectra_reader.sv")], check=True)
-    deck = DECK.format(cells=kit_cells, reader=reader)
+    image = folder / "spectra_top.vvp"
+    sources = [ROOT / "benches/spectra_reader.sv"] + [ROOT / "rtl" / name for name in RTL]
+    subprocess.run(["iverilog", "-g2012", "-s", "spectra_top", "-o", str(image), *map(str, sources)], check=True)
+    deck = DECK.format(image=image)
     (folder / "spectra.sp").write_text("\n".join(expand(deck.splitlines())) + "\n")
-    init = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa",
-            f"osdi '{ROOT / 'build/model/sahel_channel.osdi'}'"]
+    init = ["set num_threads=1", "set ng_nomodcheck", f"osdi '{ROOT / 'build/model/sahel_channel.osdi'}'"]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     print(f"rate {rate:.0f}/s: {count} pulses, {starts[-1] * 1e3:.2f} ms", flush=True)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
@@ -235,17 +211,13 @@ def record(results, cpu, target):
 
 
 def main():
-    from sahel.command import cells_used, kit_cells
-
     build = ROOT / "build" / "spectra"
     build.mkdir(parents=True, exist_ok=True)
-    cells = build / "kit_cells.spice"
-    cells.write_text(kit_cells(cells_used([ROOT / "benches/logic.inc"])))
     generator = np.random.default_rng(SEED)
     results = []
     for index, (rate, count) in enumerate(RATES):
         folder = build / f"rate_{rate:.0f}"
-        starts, heights, kind, vectors = run_rate(folder, rate, count, SEED + index, cells)
+        starts, heights, kind, vectors = run_rate(folder, rate, count, SEED + index)
         result = analyse(rate, starts, heights, kind, vectors, generator)
         print(f"rate {rate:.0f}/s: {result['reads']} reads, {result['lost']} lost, {result['piled']} piled up",
               flush=True)
