@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/sahel_logic.vvp build/rtl/sahel_ctrl.vvp
 OSDI := build/model/sahel_channel.osdi
 
-.PHONY: all build generated layout channel test unit signoff pending crossings clean
+.PHONY: all build generated layout channel test unit signoff pending crossings spectra clean
 
 all: channel
 
@@ -60,6 +60,10 @@ test: build unit signoff pending
 # the shortest benches at the crossings of the ranges, outside CI
 crossings: build
 	$(PYTHON) tools/crossings.py
+
+# amplitude spectra of Poisson-timed pulses on the model, outside CI
+spectra: build
+	$(PYTHON) tools/spectra.py
 
 clean:
 	rm -rf build
