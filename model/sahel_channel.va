@@ -22,6 +22,11 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
     parameter real m1_vs = 0.0468 from (0:inf);
     parameter real m1_k = 1.46 from [1:3];
 
+    // most that the charging path passes, path_i0 * softplus((VDD - H - path_vt)/path_vs)^2
+    parameter real path_i0 = 1e-2 from (0:inf);
+    parameter real path_vt = 1.4;
+    parameter real path_vs = 0.1 from (0:inf);
+
     // op-amp: transconductance, output current limit, gain and offset
     parameter real oa_gm = 420e-6 from (0:inf);
     parameter real oa_imax = 40e-6 from (0:inf);
@@ -55,7 +60,7 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
     parameter real vlogic = 0.05 from (0:inf);
 
     real supply, on_rst, on_samp, on_arm, on_wr, on_hold, on_rd;
-    real vsg_gate, i_m1, i_md, vsg_clamp, vsg_trip, level;
+    real vsg_gate, i_m1, i_md, i_path, i_charge, vsg_clamp, vsg_trip, level;
     real inn, vd, i_oa, rail, clamp, shift, target;
 
     analog begin
@@ -67,10 +72,13 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
         on_hold = `LEVEL(hold);
         on_rd = `LEVEL(rd);
 
-        // one-way conductance of M1 and its diode copy MD (twice M1)
+        // one-way conductance of M1, its diode copy MD (twice M1), and the
+        // charging path, which runs out of headroom as H rises
         vsg_gate = V(vdd, g);
         i_m1 = m1_i0*pow(`SOFTPLUS((vsg_gate - m1_vt)/m1_vs), m1_k);
         i_md = 2.0*i_m1;
+        i_path = path_i0*pow(`SOFTPLUS((V(vdd, h) - path_vt)/path_vs), 2);
+        i_charge = i_m1*i_path/pow(pow(i_m1, 4) + pow(i_path, 4) + 1e-120, 0.25);
 
         // gate drives of M1 at the clamp and replica currents
         level = pow(clamp_i/m1_i0, 1.0/m1_k);
@@ -97,7 +105,8 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
         I(z, vss) <+ clamp;
 
         // hold node: M1 through S_h, S_r to VTH, leakage in hold
-        I(h, vss) <+ ddt(c_hold*V(h, vss)) - on_samp*i_m1;
+        I(h, vss) <+ ddt(c_hold*V(h, vss)) - on_samp*i_charge;
+
         I(h, vth) <+ on_rst*V(h, vth)/r_reset;
         I(h, vss) <+ on_hold*hold_leak;
 

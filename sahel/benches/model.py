@@ -9,22 +9,24 @@ import sys
 import numpy as np
 
 from sahel import model_fit
-from sahel.measure import first_logic_edge, kick_window, ramp_slope, true_peak
+from sahel.measure import NOMINAL_SLOPE, first_logic_edge, kick_window, ramp_slope, true_peak
 from sahel.waves import edges, need, read_wrdata, value_at
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
-# Rising stretches of the input in the drive deck, one per level of H
-DRIVE_WINDOWS = ((1.2e-6, 9e-6), (11.2e-6, 19e-6), (21.2e-6, 29e-6))
+# Rising stretches of the drive deck: IN at three levels of H, then H under IN
+DRIVE_WINDOWS = ((1.2e-6, 9e-6), (11.2e-6, 19e-6), (21.2e-6, 29e-6), (31.2e-6, 39e-6))
 
 # Ramp capacitor and the bench's load on TACOUT
 RAMP_CAPACITANCE = 2.2e-12
 
-# Replica currents tried in the model against the transistors' trip times
-REPLICA_CURRENTS = np.geomspace(5e-9, 1e-6, 13)
+# Replica currents and scales of the op-amp's transconductance tried in the
+# model, against the transistors' trip times and charge after the peak
+REPLICA_CURRENTS = np.geomspace(5e-9, 1e-6, 9)
+SCALES = np.array([0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.15, 1.3, 1.5])
 
 # The fit pulses start earlier than the peak deck's, to save time in reset
-FIT_START = 0.9e-6
+FIT_START = 0.7e-6
 FIT_AMPLITUDES = (0.3, 0.7)
 CHECK_AMPLITUDE = 0.5
 
@@ -105,7 +107,7 @@ class Bench:
 # Transistor decks
 
 def drive_fit(bench):
-    """M1 and op-amp parameters from the drive sweep, and the hold capacitance."""
+    """M1, charging path and op-amp parameters from the drive sweep, and the hold capacitance."""
     output = bench.simulate("model_drive", bench.deck("model_drive.sp"))
     vectors = bench.records("model_drive")
     time, pin, hold, outa, current = need(vectors, "time", "v(in)", "h", "v(outa)", "m1")
@@ -114,8 +116,14 @@ def drive_fit(bench):
         keep |= (time > start) & (time < stop)
     if np.count_nonzero(keep) < 50:
         raise ValueError("the drive record does not cover its sweep windows")
-    parameters = model_fit.fit_m1(bench.vdd - outa[keep], current[keep])
-    parameters |= model_fit.fit_opamp(pin[keep] - hold[keep], current[keep], outa[keep], bench.vdd)
+    pin, hold, outa, current = pin[keep], hold[keep], outa[keep], current[keep]
+    parameters = model_fit.fit_charging(bench.vdd - outa, bench.vdd - hold, current)
+
+    # the op-amp sinks MD's current, which follows M1's whatever the path passes
+    values = list(parameters.values())
+    device = model_fit.m1_current(bench.vdd - outa, *values[:4])
+    free = model_fit.path_limit(bench.vdd - hold, *values[4:]) > 3 * device
+    parameters |= model_fit.fit_opamp(pin[free] - hold[free], device[free], outa[free], bench.vdd)
     parameters["c_hold"] = printed(output, "ch")
     if not 1e-12 < parameters["c_hold"] < 4e-12:
         raise ValueError(f"hold capacitance of {parameters['c_hold']:.3g} F is not near 2 pF")
@@ -217,9 +225,11 @@ def pwl(time, level, step=1e-4):
 def replay_deck(vectors, amplitude, parameters, start, vdd):
     """The model alone on the fit pulse, with the transistors' switch controls replayed.
 
-    Every instance has its own replica current, so one run gives the trip
-    time against the replica current. The controls change only once PK has
-    tripped, so each instance's trip is the one it would make in the loop.
+    Every instance has its own replica current and scale of the op-amp's
+    transconductance, so one run gives the trip time and the charge after
+    the peak against both. The controls
+    change only once PK has tripped, so each instance's trip is the one it
+    would make in the loop.
     """
     time = vectors["time"]
     lines = [
@@ -234,22 +244,33 @@ def replay_deck(vectors, amplitude, parameters, start, vdd):
     ]
     lines += [f"V{name} {name} 0 pwl({pwl(time, vectors[f'v({name})'])})" for name in CONTROLS if name != "wr"]
     probes = ["v(in)", "v(rreq)", "v(wr)"]
-    for index, current in enumerate(REPLICA_CURRENTS):
-        lines.append(f"Nm{index} in vth rst samp arm wr hold rd pdout{index} pk{index} vdd 0 replica{index}")
-        lines.append(model_fit.model_card(f"replica{index}", "sahel_peak_model", parameters | {"pk_irep": current}))
-        lines.append(f"Cpdout{index} pdout{index} 0 2p")
-        lines.append(f"Cpk{index} pk{index} 0 10f")
-        probes += [f"v(pk{index})", f"v(pdout{index})"]
+    for row, scale in enumerate(SCALES):
+        for column, current in enumerate(REPLICA_CURRENTS):
+            tag = f"{row}_{column}"
+            lines.append(f"Nm{tag} in vth rst samp arm wr hold rd pdout{tag} pk{tag} vdd 0 replica{tag}")
+            lines.append(model_fit.model_card(f"replica{tag}", "sahel_peak_model",
+                                              parameters | {"oa_gm": scale * parameters["oa_gm"], "pk_irep": current}))
+            lines.append(f"Cpdout{tag} pdout{tag} 0 2p")
+            lines.append(f"Cpk{tag} pk{tag} 0 10f")
+            probes += [f"v(pk{tag})"]
+        probes += [f"v(pdout{row}_0)", f"v(nm{row}_0#h)"]
     stop = float(time[-1])
     lines += [
         f".tran 0.5n {stop:.6e} 0 1n",
-        ".save " + " ".join(probes),
+        ".save " + " ".join(probe[2:-1] if "#" in probe else probe for probe in probes),
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata replay.dat " + " ".join(probes),
         f"shell python3 {ROOT / 'tools' / 'ngspice_cpu.py'}",
         ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def rise_after_peak(vectors, hold, vdd, peak):
+    """Rise of H from the true peak to 1 ns before SAMP falls."""
+    time = vectors["time"]
+    opening = first_logic_edge(time, vectors["v(samp)"], vdd, "fall", after=peak[0] - 3e-7)
+    return value_at(time, hold, opening - 1e-9) - value_at(time, hold, peak[0])
 
 
 def printed(output, name):
@@ -271,24 +292,42 @@ def fit(bench):
     print("fitting the ramp", flush=True)
     ramp = ramp_fit(bench)
 
-    # trip time and phase shift from the fit pulses
-    trips = {current: [] for current in REPLICA_CURRENTS}
-    levels, residuals = [], []
+    # transconductance, trip time and phase shift from the fit pulses
+    records = []
     for amplitude in FIT_AMPLITUDES:
         name = f"model_fit_{round(amplitude * 10):02d}"
-        print(f"fitting the trip and the shift at {amplitude} V", flush=True)
+        print(f"replaying the {amplitude} V fit pulse in the model", flush=True)
         vectors = pulse(bench, name, amplitude, start=FIT_START)
         transistors = pulse_figures(vectors, bench.vdd)
-        output_name = f"{name}_replay"
-        bench.simulate(output_name, replay_deck(vectors, amplitude, peak, FIT_START, bench.vdd).replace("replay.dat", f"{output_name}.dat"))
-        replay = bench.records(output_name)
-        model = None
-        for index, current in enumerate(REPLICA_CURRENTS):
-            figures = pulse_figures(replay, bench.vdd, pk=f"v(pk{index})", pdout=f"v(pdout{index})", open_ended=True)
+        replay_name = f"{name}_replay"
+        bench.simulate(replay_name, replay_deck(vectors, amplitude, peak, FIT_START, bench.vdd)
+                       .replace("replay.dat", f"{replay_name}.dat"))
+        replay = bench.records(replay_name)
+        for key in CONTROLS:
+            replay[f"v({key})"] = np.interp(replay["time"], vectors["time"], vectors[f"v({key})"])
+        peak_at = (transistors["trip_time"] - transistors["trip"], transistors["peak"])
+        records.append((amplitude, vectors, transistors, replay, peak_at))
+
+    print("fitting the transconductance, the replica current and the shift", flush=True)
+    model_rise = [[rise_after_peak(replay, replay[f"v(nm{row}_0#h)"], bench.vdd, peak_at)
+                   for row in range(len(SCALES))] for _, _, _, replay, peak_at in records]
+    transistor_rise = [rise_after_peak(vectors, vectors["v(xpd.h)"], bench.vdd, peak_at)
+                       for _, vectors, _, _, peak_at in records]
+    scale, _ = model_fit.fit_scale(SCALES, model_rise, transistor_rise)
+    peak["oa_gm"] *= scale
+    row = int(np.argmin(np.abs(SCALES - scale)))
+
+    trips = {current: [] for current in REPLICA_CURRENTS}
+    levels, residuals = [], []
+    for _, _, transistors, replay, _ in records:
+        for column, current in enumerate(REPLICA_CURRENTS):
+            figures = pulse_figures(replay, bench.vdd, pk=f"v(pk{row}_{column})", pdout=f"v(pdout{row}_0)",
+                                    open_ended=True)
             trips[current].append(figures["trip_time"] - transistors["trip_time"])
-            model = model or figures
+        errors = [pulse_figures(replay, bench.vdd, pk=f"v(pk{index}_0)", pdout=f"v(pdout{index}_0)",
+                                open_ended=True)["error"] for index in range(len(SCALES))]
         levels.append(transistors["peak"])
-        residuals.append(transistors["error"] - model["error"])
+        residuals.append(transistors["error"] - float(np.interp(scale, SCALES, errors)))
     peak["pk_irep"] = model_fit.fit_trip(trips, REPLICA_CURRENTS)
     peak |= model_fit.fit_shift(levels, residuals)
     return peak, ramp
@@ -319,6 +358,7 @@ def main():
     for name, value in (peak | ramp).items():
         print(f"{name} = {value:.6g}")
     print(f"hold_leak_pa = {1e12 * peak['hold_leak']:.6g}")
+    print(f"ramp_lsb_pct = {100 * ramp['ramp_lsb'] / RAMP_CAPACITANCE / NOMINAL_SLOPE:.6g}")
     print(f"transistor_error_mv = {1e3 * transistors['error']:.6g}")
     print(f"model_error_mv = {1e3 * model['error']:.6g}")
     print(f"trip_delta_ns = {1e9 * (model['trip'] - transistors['trip']):.6g}")

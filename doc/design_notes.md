@@ -162,3 +162,82 @@ The layout patch changes one line of `input_pair()` with one line of context on 
 With commit 17f93c4, `signoff run signoff/pd_core.toml --only faults` passes in 8 s: netgen reports XP1 and XP2 wired differently. On the schematic, the early-read bench of the same commit gives early_read_lost = 1 at tt, ss_cold and ff_hot with the circuit patch, and 0 without it.
 
 Note that `--only faults` on `signoff/sahel_peak.toml` first runs the whole spec check on the clean tree, because the fault compares against its result. That takes hours. In a full run the clean result is already there, and the fault costs only the three early-read runs, about 2 CPU minutes. To try the fault alone, run `signoff sim signoff/sahel_peak.toml early_read --corner tt` in a patched copy.
+
+## Model
+
+`model/sahel_channel.va` is the Verilog-A model of the analog blocks around the logic. `make build` compiles it with OpenVAF into `build/model/sahel_channel.osdi`, which signoff loads in every ngspice run through `osdi` under `[spice]`. It holds two modules. `sahel_peak_model` stands for pd_core with pk_comp and `sahel_ramp_model` for iref_sc with tac and its cal comparator. Both are wired as the peak deck and `circuits/sahel_channel.spice` wire the blocks they replace, so chan_ctrl on transistors and the logic through d_cosim drive them unchanged.
+
+| Module | Ports |
+|---|---|
+| sahel_peak_model | in vth rst samp arm wr hold rd pdout pk vdd vss |
+| sahel_ramp_model | trim0 trim1 trim2 trim3 trim4 half run rst vref tacout cmp vdd vss |
+
+An instance takes its parameters from a `.model` card, for example:
+
+```
+Npd in vth rst samp arm wr hold rd pdout pk vdd 0 peak_tt
+.model peak_tt sahel_peak_model
+Nramp trim0 trim1 trim2 trim3 trim4 done run trst vref tacout cmp vdd 0 ramp_tt
+.model ramp_tt sahel_ramp_model scale=1.1
+```
+
+Every control input switches smoothly at half supply, and every lag is a first-order state, because OpenVAF has no working `cross`, `timer` or `transition`.
+
+### Peak part
+
+The op-amp is a transconductance `oa_gm` from its inputs into OUTA, limited to ±40 uA by a tanh and loaded so that its gain is 1000. In write its inverting input is IN, in hold and read it is OUTA, so the write offset `oa_vos` cancels as it does on transistors. In arm, S_g joins OUTA to G. G carries MD, which mirrors twice M1's current, the 250 kOhm and 1.2 pF compensation to VDD and the clamp that holds the compensation node where M1 would carry 10 nA. M1's one-way conductance against its gate drive is
+
+I = m1_i0 · softplus((Vsg − m1_vt) / m1_vs)^m1_k
+
+and the charging path (S_h and M1's drain) passes at most path_i0 · softplus((VDD − H − path_vt) / path_vs)², joined to M1's current by a smooth minimum of order 4. While SAMP is high this current charges `c_hold`. PK is high while OUTA is above the gate drive at which M1 carries `pk_irep`, after a 2 ns lag, so FOUND comes from chan_ctrl with the transistors' latency and S_h opens when chan_ctrl opens it. In reset S_r holds H at VTH. As HOLD rises, H takes the step `shift_0 + shift_1 (H − 0.5 V)` from write to read phase, and in hold it loses `hold_leak`. In read, OUTA drives PDOUT through 1 kOhm.
+
+### Ramp part
+
+The ramp current is `scale (ramp_fixed + ramp_lsb code + ramp_half HALF)` while RUN is high, into a 2 pF ramp capacitor, and falls off as TACOUT nears 1.5 V. The fitted currents are those that give the measured slopes with the bench's 0.2 pF on TACOUT, so a deck with that load gets the transistors' slopes. `scale` multiplies the reference current and defaults to 1. RST clears TACOUT through 1 kOhm. CMP is a logic level, high while TACOUT is above VREF, with no clock. Note that the cal comparator on transistors decides only at the falling clock edge of a trial's hold cycle, while the model's CMP follows TACOUT at once.
+
+### Fitting bench
+
+The `model` bench (`python3 -m sahel.benches.model`) runs at each corner in its own folder, on the extracted core, and fits every parameter from short decks of its own:
+
+| Deck | Circuit | Parameters |
+|---|---|---|
+| `model_drive.sp` | pd_core in arm with a source on H, IN swept 10 mV below to 120 mV above H at 0.3, 0.5 and 0.7 V, then H swept from 0.3 to 0.85 V under IN; AC at H | m1_*, path_*, oa_gm (start), oa_vos, c_hold |
+| `model_hold.sp` | pd_core in hold with a source holding H at 0.7 V | hold_leak |
+| `model_ramp.sp` | iref_sc and tac, ramps at codes 31 and 0 and at code 0 with the half-LSB cell | ramp_fixed, ramp_lsb, ramp_half |
+| peak deck at 0.3 and 0.7 V | the peak deck's circuit with the pulse at 0.7 us | oa_gm, pk_irep, shift_0, shift_1 |
+
+The last step replays each fit pulse in the model alone, with the transistors' switch controls as sources, in one run that holds 90 instances: ten scales of the op-amp's transconductance against nine replica currents. The scale is the one whose rise of H from the true peak to the opening of S_h is nearest the transistors' at both amplitudes, the replica current the one whose PK trips with the transistors' on average, and the shift takes up what is left of the error at each amplitude. The bench then runs the peak deck at 0.5 V on transistors and again with the model in place of pd_core and pk_comp, and prints the difference of the two peak errors as `model.peak_delta_mv`, with every fitted parameter.
+
+The figures below come from `signoff sim signoff/sahel_peak.toml model --corner C`, with the core extracted from its layout and the other blocks schematic. The CPU is the sum of what `tools/ngspice_cpu.py` printed for the bench's nine decks.
+
+| Corner | Peak error, transistors | Peak error, model | peak_delta_mv | Trip, model − transistors | ramp_lsb_pct | ngspice CPU |
+|---|---|---|---|---|---|---|
+| tt | +1.251 mV | +1.265 mV | +0.013 mV | −1.5 ns | 1.374 % | 107 s |
+| ss_cold | −0.723 mV | +2.061 mV | +2.784 mV | −1.8 ns | 1.380 % | 114 s |
+| ff_hot | +1.820 mV | +1.707 mV | −0.113 mV | −1.8 ns | 1.356 % | 108 s |
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| m1_i0, m1_vt, m1_vs, m1_k | 477 nA, 0.898 V, 63.6 mV, 1.576 | 283 nA, 1.005 V, 51.6 mV, 1.655 | 372 nA, 0.729 V, 69.5 mV, 1.723 |
+| path_i0, path_vt, path_vs | 76.8 uA, 1.108 V, 0.139 V | 64.9 nA, 0.869 V, 18.1 mV | 1.44 uA, −1.0 V, 0.5 V (range edge) |
+| oa_gm, oa_vos | 302 uS, −1.27 mV | 238 uS, −3.96 mV | 335 uS, −1.21 mV |
+| c_hold, hold_leak | 2.23 pF, 2.10 pA | 2.48 pF, 2.10 pA | 2.00 pF, 3.04 pA |
+| pk_irep | 87.5 nA | 88.7 nA | 137 nA |
+| shift_0, shift_1 | +1.22 mV, 6.06 mV/V | +4.33 mV, 24.7 mV/V | +0.77 mV, 4.79 mV/V |
+| ramp_fixed, ramp_lsb, ramp_half | 773 nA, 15.12 nA, 7.69 nA | 764 nA, 15.18 nA, 1.22 nA | 771 nA, 14.92 nA, 8.54 nA |
+
+The defaults in the model file are the fitted values at tt.
+
+### Design notes
+
+**Sweep through S_r.** The first drive sweep forced H through S_r from the VTH pin. At ss_cold S_r has only 1 V of gate drive at H = 0.7 V and passed no more than 1.4 uA, so the sweep saw the switch, not M1. A source on the inner node H now holds it, and S_r stays off as in arm.
+
+**Charging path at ss_cold.** With H held, M1's current at H = 0.7 V still stopped at 3.3 uA at ss_cold, and fell to 2 uA at 0.73 V, because S_h and M1's drain run out of headroom. A current that depends on the gate drive alone fitted the sweep with a log error of 0.47, and the fit was refused. The model now takes the smaller of M1's current and a limit that falls with H, and the drive deck sweeps H under full drive to fit the limit. At tt and ff_hot the limit lies far above the pulse currents, and its fit runs to the edge of its range there, which does not matter.
+
+**Op-amp gain not seen in the sweep.** OUTA moves with the current in the sweep, so a fit of transconductance, offset and gain together gave negative gains at ss_cold. The gain is fixed at 1000, and what the finite gain leaves between the phases goes into the shift.
+
+**Charge after the peak.** With the transconductance of the sweep, the model added 1.8 mV after a 0.3 V peak at ss_cold against the transistors' 2.5 mV, and 6.0 mV against 11.2 mV at 0.7 V. A capacitance from G to H, switched by SAMP, stopped the replay with a time step too small at 300 fF, when S_g closed in arm. A first-order lag on the op-amp's drive lowered the charge instead of raising it. A lower transconductance raises it, so the bench fits a scale of `oa_gm` against the charge after the peak. A larger compensation resistor lowered the charge as well.
+
+**Replica currents that never trip.** In hold OUTA follows H, so an instance of the replay with a low replica current never raises PK. The replay counts such an instance as tripping at the end of the record, and one whose PK never falls as tripping long before the peak.
+
+**Agreement at ss_cold.** At ss_cold the transistors' peak error is −1.14 mV at 0.3 V, −0.72 mV at 0.5 V and +4.70 mV at 0.7 V on the extracted core, with 11 mV added after a 0.7 V peak. The model reaches the lag or the charge after the peak of the transistors at 0.7 V, not both, so the shift fitted at 0.3 and 0.7 V leaves it about 2.8 mV high at 0.5 V. This misses the ±1 mV of the project row `model_agreement_corners` there.
