@@ -16,22 +16,24 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
     electrical in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, vss;
     electrical h, outa, g, z, trip;
 
+    // Defaults are the fits of the model bench at tt on the schematic.
+
     // charging device M1, I = m1_i0 * softplus((Vsg - m1_vt)/m1_vs)^m1_k
-    parameter real m1_i0 = 1.12e-6 from (0:inf);
-    parameter real m1_vt = 0.598;
-    parameter real m1_vs = 0.0468 from (0:inf);
-    parameter real m1_k = 1.46 from [1:3];
+    parameter real m1_i0 = 743e-9 from (0:inf);
+    parameter real m1_vt = 0.943;
+    parameter real m1_vs = 0.0673 from (0:inf);
+    parameter real m1_k = 1.452 from [1:3];
 
     // most that the charging path passes, path_i0 * softplus((VDD - H - path_vt)/path_vs)^2
-    parameter real path_i0 = 1e-2 from (0:inf);
-    parameter real path_vt = 1.4;
-    parameter real path_vs = 0.1 from (0:inf);
+    parameter real path_i0 = 10e-3 from (0:inf);
+    parameter real path_vt = 1.533;
+    parameter real path_vs = 0.158 from (0:inf);
 
     // op-amp: transconductance, output current limit, gain and offset
-    parameter real oa_gm = 420e-6 from (0:inf);
+    parameter real oa_gm = 305e-6 from (0:inf);
     parameter real oa_imax = 40e-6 from (0:inf);
     parameter real oa_gain = 1000 from (1:inf);
-    parameter real oa_vos = 0;
+    parameter real oa_vos = -1.30e-3;
     parameter real c_outa = 60e-15 from (0:inf);
 
     // gate node, compensation and its clamp
@@ -42,17 +44,17 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
     parameter real clamp_g = 100e-6 from (0:inf);
 
     // hold node and switches
-    parameter real c_hold = 2e-12 from (0:inf);
-    parameter real hold_leak = 0;
-    parameter real shift_0 = 0;
-    parameter real shift_1 = 0;
+    parameter real c_hold = 2.048e-12 from (0:inf);
+    parameter real hold_leak = 2.10e-12;
+    parameter real shift_0 = 0.599e-3;
+    parameter real shift_1 = 3.49e-3;
     parameter real r_reset = 20e3 from (0:inf);
     parameter real r_gate = 3e3 from (0:inf);
     parameter real r_pullup = 5e3 from (0:inf);
     parameter real r_out = 1e3 from (0:inf);
 
     // peak comparator: replica current, width and delay
-    parameter real pk_irep = 100e-9 from (0:inf);
+    parameter real pk_irep = 70.5e-9 from (0:inf);
     parameter real pk_width = 10e-3 from (0:inf);
     parameter real pk_tau = 2e-9 from (0:inf);
     parameter real r_pk = 500 from (0:inf);
@@ -132,9 +134,9 @@ module sahel_ramp_model(trim0, trim1, trim2, trim3, trim4, half, run, rst, vref,
     electrical trim0, trim1, trim2, trim3, trim4, half, run, rst, vref, tacout, cmp, vdd, vss;
 
     // ramp current: fixed part, one trim LSB and the half-LSB cell
-    parameter real ramp_fixed = 0.765e-6 from (0:inf);
-    parameter real ramp_lsb = 15e-9 from (0:inf);
-    parameter real ramp_half = 7.5e-9 from [0:inf);
+    parameter real ramp_fixed = 772.6e-9 from (0:inf);
+    parameter real ramp_lsb = 15.12e-9 from (0:inf);
+    parameter real ramp_half = 7.69e-9 from [0:inf);
     parameter real scale = 1 from (0:inf);
     parameter real c_ramp = 2e-12 from (0:inf);
     parameter real ramp_top = 1.5 from (0:inf);

@@ -226,7 +226,7 @@ The figures below come from `signoff sim signoff/sahel_peak.toml model --corner 
 | shift_0, shift_1 | +1.22 mV, 6.06 mV/V | +4.33 mV, 24.7 mV/V | +0.77 mV, 4.79 mV/V |
 | ramp_fixed, ramp_lsb, ramp_half | 773 nA, 15.12 nA, 7.69 nA | 764 nA, 15.18 nA, 1.22 nA | 771 nA, 14.92 nA, 8.54 nA |
 
-The defaults in the model file are the fitted values at tt.
+The defaults in the model file are the fits of `signoff sim signoff/sahel_peak.toml model --corner tt --schematic`, which gives a peak error of +1.047 mV on transistors and +0.955 mV in the model (peak_delta_mv = −0.092 mV, schematic) in 89 s of ngspice CPU.
 
 ### Design notes
 
