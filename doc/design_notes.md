@@ -228,6 +228,12 @@ The figures below come from `signoff sim signoff/sahel_peak.toml model --corner 
 
 The defaults in the model file are the fits of `signoff sim signoff/sahel_peak.toml model --corner tt --schematic`, which gives a peak error of +1.047 mV on transistors and +0.955 mV in the model (peak_delta_mv = −0.092 mV, schematic) in 89 s of ngspice CPU.
 
+### Rows and the planted fault
+
+The locked row model_agreement holds `model.peak_delta_mv` to ±1 mV at tt. Two rows of the project add to it: model_agreement_corners holds the same figure at every corner, and model_ramp_lsb holds the fitted trim LSB to at most 1.5 % of the nominal 0.5 V/us, so that the half-LSB cell centres the residual within the 0.75 % of the slope budget.
+
+The fault fault_circuit_model (`tests/faults/ramp_diode_units.patch`) draws the reference diode of the ramp mirror in tac with 51 units, the count of the fixed part, instead of 67. Every unit then carries a third more current. In a patched copy of the tree, `signoff sim signoff/sahel_peak.toml model --corner tt` gives ramp_lsb_pct = 1.790 % and misses model_ramp_lsb, while peak_delta_mv stays at +0.013 mV. The patch needs no build, because the bench reads tac from `circuits/`. As a fault reruns its row at every corner, it costs three runs of the model bench, about 6 CPU minutes.
+
 ### Design notes
 
 **Sweep through S_r.** The first drive sweep forced H through S_r from the VTH pin. At ss_cold S_r has only 1 V of gate drive at H = 0.7 V and passed no more than 1.4 uA, so the sweep saw the switch, not M1. A source on the inner node H now holds it, and S_r stays off as in arm.
