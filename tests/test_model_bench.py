@@ -182,3 +182,16 @@ def test_the_peak_deck_can_be_edited(tmp_path):
     assert "Npd in vth rst samp arm wr hold rd pdout pk vdd 0 peak_fitted" in text
     assert "pd_core\n" not in text and "pk_comp\n" not in text
     assert 'sim_args=["./sahel_ctrl.vvp"]' in text
+
+
+def test_replay_leaves_the_shift_out_and_tries_every_instance():
+    record = pulse_record(0.5, 25e-9)
+    for name in model.CONTROLS:
+        record.setdefault(f"v({name})", 0 * record["time"])
+    parameters = {"oa_gm": 3e-4, "shift_0": 1e-3, "shift_1": 5e-3}
+    text = model.replay_deck(record, 0.5, parameters, 1e-6, VDD)
+    cards = [line for line in text.split("\n") if line.startswith(".model")]
+    assert len(cards) == len(model.SCALES) * len(model.REPLICA_CURRENTS)
+    assert all("shift_0=0 " in card and "shift_1=0 " in card for card in cards)
+    assert any(f"oa_gm={0.4 * 3e-4:.6g} " in card for card in cards)
+    assert any(f"oa_gm={1.5 * 3e-4:.6g} " in card for card in cards)

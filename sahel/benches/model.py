@@ -227,7 +227,8 @@ def replay_deck(vectors, amplitude, parameters, start, vdd):
 
     Every instance has its own replica current and scale of the op-amp's
     transconductance, so one run gives the trip time and the charge after
-    the peak against both. The controls
+    the peak against both. The shift is left at zero, so that the error left
+    at each amplitude is the shift to fit. The controls
     change only once PK has tripped, so each instance's trip is the one it
     would make in the loop.
     """
@@ -248,8 +249,8 @@ def replay_deck(vectors, amplitude, parameters, start, vdd):
         for column, current in enumerate(REPLICA_CURRENTS):
             tag = f"{row}_{column}"
             lines.append(f"Nm{tag} in vth rst samp arm wr hold rd pdout{tag} pk{tag} vdd 0 replica{tag}")
-            lines.append(model_fit.model_card(f"replica{tag}", "sahel_peak_model",
-                                              parameters | {"oa_gm": scale * parameters["oa_gm"], "pk_irep": current}))
+            lines.append(model_fit.model_card(f"replica{tag}", "sahel_peak_model", parameters | {
+                "oa_gm": scale * parameters["oa_gm"], "pk_irep": current, "shift_0": 0.0, "shift_1": 0.0}))
             lines.append(f"Cpdout{tag} pdout{tag} 0 2p")
             lines.append(f"Cpk{tag} pk{tag} 0 10f")
             probes += [f"v(pk{tag})"]
