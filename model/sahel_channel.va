@@ -108,7 +108,6 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
 
         // hold node: M1 through S_h, S_r to VTH, leakage in hold
         I(h, vss) <+ ddt(c_hold*V(h, vss)) - on_samp*i_charge;
-
         I(h, vth) <+ on_rst*V(h, vth)/r_reset;
         I(h, vss) <+ on_hold*hold_leak;
 

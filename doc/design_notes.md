@@ -208,13 +208,13 @@ The `model` bench (`python3 -m sahel.benches.model`) runs at each corner in its 
 
 The last step replays each fit pulse in the model alone, with the transistors' switch controls as sources, in one run that holds 90 instances: ten scales of the op-amp's transconductance against nine replica currents. The scale is the one whose rise of H from the true peak to the opening of S_h is nearest the transistors' at both amplitudes, the replica current the one whose PK trips with the transistors' on average, and the shift takes up what is left of the error at each amplitude. The bench then runs the peak deck at 0.5 V on transistors and again with the model in place of pd_core and pk_comp, and prints the difference of the two peak errors as `model.peak_delta_mv`, with every fitted parameter.
 
-The figures below come from `signoff sim signoff/sahel_peak.toml model --corner C`, with the core extracted from its layout and the other blocks schematic. The CPU is the sum of what `tools/ngspice_cpu.py` printed for the bench's nine decks.
+The figures below come from `signoff sim signoff/sahel_peak.toml model --corner C`, with the core extracted from its layout and the other blocks schematic. The CPU is the sum of what `tools/ngspice_cpu.py` printed for the bench's nine decks, from the last run at each corner. It varied by up to 15 % from run to run with the load of the machine.
 
 | Corner | Peak error, transistors | Peak error, model | peak_delta_mv | Trip, model − transistors | ramp_lsb_pct | ngspice CPU |
 |---|---|---|---|---|---|---|
-| tt | +1.251 mV | +1.265 mV | +0.013 mV | −1.5 ns | 1.374 % | 107 s |
-| ss_cold | −0.723 mV | +2.061 mV | +2.784 mV | −1.8 ns | 1.380 % | 114 s |
-| ff_hot | +1.820 mV | +1.707 mV | −0.113 mV | −1.8 ns | 1.356 % | 108 s |
+| tt | +1.251 mV | +1.265 mV | +0.013 mV | −1.5 ns | 1.374 % | 97 s |
+| ss_cold | −0.723 mV | +2.061 mV | +2.784 mV | −1.8 ns | 1.380 % | 101 s |
+| ff_hot | +1.820 mV | +1.707 mV | −0.113 mV | −1.8 ns | 1.356 % | 100 s |
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
