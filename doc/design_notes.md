@@ -246,4 +246,4 @@ The fault fault_circuit_model (`tests/faults/ramp_diode_units.patch`) draws the 
 
 **Replica currents that never trip.** In hold OUTA follows H, so an instance of the replay with a low replica current never raises PK. The replay counts such an instance as tripping at the end of the record, and one whose PK never falls as tripping long before the peak.
 
-**Agreement at ss_cold.** At ss_cold the transistors' peak error is −1.14 mV at 0.3 V, −0.72 mV at 0.5 V and +4.70 mV at 0.7 V on the extracted core, with 11.2 mV added after a 0.7 V peak. The model reaches either the lag at the peak or the charge after the peak of the transistors at 0.7 V, not both, so the shift fitted at 0.3 and 0.7 V leaves it 2.8 mV high at 0.5 V, and it misses the ±1 mV of model_agreement_corners there. Probes of a copy of the 0.7 V fit deck at ss_cold show two effects that the model leaves out, both from switches with little gate drive at 1.7 V and a high input. S_h limits the charging current, so D rises to 0.42 V above H before the peak and is still 0.31 V above it at the peak, and the charge stored on D drains into H as D falls over the next 30 ns. At tt, D stays within 9 mV of H at the peak. The op-amp's inverting input also sits 4.4 to 5.2 mV above IN from the peak until S_h opens, against 0.6 to 0.9 mV at tt, so the write loop goes on charging past the peak. A drain node with S_h as an EKV switch (forward minus reverse current) was tried, but it fitted the drive sweep at ss_cold only to within 50 % where S_h leaves its linear region near H = 0.7 V, which is where the charge on D is set, and it was not kept.
+**Agreement at ss_cold.** At ss_cold the transistors' peak error is −1.14 mV at 0.3 V, −0.72 mV at 0.5 V and +4.70 mV at 0.7 V on the extracted core, with 11.2 mV added after a 0.7 V peak. The model reaches either the lag at the peak or the charge after the peak of the transistors at 0.7 V, not both, so the shift fitted at 0.3 and 0.7 V leaves it 2.8 mV high at 0.5 V, and it misses the ±1 mV of model_agreement_corners there. Probes of a copy of the 0.7 V fit deck at ss_cold show two effects that the model leaves out, both from switches with little gate drive at 1.7 V and a high input. S_h limits the charging current, so D rises to 0.42 V above H before the peak and is still 0.31 V above it at the peak, and the charge stored on D drains into H as D falls over the next 30 ns. At tt, D stays within 9 mV of H at the peak. The op-amp's inverting input also sits 4.4 to 5.2 mV above IN from the peak until S_h opens, against 0.6 to 0.9 mV at tt, so the write loop goes on charging past the peak. A drain node with S_h as an EKV switch (forward minus reverse current) was tried, but it fitted the drive sweep at ss_cold only to within 50 % where S_h leaves its linear region near H = 0.7 V, which is where the charge on D is set, and it was not kept. Nor was a resistance for S_in with the pair's gate capacitance to H, fitted to the transistors' offset of the inverting input at the peak: it moved the agreement at tt to +4.1 mV.
