@@ -208,7 +208,7 @@ The `model` bench (`python3 -m sahel.benches.model`) runs at each corner in its 
 
 The last step replays each fit pulse in the model alone, with the transistors' switch controls as sources, in one run that holds 90 instances: ten scales of the op-amp's transconductance against nine replica currents. The scale is the one whose rise of H from the true peak to the opening of S_h is nearest the transistors' at both amplitudes, the replica current the one whose PK trips with the transistors' on average, and the shift takes up what is left of the error at each amplitude. The bench then runs the peak deck at 0.5 V on transistors and again with the model in place of pd_core and pk_comp, and prints the difference of the two peak errors as `model.peak_delta_mv`, with every fitted parameter.
 
-The figures below come from `signoff sim signoff/sahel_peak.toml model --corner C`, with the core extracted from its layout and the other blocks schematic. The CPU is the sum of what `tools/ngspice_cpu.py` printed for the bench's nine decks, from the last run at each corner. It varied by up to 15 % from run to run with the load of the machine.
+The figures below come from `signoff sim signoff/sahel_peak.toml model --corner C`, with the core extracted from its layout and the other blocks schematic. The CPU is the sum of what `tools/ngspice_cpu.py` printed for the bench's nine decks, from one run at each corner. With other work on the machine it varied from run to run, from 97 to 116 s at tt.
 
 | Corner | Peak error, transistors | Peak error, model | peak_delta_mv | Trip, model − transistors | ramp_lsb_pct | ngspice CPU |
 |---|---|---|---|---|---|---|
