@@ -4,7 +4,9 @@
 `include "disciplines.vams"
 
 // Control inputs as smooth levels from 0 to 1, switching at half supply
-`define LEVEL(node) (0.5 + 0.5*tanh((V(node, vss) - 0.5*V(vdd, vss))/vlogic))
+// OpenVAF folds k*(c + c*x) to x when k*c is 1, which drops the constant of
+// 2.0*(0.5 + 0.5*tanh(...)), so the level is written as a product.
+`define LEVEL(node) (0.5*(1.0 + tanh((V(node, vss) - 0.5*V(vdd, vss))/vlogic)))
 
 // Softplus, written so that it never overflows
 `define SOFTPLUS(x) (max((x), 0.0) + ln(1.0 + exp(-abs(x))))
@@ -16,17 +18,24 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
     electrical in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, vss;
     electrical h, outa, g, z, trip;
 
+    // Defaults are the fits of the model bench at tt on the schematic.
+
     // charging device M1, I = m1_i0 * softplus((Vsg - m1_vt)/m1_vs)^m1_k
-    parameter real m1_i0 = 1.12e-6 from (0:inf);
-    parameter real m1_vt = 0.598;
-    parameter real m1_vs = 0.0468 from (0:inf);
-    parameter real m1_k = 1.46 from [1:3];
+    parameter real m1_i0 = 743e-9 from (0:inf);
+    parameter real m1_vt = 0.943;
+    parameter real m1_vs = 0.0673 from (0:inf);
+    parameter real m1_k = 1.452 from [1:3];
+
+    // most that the charging path passes, path_i0 * softplus((VDD - H - path_vt)/path_vs)^2
+    parameter real path_i0 = 10e-3 from (0:inf);
+    parameter real path_vt = 1.533;
+    parameter real path_vs = 0.158 from (0:inf);
 
     // op-amp: transconductance, output current limit, gain and offset
-    parameter real oa_gm = 420e-6 from (0:inf);
+    parameter real oa_gm = 305e-6 from (0:inf);
     parameter real oa_imax = 40e-6 from (0:inf);
     parameter real oa_gain = 1000 from (1:inf);
-    parameter real oa_vos = 0;
+    parameter real oa_vos = -1.30e-3;
     parameter real c_outa = 60e-15 from (0:inf);
 
     // gate node, compensation and its clamp
@@ -37,17 +46,17 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
     parameter real clamp_g = 100e-6 from (0:inf);
 
     // hold node and switches
-    parameter real c_hold = 2e-12 from (0:inf);
-    parameter real hold_leak = 0;
-    parameter real shift_0 = 0;
-    parameter real shift_1 = 0;
+    parameter real c_hold = 2.048e-12 from (0:inf);
+    parameter real hold_leak = 2.10e-12;
+    parameter real shift_0 = 0.599e-3;
+    parameter real shift_1 = 3.49e-3;
     parameter real r_reset = 20e3 from (0:inf);
     parameter real r_gate = 3e3 from (0:inf);
     parameter real r_pullup = 5e3 from (0:inf);
     parameter real r_out = 1e3 from (0:inf);
 
     // peak comparator: replica current, width and delay
-    parameter real pk_irep = 100e-9 from (0:inf);
+    parameter real pk_irep = 70.5e-9 from (0:inf);
     parameter real pk_width = 10e-3 from (0:inf);
     parameter real pk_tau = 2e-9 from (0:inf);
     parameter real r_pk = 500 from (0:inf);
@@ -55,7 +64,7 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
     parameter real vlogic = 0.05 from (0:inf);
 
     real supply, on_rst, on_samp, on_arm, on_wr, on_hold, on_rd;
-    real vsg_gate, i_m1, i_md, vsg_clamp, vsg_trip, level;
+    real vsg_gate, i_m1, i_md, i_path, i_charge, vsg_clamp, vsg_trip, level;
     real inn, vd, i_oa, rail, clamp, shift, target;
 
     analog begin
@@ -67,10 +76,13 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
         on_hold = `LEVEL(hold);
         on_rd = `LEVEL(rd);
 
-        // one-way conductance of M1 and its diode copy MD (twice M1)
+        // one-way conductance of M1, its diode copy MD (twice M1), and the
+        // charging path, which runs out of headroom as H rises
         vsg_gate = V(vdd, g);
         i_m1 = m1_i0*pow(`SOFTPLUS((vsg_gate - m1_vt)/m1_vs), m1_k);
         i_md = 2.0*i_m1;
+        i_path = path_i0*pow(`SOFTPLUS((V(vdd, h) - path_vt)/path_vs), 2);
+        i_charge = i_m1*i_path/pow(pow(i_m1, 4) + pow(i_path, 4) + 1e-120, 0.25);
 
         // gate drives of M1 at the clamp and replica currents
         level = pow(clamp_i/m1_i0, 1.0/m1_k);
@@ -79,8 +91,12 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
         vsg_trip = m1_vt + m1_vs*ln(exp(level) - 1.0);
 
         // op-amp: IN on the inverting input in write, OUTA in hold and read
+        // The step from write to read phase enters as an input offset in hold,
+        // so that OUTA = H + shift. A charge step on H, ddt of LEVEL(hold), cost
+        // thousands of time points at every rising edge of HOLD.
+        shift = shift_0 + shift_1*(V(h, vss) - 0.5);
         inn = on_wr*V(in, vss) + (1.0 - on_wr)*V(outa, vss);
-        vd = V(h, vss) - inn - oa_vos;
+        vd = V(h, vss) + on_hold*shift - inn - oa_vos;
         i_oa = oa_imax*tanh((oa_gm*vd - oa_gm/oa_gain*(V(outa, vss) - 0.5*supply))/oa_imax);
         rail = 1e-3*0.01*(`SOFTPLUS((V(outa, vss) - supply + 0.05)/0.01) - `SOFTPLUS((0.05 - V(outa, vss))/0.01));
         I(outa, vss) <+ -i_oa + rail + ddt(c_outa*V(outa, vss));
@@ -97,13 +113,9 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
         I(z, vss) <+ clamp;
 
         // hold node: M1 through S_h, S_r to VTH, leakage in hold
-        I(h, vss) <+ ddt(c_hold*V(h, vss)) - on_samp*i_m1;
+        I(h, vss) <+ ddt(c_hold*V(h, vss)) - on_samp*i_charge;
         I(h, vth) <+ on_rst*V(h, vth)/r_reset;
         I(h, vss) <+ on_hold*hold_leak;
-
-        // step from write to read phase, as HOLD rises
-        shift = shift_0 + shift_1*(V(h, vss) - 0.5);
-        I(h, vss) <+ -c_hold*shift*ddt(on_hold);
 
         // read output through S_out
         I(outa, pdout) <+ on_rd*V(outa, pdout)/r_out;
@@ -123,9 +135,9 @@ module sahel_ramp_model(trim0, trim1, trim2, trim3, trim4, half, run, rst, vref,
     electrical trim0, trim1, trim2, trim3, trim4, half, run, rst, vref, tacout, cmp, vdd, vss;
 
     // ramp current: fixed part, one trim LSB and the half-LSB cell
-    parameter real ramp_fixed = 0.765e-6 from (0:inf);
-    parameter real ramp_lsb = 15e-9 from (0:inf);
-    parameter real ramp_half = 7.5e-9 from [0:inf);
+    parameter real ramp_fixed = 772.6e-9 from (0:inf);
+    parameter real ramp_lsb = 15.12e-9 from (0:inf);
+    parameter real ramp_half = 7.69e-9 from [0:inf);
     parameter real scale = 1 from (0:inf);
     parameter real c_ramp = 2e-12 from (0:inf);
     parameter real ramp_top = 1.5 from (0:inf);

@@ -117,6 +117,7 @@ def figures(run_dir, options):
     print("running the OpenROAD flow on sahel_logic", flush=True)
     wall, cpu = run_flow(run_dir)
     print(f"flow finished in {wall / 60:.1f} min, {cpu / 60:.1f} CPU min", flush=True)
+    print(f"command CPU time: {cpu:.1f} s", flush=True)
     found = read_reports(run_dir)
     found.update(wall_min=wall / 60, cpu_min=cpu / 60)
     return found

@@ -11,7 +11,6 @@ from sahel import command
 from sahel.benches import peak
 
 AMPLITUDES = np.linspace(0.3, 0.7, 9)
-BLOCKS = ["pk_comp", "bias_gen", "chan_ctrl"]
 
 
 def line_fit(peaks, held):
@@ -29,10 +28,7 @@ def line_fit(peaks, held):
 
 def main():
     env = command.environment()
-    circuits = [command.ROOT / "circuits" / f"{name}.spice" for name in BLOCKS]
-    kit = env["dir"] / "kit_cells.spice"
-    kit.write_text(command.kit_cells(command.cells_used(circuits + [command.ROOT / "benches" / "logic.inc"])))
-    includes = [env["header"], env["netlist"], *circuits, kit]
+    includes = [env["header"], env["netlist"]]
 
     # one run of the peak deck for each amplitude
     peaks, held = [], []

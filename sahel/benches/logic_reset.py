@@ -1,6 +1,7 @@
 """Reset test of the channel logic in Icarus: outputs left unknown after reset."""
 
 import pathlib
+import resource
 import re
 import subprocess
 
@@ -49,4 +50,6 @@ def figures(run_dir, options):
     for line in text.splitlines():
         if line.startswith(("unknown:", "wrong:")):
             print(line)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"command CPU time: {usage.ru_utime + usage.ru_stime:.1f} s")
     return parse(text)
