@@ -239,22 +239,22 @@ V = scale (ramp_fixed + ramp_lsb code) 16 T / (c_ramp + 0.2 pF)
 
 It saturates at 0 and 31 outside the range. An event belongs to a pulse when FOUND rises from 60 ns before to 150 ns after its peak at the pin, and every other rise of FOUND after the release is a false event. The held value is taken 150 ns after READ rises, or 5 ns before it falls if the read is shorter, and must lie within the specification's ±4 mV of the peak at the pin. A deck that fails to run, a missing vector or an unreadable record stops the command with a non-zero exit.
 
-With commit 5f4180b, the bench gives 3 failures out of 11 cases (model, typical parameters) in 86 to 100 CPU seconds over three runs of the same decks. Every held value lies between +0.70 mV (0.7 V) and +1.19 mV (0.3 V), and three of the ten test pulses of the re-arming case are kept. The three failures are the searches that end inside the trim range, whose codes are one above the equation (see the ramp model note below).
+With commit 1182f64 (the model's defaults, fitted at tt on the schematic), `signoff sim signoff/sahel_peak.toml logic_bench` gives 0 failures in 11 cases in 45 CPU seconds. Every held value lies between +0.51 and +1.07 mV, and three of the ten test pulses of the re-arming case are kept.
 
 | Case | Result |
 |---|---|
 | cal_below_range | code 31, DONE after 92 cycles |
-| cal_code_21 | code 22, equation 21: fails |
-| cal_code_10 | code 11, equation 10: fails |
+| cal_code_21 | code 21, equation 21 |
+| cal_code_10 | code 10, equation 10 |
 | cal_above_range | code 0 |
-| cal_nominal | code 23, equation 22: fails |
-| cal_during_pulse | code 23, the same search as without the pulse |
+| cal_nominal | code 21, equation 21 |
+| cal_during_pulse | code 21, the same search as without the pulse, next pulse held +1.06 mV |
 | early_read, short_read, reset_in_read, read_no_pulse | pass |
-| rearm | 3 test pulses kept, worst +0.70 mV, no false event |
+| rearm | 3 test pulses kept, worst +1.07 mV, no false event |
 
-**Ramp model one LSB low.** Every trial ramp of `sahel_ramp_model` came out one trim LSB below its equation (-1.01 LSB at every scale), so every search inside the range ends one code high. OpenVAF evaluates k*(c + c*x) as x when k*c is 1, so the term `2.0*`LEVEL(trim1)` of the trim code, with LEVEL written as 0.5 + 0.5*tanh, gives tanh instead of 1 + tanh. The code is then one less than the trim bits at every setting. Optimization level 0 gives the same result. Writing LEVEL as 0.5*(1.0 + tanh(...)) removes the error: the cal_code_21 and cal_code_10 decks then end at codes 21 and 10, within 0.12 mV of the equation. The macro belongs to the fitted part of the model, so the bench keeps these cases as failures until the macro is rewritten. The new module's own levels are written in the safe form.
+**Ramp model one LSB low.** Every trial ramp of `sahel_ramp_model` came out one trim LSB below its equation (-1.01 LSB at every scale), so every search inside the range ends one code high. OpenVAF evaluates k*(c + c*x) as x when k*c is 1, so the term `2.0*`LEVEL(trim1)` of the trim code, with LEVEL written as 0.5 + 0.5*tanh, gives tanh instead of 1 + tanh. The code is then one less than the trim bits at every setting. Optimization level 0 gives the same result. Writing LEVEL as 0.5*(1.0 + tanh(...)) removes the error: every search then ends at the code of the equation, with trial ramps within 0.34 mV of it. Every level of the model is now written in that form.
 
-**Time points at every HOLD edge.** The first set of decks took 129 CPU seconds. Up to 3,100 time points fell within 1 ns of a rising edge of HOLD, because the step term of `sahel_peak_model` takes ddt of LEVEL(hold), which OpenVAF turns into an implicit equation that the step control must follow while LEVEL(hold) climbs its exponential tail. With the term taken out, in a copy outside the project, the 30 ns round FOUND took 330 time points instead of 3,400. Neither a faster nor a slower HOLD edge from chan_ctrl_model changed the count. Each read costs two such edges, so the bench now holds as few reads as its cases need: the reset case and the nominal search share the sequence deck, whose second search also serves as the reference of the pulse during calibration, and four search decks cover the range.
+**Time points at every HOLD edge.** The first set of decks took 129 CPU seconds. Up to 3,100 time points fell within 1 ns of a rising edge of HOLD, because the step from write to read phase was a charge on H proportional to ddt of LEVEL(hold), which the step control must follow while LEVEL(hold) climbs its exponential tail. Neither a faster nor a slower HOLD edge from chan_ctrl_model changed the count. The step now enters the op-amp of the model as an input offset in hold, so that OUTA = H + shift with no derivative, and the bench fell from 86 to 100 CPU seconds to 45. The agreement of the model bench at tt moved from +0.013 to +0.010 mV.
 
 ## Planted faults
 
@@ -265,6 +265,7 @@ The faults check of signoff plants each `[[fault]]` of a configuration in a copy
 | fault_layout | `signoff/pd_core.toml` | `input_pair_crossed.patch` | `input_pair()` of the layout script crosses the gates, so the units draining into F1 are gated by INN and those draining into F2 by H | lvs |
 | fault_circuit | `signoff/sahel_peak.toml` | `read_cleared_by_armed.patch` | the READ flip-flop of chan_ctrl takes a high D and is cleared by ARMED instead of FOUND, so a request made before the peak sets READ, and the end of that read resets the channel before the event is read | spec row early_read_lost |
 | fault_logic | `signoff/sahel_peak.toml` | `cycle_left_out_of_reset.patch` | the trial cycle count of sahel_cal is left out of its reset, so CAL_RUN is unknown after reset | spec row logic_reset |
+| fault_circuit_model | `signoff/sahel_peak.toml` | `ramp_diode_units.patch` | tac's reference diode is drawn with 51 units instead of 67, so every ramp unit carries a third more current | spec row model_ramp_lsb (the fitted trim LSB rises from 1.37 to 1.79 % at tt) |
 
 The layout patch changes one line of `input_pair()` with one line of context on each side, so it still applies when the sizes in `devices()` change. The copy rebuilds the GDS with `make layout`. The circuit patch needs no build, because the benches read chan_ctrl from `circuits/`.
 
@@ -298,7 +299,7 @@ The op-amp is a transconductance `oa_gm` from its inputs into OUTA, limited to �
 
 I = m1_i0 · softplus((Vsg − m1_vt) / m1_vs)^m1_k
 
-and the charging path (S_h and M1's drain) passes at most path_i0 · softplus((VDD − H − path_vt) / path_vs)², joined to M1's current by a smooth minimum of order 4. While SAMP is high this current charges `c_hold`. PK is high while OUTA is above the gate drive at which M1 carries `pk_irep`, after a 2 ns lag, so FOUND comes from chan_ctrl with the transistors' latency and S_h opens when chan_ctrl opens it. In reset S_r holds H at VTH. As HOLD rises, H takes the step `shift_0 + shift_1 (H − 0.5 V)` from write to read phase, and in hold it loses `hold_leak`. In read, OUTA drives PDOUT through 1 kOhm.
+and the charging path (S_h and M1's drain) passes at most path_i0 · softplus((VDD − H − path_vt) / path_vs)², joined to M1's current by a smooth minimum of order 4. While SAMP is high this current charges `c_hold`. PK is high while OUTA is above the gate drive at which M1 carries `pk_irep`, after a 2 ns lag, so FOUND comes from chan_ctrl with the transistors' latency and S_h opens when chan_ctrl opens it. In reset S_r holds H at VTH. In hold the op-amp adds the step `shift_0 + shift_1 (H − 0.5 V)` from write to read phase to its input offset, so OUTA = H + shift, and H loses `hold_leak`. In read, OUTA drives PDOUT through 1 kOhm.
 
 ### Ramp part
 
@@ -355,4 +356,4 @@ The fault fault_circuit_model (`tests/faults/ramp_diode_units.patch`) draws the 
 
 **Replica currents that never trip.** In hold OUTA follows H, so an instance of the replay with a low replica current never raises PK. The replay counts such an instance as tripping at the end of the record, and one whose PK never falls as tripping long before the peak.
 
-**Agreement at ss_cold.** At ss_cold the transistors' peak error is −1.14 mV at 0.3 V, −0.72 mV at 0.5 V and +4.70 mV at 0.7 V on the extracted core, with 11.2 mV added after a 0.7 V peak. The model reaches either the lag at the peak or the charge after the peak of the transistors at 0.7 V, not both, so the shift fitted at 0.3 and 0.7 V leaves it 2.8 mV high at 0.5 V, and it misses the ±1 mV of model_agreement_corners there. Probes of a copy of the 0.7 V fit deck at ss_cold show two effects that the model leaves out, both from switches with little gate drive at 1.7 V and a high input. S_h limits the charging current, so D rises to 0.42 V above H before the peak and is still 0.31 V above it at the peak, and the charge stored on D drains into H as D falls over the next 30 ns. At tt, D stays within 9 mV of H at the peak. The op-amp's inverting input also sits 4.4 to 5.2 mV above IN from the peak until S_h opens, against 0.6 to 0.9 mV at tt, so the write loop goes on charging past the peak. A drain node with S_h as an EKV switch (forward minus reverse current) was tried, but it fitted the drive sweep at ss_cold only to within 50 % where S_h leaves its linear region near H = 0.7 V, which is where the charge on D is set, and it was not kept. Nor was a resistance for S_in with the pair's gate capacitance to H, fitted to the transistors' offset of the inverting input at the peak: it moved the agreement at tt to +4.1 mV.
+**Agreement at ss_cold.** At ss_cold the transistors' peak error is −1.14 mV at 0.3 V, −0.72 mV at 0.5 V and +4.70 mV at 0.7 V on the extracted core, with 11.2 mV added after a 0.7 V peak. The model reaches either the lag at the peak or the charge after the peak of the transistors at 0.7 V, not both, so the shift fitted at 0.3 and 0.7 V leaves it 2.8 mV high at 0.5 V, and it misses the ±1 mV of model_agreement_corners there (+2.73 mV with commit 1182f64). Probes of a copy of the 0.7 V fit deck at ss_cold show two effects that the model leaves out, both from switches with little gate drive at 1.7 V and a high input. S_h limits the charging current, so D rises to 0.42 V above H before the peak and is still 0.31 V above it at the peak, and the charge stored on D drains into H as D falls over the next 30 ns. At tt, D stays within 9 mV of H at the peak. The op-amp's inverting input also sits 4.4 to 5.2 mV above IN from the peak until S_h opens, against 0.6 to 0.9 mV at tt, so the write loop goes on charging past the peak. A drain node with S_h as an EKV switch (forward minus reverse current) was tried, but it fitted the drive sweep at ss_cold only to within 50 % where S_h leaves its linear region near H = 0.7 V, which is where the charge on D is set, and it was not kept. Nor was a resistance for S_in with the pair's gate capacitance to H, fitted to the transistors' offset of the inverting input at the peak: it moved the agreement at tt to +4.1 mV.
