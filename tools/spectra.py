@@ -4,9 +4,10 @@
 Writes doc/spectra.md and doc/img/spectrum.png. Runs outside CI.
 """
 
+import concurrent.futures
 import os
 import pathlib
-import resource
+import re
 import subprocess
 import sys
 
@@ -23,7 +24,7 @@ SEED = 7
 PEAKING = 200e-9
 LINES = [(0.35, 0.25), (0.50, 0.15), (0.65, 0.25)]
 CONTINUUM = (0.3, 0.7, 0.35)
-RATES = [(2e4, 1000), (1e5, 2000), (3e5, 2000)]
+RATES = [(5e4, 1500), (1.5e5, 1750), (4e5, 1750)]
 FIRST = 12e-6
 SETTLE = 0.4e-6
 PILE_TOLERANCE = 1e-3
@@ -122,6 +123,11 @@ def run_rate(folder, rate, count, seed):
     return starts, heights, kind, read_raw(folder / "spectra.raw")
 
 
+def rerun(folder, rate, count, seed):
+    starts, heights, kind = spectra.poisson_train(rate, count, LINES, CONTINUUM, seed, start=FIRST)
+    return starts, heights, kind, read_raw(folder / "spectra.raw")
+
+
 def events(vectors, vdd=1.8):
     time = vectors["time"]
     reads = time[1:][(vectors["v(rreq)"][1:] > vdd / 2) & (vectors["v(rreq)"][:-1] <= vdd / 2)]
@@ -156,6 +162,13 @@ def analyse(rate, starts, heights, kind, vectors, generator):
     return result
 
 
+def ngspice_cpu(log):
+    found = re.findall(r"ngspice CPU time: ([0-9.]+) s", pathlib.Path(log).read_text(errors="replace"))
+    if not found:
+        raise RuntimeError(f"{log} gives no CPU time")
+    return float(found[-1])
+
+
 def plot(results, target):
     import matplotlib
 
@@ -181,7 +194,7 @@ def record(results, cpu, target):
         "# Spectra on the channel model",
         "",
         "This record was written by `make spectra` (tools/spectra.py). The channel is its Verilog-A model "
-        "(model/sahel_channel.va, compiled by OpenVAF, with its default parameters, which were fitted at tt) "
+        "(model/sahel_channel.va, compiled by OpenVAF, with its default parameters, fitted at tt on the schematic) "
         "driven by the calibration and phase-control logic through d_cosim. A reader requests each read ten clock "
         "periods after FOUND and holds the request for five. The pulses are CR-RC2 with 200 ns peaking on a 0.2 V "
         f"baseline, Poisson-timed with seed {SEED}, drawn from lines at 0.35, 0.50 and 0.65 V (shares 25, 15 and 25 %) "
@@ -205,7 +218,7 @@ def record(results, cpu, target):
         for peak, count, mean, width in result["lines"]:
             lines.append(f"| {result['rate'] / 1e3:.0f} kcps | {peak:.2f} V | {count} | {mean:+.2f} mV | "
                          f"{width:.2f} mV | {100 * width / 1e3 / (peak - spectra.BASELINE):.2f} % |")
-    lines += ["", f"The three runs took {cpu / 60:.1f} CPU minutes in all.", "",
+    lines += ["", f"The three runs took {cpu / 60:.1f} CPU minutes in all, side by side on three cores.", "",
               "![Spectra on the channel model](img/spectrum.png)", ""]
     target.write_text("\n".join(lines))
 
@@ -213,17 +226,25 @@ def record(results, cpu, target):
 def main():
     build = ROOT / "build" / "spectra"
     build.mkdir(parents=True, exist_ok=True)
+    # run the rates side by side, one ngspice thread each
+    # With --analyse the runs already in build/spectra are read again instead.
+    if "--analyse" in sys.argv[1:]:
+        outputs = [rerun(build / f"rate_{rate:.0f}", rate, count, SEED + index)
+                   for index, (rate, count) in enumerate(RATES)]
+    else:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(RATES)) as pool:
+            runs = [pool.submit(run_rate, build / f"rate_{rate:.0f}", rate, count, SEED + index)
+                    for index, (rate, count) in enumerate(RATES)]
+            outputs = [run.result() for run in runs]
+
     generator = np.random.default_rng(SEED)
     results = []
-    for index, (rate, count) in enumerate(RATES):
-        folder = build / f"rate_{rate:.0f}"
-        starts, heights, kind, vectors = run_rate(folder, rate, count, SEED + index)
+    for (rate, _), (starts, heights, kind, vectors) in zip(RATES, outputs):
         result = analyse(rate, starts, heights, kind, vectors, generator)
         print(f"rate {rate:.0f}/s: {result['reads']} reads, {result['lost']} lost, {result['piled']} piled up",
               flush=True)
         results.append(result)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    cpu = sum(ngspice_cpu(build / f"rate_{rate:.0f}" / "spectra.log") for rate, _ in RATES)
     plot(results, ROOT / "doc/img/spectrum.png")
     record(results, cpu, ROOT / "doc/spectra.md")
     print(f"wrote doc/spectra.md and doc/img/spectrum.png, {cpu / 60:.1f} CPU minutes")
