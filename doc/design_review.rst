@@ -95,7 +95,7 @@ The plan of the channel was reviewed against its requirements before design work
    * - R5
      - The whole test took about 330 CPU minutes (channel 45 minutes a run, burst 68), more than CI allows on two cores, and the extracted core adds to every run. The kit-cell controller was 560 of the 900 transistors, and each clock edge cost about 40 time points.
      - serious
-     - The clocked control is ``sahel_ctrl`` in the logic, chan_ctrl keeps only FOUND, READ and the switch order in about 100 transistors, the calibration latch is clocked only in the comparison cycle of a trial, the reference's phase generator has four cells, and the burst's pulses follow the re-arming by 0.8 to 1.1 us. Each change was measured on the channel deck first.
+     - The clocked control is ``sahel_ctrl`` in the logic, chan_ctrl keeps only FOUND, READ and the switch order in about 100 transistors, the calibration latch is clocked only in the comparison cycle of a trial, the reference's phase generator has four cells, and the burst's pulses follow the re-arming by 0.8 to 1.1 us. Each change was measured on the channel deck first. A start-up aid for the reference, which would bring the reset minimum from 10 to 3 us, was tried three times and is not in the design, so the channel at tt still takes more than the 10 minutes of ``make`` (open).
      - ``doc/cpu_time.md``, with the profile of the channel deck and the CPU of every run of a clean-clone ``make test``.
    * - R6
      - The peak error rose by about 7 mV from 0.3 to 0.7 V at every corner and missed at 0.7 V at both extremes.
@@ -121,7 +121,7 @@ The plan of the channel was reviewed against its requirements before design work
      - An ignored early read request could clear an unread event, and a request shorter than a clock period was never seen.
      - serious
      - The read ends only when ``sahel_ctrl`` sees READ high and RREQ low at two clock edges, and READ holds a short request.
-     - ``early_read`` (rows ``early_read_false`` and ``early_read_lost``) at every corner.
+     - ``early_read`` (rows ``early_read_false`` and ``early_read_lost``) at every corner, and the cases early_read and short_read of ``logic_bench``, which runs the logic against the model.
    * - R11
      - The 50 ns time limit cannot hold over the whole TACOUT range, because the slope error grows with the read delay.
      - minor
@@ -135,5 +135,5 @@ The plan of the channel was reviewed against its requirements before design work
    * - R13
      - The logic runs in d_cosim and draws nothing in ngspice, so the supply current leaves out its 10 MHz current.
      - minor
-     - The datasheet will add the logic's current from the OpenROAD power report, labelled as an estimate.
-     - Not run yet: the flow of the logic is still on the open list.
+     - The datasheet adds the logic's current at 10 MHz from the power report of the OpenROAD flow, labelled as an estimate.
+     - ``flow`` prints ``power_uw``, and the datasheet gives it as a separate estimated line.
