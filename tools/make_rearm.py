@@ -16,8 +16,11 @@ BASELINE = 0.2
 THRESHOLD = 0.25
 AMPLITUDES = [0.3, 0.4, 0.5, 0.6, 0.7]
 FIRST = 0.8e-6
-CYCLE = 3.1e-6
+CYCLE = 2.9e-6
 READ_HIGH = 0.42e-6
+
+# the last test read ends 2.32 us into its cycle
+LAST_READ_DONE = 2.4e-6
 
 # arming edge minus the VTH crossing of the test pulse
 OFFSETS = [350e-9, 250e-9, 150e-9, 100e-9, 50e-9, 0.0, -100e-9]
@@ -68,7 +71,7 @@ def stimulus():
             fall = rise + READ_HIGH
             points.append(f"{rise:.4e} 0 {rise + 1e-9:.4e} {{vdd}} {fall:.4e} {{vdd}} {fall + 1e-9:.4e} 0")
     lines.append("Vrreq rreq_src 0 pwl(" + "\n+ ".join(points) + ")")
-    lines.append(f".param tstop={starts[-1] + CYCLE - 0.7e-6:.4e}")
+    lines.append(f".param tstop={starts[-1] + LAST_READ_DONE:.4e}")
     return "\n".join(lines) + "\n"
 
 
