@@ -29,6 +29,7 @@ def train_pwl(starts, heights, peaking):
     """Times and values of the summed pulses above the baseline, on every pulse's breakpoints."""
     points = breakpoints()
     grid = np.unique(np.concatenate([start + peaking * points for start in starts]))
+    grid = grid[np.concatenate([[True], np.diff(grid) > 1e-12])]
     value = train_value(grid, starts, heights, peaking)
     return grid, value
 
@@ -50,11 +51,19 @@ def train_value(time, starts, heights, peaking):
     return value
 
 
-def classify(starts, heights, peaking, tolerance):
-    """True where a pulse's own peak is moved by its neighbours by more than tolerance (V)."""
-    peaks_at = np.asarray(starts) + peaking
-    summed = train_value(peaks_at, starts, heights, peaking)
-    return np.abs(summed - np.asarray(heights)) > tolerance
+def classify(starts, heights, peaking, tolerance, after=0.0):
+    """True where a pulse's neighbours add more than tolerance (V) at its peak or up to after it.
+
+    The channel holds until FOUND opens S_h, some tens of ns after the peak,
+    so a neighbour that rises in that time piles up as well.
+    """
+    starts, heights = np.asarray(starts, dtype=float), np.asarray(heights, dtype=float)
+    piled = np.zeros(starts.size, dtype=bool)
+    for delay in (0.0, after):
+        times = starts + peaking + delay
+        others = train_value(times, starts, heights, peaking) - heights * crrc2(1.0 + delay / peaking)
+        piled |= np.abs(others) > tolerance
+    return piled
 
 
 def match_reads(read_times, found_times, starts, peaking, window):

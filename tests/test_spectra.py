@@ -46,6 +46,13 @@ def test_pile_up_is_flagged_both_ways():
     assert list(piled) == [False, True, True]
 
 
+def test_pile_up_just_after_the_peak():
+    starts = np.array([1e-6, 1.2e-6])
+    heights = np.array([0.15, 0.3])
+    assert list(spectra.classify(starts, heights, 200e-9, 1e-3)) == [False, True]
+    assert list(spectra.classify(starts, heights, 200e-9, 1e-3, after=60e-9)) == [True, True]
+
+
 def test_reads_match_the_pulse_before_found():
     starts = np.array([1e-6, 4e-6, 8e-6])
     found = [1.23e-6, 8.23e-6]

@@ -24,10 +24,11 @@ SEED = 7
 PEAKING = 200e-9
 LINES = [(0.35, 0.25), (0.50, 0.15), (0.65, 0.25)]
 CONTINUUM = (0.3, 0.7, 0.35)
-RATES = [(5e4, 1500), (1.5e5, 1750), (4e5, 1750)]
+RATES = [(5e4, 1000), (1.5e5, 2000), (4e5, 2000)]
 FIRST = 12e-6
 SETTLE = 0.4e-6
 PILE_TOLERANCE = 1e-3
+PILE_AFTER = 60e-9
 MATCH_WINDOW = 0.2e-6
 
 RTL = ["sahel_logic.sv", "sahel_cal.sv", "sahel_ctrl.sv"]
@@ -92,19 +93,30 @@ shell python3 $ROOT/tools/ngspice_cpu.py
 
 
 def stimulus(starts, heights):
+    """The train as a file source and the stop time, and the table that the source reads.
+
+    A PWL source of 200,000 points costs ngspice minutes, because every
+    evaluation searches its points from the start, while XSPICE's file
+    source reads its table in order.
+    """
     time, value = spectra.train_pwl(starts, heights, PEAKING)
-    pairs = [f"{t:.6e} {v:.6e}" for t, v in zip(time, value)]
-    lines = ["* Poisson train (written by tools/spectra.py)", "Vtrain src base pwl(0 0"]
-    lines += [f"+ {pair}" for pair in pairs]
-    lines.append("+ )")
-    lines.append(f".param tstop={starts[-1] + 3e-6:.6e}")
-    return "\n".join(lines) + "\n"
+    table = "\n".join(f"{t:.12e} {v:.6e}" for t, v in zip(time, value)) + "\n"
+    lines = [
+        "* Poisson train (written by tools/spectra.py)",
+        "atrain %vd([src base]) train",
+        ".model train filesource (file=\"train.txt\" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1",
+        "+ timerelative=false amplstep=false)",
+        f".param tstop={starts[-1] + 3e-6:.6e}",
+    ]
+    return "\n".join(lines) + "\n", table
 
 
 def run_rate(folder, rate, count, seed):
     folder.mkdir(parents=True, exist_ok=True)
     starts, heights, kind = spectra.poisson_train(rate, count, LINES, CONTINUUM, seed, start=FIRST)
-    (folder / "stimulus.inc").write_text(stimulus(starts, heights))
+    deck_lines, table = stimulus(starts, heights)
+    (folder / "stimulus.inc").write_text(deck_lines)
+    (folder / "train.txt").write_text(table)
     image = folder / "spectra_top.vvp"
     sources = [ROOT / "benches/spectra_reader.sv"] + [ROOT / "rtl" / name for name in RTL]
     subprocess.run(["iverilog", "-g2012", "-s", "spectra_top", "-o", str(image), *map(str, sources)], check=True)
@@ -139,7 +151,7 @@ def events(vectors, vdd=1.8):
 def analyse(rate, starts, heights, kind, vectors, generator):
     reads, found, held = events(vectors)
     matched = spectra.match_reads(reads, found, starts, PEAKING, MATCH_WINDOW)
-    piled = spectra.classify(starts, heights, PEAKING, PILE_TOLERANCE)
+    piled = spectra.classify(starts, heights, PEAKING, PILE_TOLERANCE, after=PILE_AFTER)
     noisy = held + generator.normal(0.0, NOISE_RMS, held.size)
     kept = matched >= 0
     read_pulses = set(matched[kept])
@@ -202,8 +214,9 @@ def record(results, cpu, target):
         f"Gaussian of {1e6 * NOISE_RMS:.0f} uV rms, the .noise estimate at PDOUT of the read buffer and the hold "
         "capacitor (noise bench at tt, extracted pd_core).",
         "",
-        "A pulse is lost when no read holds it, and a read is piled up when a neighbour moves its pulse's own peak "
-        f"by more than {1e3 * PILE_TOLERANCE:.0f} mV. The resolution of a line is the FWHM of the held values of its "
+        "A pulse is lost when no read holds it, and a read is piled up when its neighbours add more than "
+        f"{1e3 * PILE_TOLERANCE:.0f} mV to its pulse at the peak or {1e9 * PILE_AFTER:.0f} ns after it, before FOUND "
+        "has opened the hold switch. The resolution of a line is the FWHM of the held values of its "
         "events that are not piled up, as 2.355 sigma.",
         "",
         "| Rate | Pulses | Reads | Reads of no pulse | Lost | Piled-up reads |",

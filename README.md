@@ -35,6 +35,8 @@ sahel_logic = sahel_cal (CLK, RST_N, CMP --> TRIM[4:0], CAL, CAL_RUN, CAL_RST, D
 | sahel_channel | circuits/sahel_channel.spice | the channel top, included by the decks |
 | sahel_logic | rtl/sahel_logic.sv, rtl/sahel_cal.sv, rtl/sahel_ctrl.sv | calibration search and clocked phase control, run in ngspice through one d_cosim (Icarus) instance |
 | pd_core layout | layout/pd_core.py | klayout.db script that draws pd_core into `build/layout/pd_core.gds`, judged by `signoff/pd_core.toml` |
+| model | model/sahel_channel.va | Verilog-A model of pd_core with pk_comp, of iref_sc with tac, and of chan_ctrl, compiled by OpenVAF |
+| flow | flow/ | configuration and constraints that take sahel_logic through the kit's stock OpenROAD flow |
 
 ## Results
 
@@ -125,14 +127,23 @@ A read request is accepted only while FOUND is high, so a request made before th
 
 The time of occurrence is the rise of RREQ minus TACOUT / (0.5 V/us) minus a fixed latency of 28 ns, the time from the true peak to the start of the ramp. The latency was set once from the channel bench at tt with a 0.5 V pulse and is used unchanged at every corner and amplitude. In the clean-clone run the channel bench measured it (`latency_ns`, extracted pd_core) at 27.1 ns at tt, 35.7 ns at ss_cold and 20.0 ns at ff_hot.
 
+## Model, logic checks and spectra
+
+The Verilog-A model in `model/sahel_channel.va` stands in for the analog blocks in records too long for transistors. Its equations follow the blocks: a one-way charging conductance of M1 driven by the op-amp, a limit of the charging path through S_h, the shift from write to read phase, the hold leakage, the replica current at which PK trips, and the ramp current against the trim code. The `model` bench fits these parameters at each corner from short block simulations of the extracted core and the other blocks, then runs the model and the transistors on the same 0.5 V pulse and prints `peak_delta_mv`. The fitted trim LSB is held under 1.5 % of the nominal slope (row `model_ramp_lsb`), which the half-LSB cell needs.
+
+The logic is checked three ways. `logic_bench` runs the RTL of sahel_logic through d_cosim against the model (calibration across and beyond the trim range, re-arming at ten clock phases, early and short read requests, a read with no pulse, reset during a read, a pulse during calibration). `logic_reset` is an Icarus testbench that holds every input unknown, then applies reset, and counts the outputs that stay unknown. `flow` takes sahel_logic through the kit's stock OpenROAD flow (sky130hd, slow and fast corners, 5 % derate) and prints routing violations, the worst setup and hold slack and the logic's power at 10 MHz.
+
+`make spectra` runs the model with the logic on Poisson-timed pulses at three count rates and writes the record `doc/spectra.md`, with the spectrum in `doc/img/spectrum.png`. It runs outside CI. The datasheet for a designer who integrates the channel is `doc/datasheet.md`.
+
 ## Building and testing
 
-The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with numpy, scipy, matplotlib and pytest, KLayout's Python module (`klayout.db`, taken from `$PYTHON_EXE` when it is set) for the layout script, Magic and netgen for the checks of the drawn core, and `signoff`, the sign-off command of this machine, which judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items, `signoff/pending`.
+The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF for the model, Yosys with its built-in SystemVerilog front end and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` for the logic's flow, Python 3 with numpy, scipy, matplotlib and pytest, KLayout's Python module (`klayout.db`, taken from `$PYTHON_EXE` when it is set) for the layout script, Magic and netgen for the checks of the drawn core, and `signoff`, the sign-off command of this machine, which judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic, draws the core and runs the whole channel at typical: calibration, one pulse, its held amplitude and time stamp |
 | `make test` | builds everything, runs the tests of the measurement code, runs `signoff run` on every configuration in `signoff/` (`sahel_peak.toml` for the channel, `pd_core.toml` for the drawn core), and prints `signoff/pending` |
+| `make spectra` | runs the model and the logic on Poisson-timed pulses, outside CI, and writes `doc/spectra.md` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (for example slow, hot and at low supply), outside CI, and writes the results page `doc/crossings.md` |
 | `signoff sim signoff/sahel_peak.toml BENCH --corner tt` | runs one bench at one corner |
 
@@ -140,4 +151,4 @@ The testbenches are plain ngspice decks in `benches/`. Their figures are compute
 
 ## Open items
 
-The rows and parts that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make test` prints. On the extracted core the peak error at ss_cold and 0.7 V (+4.70 mV) and the re-arming events there miss the specification's 4 mV. The Verilog-A model, the logic's own bench, reset test and flow, the linearity bench, and the planted faults of the model and the logic are not built yet. A start-up aid for the reference, which would bring the reset minimum from 10 us to 3 us, is still open. The doc folder holds the design review, the design notes (each failure met, with its cause and fix), the peak error broken down by source, the crossings of the ranges and the CPU time of the benches.
+The rows and parts that are not met are listed, each with its reason, in `signoff/pending`, which `make test` prints. On the extracted core the peak error at ss_cold and 0.7 V (+4.70 mV) and the re-arming events there miss the specification's 4 mV, and at ss_cold the model's peak error differs from the transistors' by 2.7 mV at 0.5 V, against the 1 mV of the project's row at every corner (the specification's row at tt is met). A start-up aid for the reference, which would bring the reset minimum from 10 us to 3 us, was tried three times and is not in the design, so `make` takes longer than its 10 CPU minutes. The doc folder holds the datasheet, the design review, the design notes (each failure met, with its cause and fix), the peak error broken down by source, the crossings of the ranges, the spectra of the model and the CPU time of the benches.
