@@ -109,7 +109,7 @@ A working aid therefore needs both halves. The IREF half above can be one of the
 
 **Long PWL sources.** The first spectra decks carried each Poisson train as one PWL source of up to 200,000 points, and a run of 2,000 pulses had not ended after 23 CPU minutes. ngspice searches a PWL source's points from the start at every evaluation, so the cost grows with the square of the train: a test deck with only a resistor on such a source took 9 minutes, against 10 s with XSPICE's file source, which reads its table in order. The spectra decks now read the train through a file source. The first trains also had time points closer than the printed precision, which ngspice reported as non-increasing, so the times are now written to 13 digits and points closer than 1 ps are merged.
 
-**Supply ramp of the channel bench.** The channel bench ramped the supply over 2 us before the 10 us of reset. It now ramps it in 100 ns, the fast case of the start-up bench, which saves 1.9 us of clocked simulation in each run. The rows moved by less than their noise at ss_cold and ff_hot (ramp slope -0.05 and +0.88 %, amplitude -0.64 and +1.89 mV, time -8.9 and +14.9 ns, `signoff sim` of the channel bench).
+**Supply ramp of the channel bench.** The channel bench ramped the supply over 2 us before the 10 us of reset. It now ramps it in 100 ns, the fast case of the start-up bench, which saves 1.9 us of clocked simulation in each run. At ss_cold and ff_hot the rows moved by at most 0.06 % of slope, 0.02 mV of amplitude and 0.6 ns of time (ramp slope -0.05 and +0.88 %, amplitude -0.64 and +1.89 mV, time -8.9 and +14.9 ns, `signoff sim` of the channel bench against the clean-clone run of d19a04c).
 
 ## Layout
 
