@@ -1,6 +1,7 @@
 Noise of the held amplitude: read buffer and hold capacitor, by .noise
 * H is tied to VTH through S_r, which gives H its reset switch's kT/C, and
-* the op-amp buffers H to PDOUT as in the read phase. VTH sits at 0.5 V, the
+* the op-amp buffers H to PDOUT as in the read phase. The noise at H is the
+* hold's part, and the rest of the total at PDOUT is the read buffer's. VTH sits at 0.5 V, the
 * middle of the input range, behind a 100 pF decoupling capacitor.
 
 * supply, threshold and bias
@@ -30,13 +31,20 @@ Xpd in vth ib_pd rst samp arm wr hold rd outa outa pdout vdd 0 pd_core
 Xpk outa pk ib_pk vdd 0 pk_comp
 Cpdout pdout 0 2p
 
-.noise v(pdout) Vth dec 20 1k 1g
-
 .control
-run
-setplot noise2
-let total_uv = 1e6 * onoise_total
+* total at PDOUT
+noise v(pdout) Vth dec 20 1k 1g
+let total_uv = 1e6 * noise2.onoise_total
 print total_uv
+
+* hold capacitor alone, at H
+noise v(xpd.h) Vth dec 20 1k 1g
+let hold_uv = 1e6 * noise4.onoise_total
+print hold_uv
+
+* read buffer, the rest of the total
+let buffer_uv = sqrt(noise2.total_uv^2 - hold_uv^2)
+print buffer_uv
 shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end
