@@ -8,7 +8,8 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open"
-                   r"|undefined parameter|too (few|many) parameters", re.I)
+                   r"|undefined parameter|too (few|many) parameters|no such vector|could not find"
+                   r"|doAnalyses: .*failed", re.I | re.M)
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -55,19 +56,38 @@ def cells_used(paths):
     return sorted(found)
 
 
-def expand(lines):
-    """Lines with the project's own includes copied in and $ROOT set."""
+def expand(lines, folder=None):
+    """Lines with the project's own includes copied in and $ROOT set.
+
+    ngspice lowers the case of a path in d_cosim's sim_args, so with a run
+    folder each logic image is linked there and named by its link.
+    """
     out = []
     for line in lines:
         match = re.match(r"\.include\s+\$ROOT/(\S+)", line, re.I)
         if match:
-            out += expand((ROOT / match.group(1)).read_text().splitlines())
-        else:
-            out.append(line.replace("$ROOT", str(ROOT)))
+            out += expand((ROOT / match.group(1)).read_text().splitlines(), folder)
+            continue
+        line = line.replace("$ROOT", str(ROOT))
+        if folder is not None:
+            line = re.sub(r'sim_args=\["(/[^"]+)"\]', lambda image: link_image(image[1], folder), line)
+        out.append(line)
     return out
 
 
-def deck(template, params, includes):
+def link_image(path, folder):
+    image = pathlib.Path(path)
+    if not image.is_file():
+        raise RuntimeError(f"missing logic image {image}: run make build")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    place = folder / image.name
+    place.unlink(missing_ok=True)
+    place.symlink_to(image)
+    return f'sim_args=["./{image.name}"]'
+
+
+def deck(template, params, includes, folder=None):
     """A bench deck with its parameters set and signoff's header and cells included.
 
     The title stays first, the includes follow it, and each .param line of
@@ -79,7 +99,7 @@ def deck(template, params, includes):
     if not lines:
         raise RuntimeError(f"{template} is empty")
     body = []
-    for line in expand(lines[1:]):
+    for line in expand(lines[1:], folder):
         if line.startswith(".param"):
             for name, value in params.items():
                 line = re.sub(rf"\b{name}=[^ ]+", f"{name}={value}", line)

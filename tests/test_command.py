@@ -57,3 +57,14 @@ def test_cpu_line_is_required():
     assert command.ngspice_cpu("x\nngspice CPU time: 12.5 s\n") == "ngspice CPU time: 12.5 s"
     with pytest.raises(RuntimeError):
         command.ngspice_cpu("no such line")
+
+
+def test_logic_images_are_linked_into_the_run_folder(tmp_path):
+    image = tmp_path / "Logic.vvp"
+    image.write_text("image")
+    folder = tmp_path / "run"
+    lines = command.expand([f'.model x d_cosim sim_args=["{image}"]'], folder)
+    assert lines == ['.model x d_cosim sim_args=["./Logic.vvp"]']
+    assert (folder / "Logic.vvp").resolve() == image.resolve()
+    with pytest.raises(RuntimeError):
+        command.expand(['.model x d_cosim sim_args=["/nowhere/none.vvp"]'], folder)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sahel import model_fit
+from sahel import command, model_fit
 from sahel.benches import model
 from sahel.pulses import crrc2
 from synthetic import square, write
@@ -164,15 +164,26 @@ def test_ramp_fit_needs_three_ramps(tmp_path):
 def test_simulate_fails_on_an_ngspice_error(tmp_path, monkeypatch):
     class Done:
         returncode = 0
+        stdout = "Error: no such vector v(x)\nngspice CPU time: 1.0 s\n"
+        stderr = ""
 
-    def fake_run(command, cwd, stdout, **_):
-        stdout.write("Error: no such vector v(x)\n")
-        return Done()
-
-    monkeypatch.setattr(model.subprocess, "run", fake_run)
+    monkeypatch.setattr(command.subprocess, "run", lambda *args, **kwargs: Done())
     bench = model.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", VDD)
     with pytest.raises(RuntimeError):
         bench.simulate("deck", "title\n.end\n")
+
+
+def test_simulate_counts_the_cpu_time(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+        stdout = "ngspice CPU time: 12.5 s\n"
+        stderr = ""
+
+    monkeypatch.setattr(command.subprocess, "run", lambda *args, **kwargs: Done())
+    bench = model.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", VDD)
+    bench.simulate("first", "title\n.end\n")
+    bench.simulate("second", "title\n.end\n")
+    assert bench.cpu == pytest.approx(25.0)
 
 
 def test_the_peak_deck_can_be_edited(tmp_path):

@@ -34,7 +34,7 @@ def main():
     peaks, held = [], []
     for amp in AMPLITUDES:
         folder = env["dir"] / f"amp_{amp:.2f}"
-        text = command.deck(command.ROOT / "benches" / "peak.sp", {"amp": f"{amp:.4f}"}, includes)
+        text = command.deck(command.ROOT / "benches" / "peak.sp", {"amp": f"{amp:.4f}"}, includes, folder)
         log = command.run_ngspice(text, folder)
         figures = peak.figures(folder, ["--vdd", str(env["vdd"]), "--after", "1e-6"])
         peaks.append(figures["peak_v"])

@@ -527,7 +527,7 @@ def run_deck(env, includes, stimulus):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stimulus.inc").write_text(stimulus.text())
     params = {"scale": f"{stimulus.scale:.6f}", "tstop": f"{stimulus.stop:.4e}"}
-    log = command.run_ngspice(command.deck(TEMPLATE, params, includes), folder)
+    log = command.run_ngspice(command.deck(TEMPLATE, params, includes, folder), folder)
     return Record.read(folder, env["vdd"]), command.ngspice_cpu(log)
 
 

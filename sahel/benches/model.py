@@ -1,9 +1,7 @@
 """Model bench: fit the channel model to its blocks, then compare it on one pulse."""
 
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -32,9 +30,6 @@ CHECK_AMPLITUDE = 0.5
 
 SETTLE = 4e-7
 CONTROLS = ("rst", "samp", "arm", "wr", "hold", "rd")
-SIM_ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
-                        r"no such vector|Unable to open|could not find|doAnalyses: .*failed")
-
 
 class Bench:
     """One run of the model bench in its own folder, at one corner."""
@@ -48,33 +43,9 @@ class Bench:
 
     # deck text
 
-    def inline(self, text):
-        """Read in the project's include files and point d_cosim at links here."""
-        text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
-
-        def include(match):
-            path = pathlib.Path(match[1])
-            if not path.is_file():
-                raise ValueError(f"missing include {path}")
-            return self.inline(path.read_text())
-
-        text = re.sub(r"(?im)^\.include\s+['\"]?(%s/[^'\"\s]+)['\"]?\s*$" % re.escape(str(ROOT)), include, text)
-
-        # ngspice lowers the case of a path in sim_args, so link the image here
-        def link(match):
-            image = pathlib.Path(match[1])
-            if not image.is_file():
-                raise ValueError(f"missing logic image {image}; run make build")
-            place = self.run_dir / image.name
-            place.unlink(missing_ok=True)
-            place.symlink_to(image)
-            return f'sim_args=["./{image.name}"]'
-
-        return re.sub(r'sim_args=\["(/[^"]+)"\]', link, text)
-
     def deck(self, bench_file, edit=None):
         lines = (ROOT / "benches" / bench_file).read_text().split("\n")
-        body = self.inline("\n".join(lines[1:]))
+        body = "\n".join(command.expand(lines[1:], self.run_dir))
         if edit:
             body = edit(body)
         return f'{lines[0]}\n.include "{self.header}"\n.include "{self.netlist}"\n{body}'
@@ -82,22 +53,9 @@ class Bench:
     # runs
 
     def simulate(self, name, text):
-        deck = self.run_dir / f"{name}.sp"
-        log = self.run_dir / f"{name}.log"
-        deck.write_text(text)
         print(f"simulating {name}", flush=True)
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run_dir, stdout=handle,
-                                  stderr=subprocess.STDOUT, timeout=900, check=False)
-        output = log.read_text(errors="replace")
-        failure = SIM_ERRORS.search(output)
-        if done.returncode != 0 or failure:
-            reason = failure[0] if failure else f"exit status {done.returncode}"
-            raise RuntimeError(f"{name}: ngspice failed ({reason}), see {log}")
-        cpu = re.search(r"ngspice CPU time: (\S+) s", output)
-        if not cpu:
-            raise RuntimeError(f"{name}: no CPU time in {log}")
-        self.cpu += float(cpu[1])
+        output = command.run_ngspice(text, self.run_dir, name)
+        self.cpu += float(re.search(r"[0-9.]+", command.ngspice_cpu(output))[0])
         return output
 
     def records(self, name):
@@ -344,15 +302,8 @@ def compare(bench, peak):
 
 
 def main():
-    try:
-        run_dir = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"model bench: {missing} is not set; run it through signoff", file=sys.stderr)
-        return 2
-    bench = Bench(run_dir, header, netlist, vdd)
+    env = command.environment()
+    bench = Bench(env["dir"], env["header"], env["netlist"], env["vdd"])
     peak, ramp = fit(bench)
     transistors, model = compare(bench, peak)
 
