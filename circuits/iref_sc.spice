@@ -41,8 +41,9 @@ XCX5 X VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCSC Y VSS sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 125 fF
 
 * phase 1 connects C_sc to X, phase 2 discharges it
-XMS1N X P1 Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum, settles 125 fF in about 1 ns
-XMS1P X P1B Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* X sits at 0.8 V, so an NMOS alone passes it with 0.2 V or more of overdrive
+* at ss_cold. A PMOS half would need one more cell on every clock edge.
+XMS1N X P1 Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum, settles 125 fF in a few ns
 XMS2N Y P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
 
 * non-overlapping phases
@@ -51,14 +52,12 @@ XMS2N Y P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 
 XICK CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__inv_1
 XNP1 CLKB P2 VSS VSS VDD VDD P1 sky130_fd_sc_hd__nor2_1
 XNP2 CLK P1 VSS VSS VDD VDD P2 sky130_fd_sc_hd__nor2_1
-XIP1 P1 VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_1
 
 * wire loads
 Cw_X X VSS 5f
 Cw_PG PG VSS 3f
 Cw_Y Y VSS 2f
 Cw_P1 P1 VSS 1f
-Cw_P1B P1B VSS 1f
 Cw_P2 P2 VSS 1f
 Cw_CLKB CLKB VSS 1f
 Cw_IREF IREF VSS 5f

@@ -10,15 +10,14 @@ Xbias ib_pd ib_pk ib_tac ib_ref VDD VSS bias_gen
 Xpd IN VTH ib_pd rst samp arm wr hold rd outa outa PDOUT VDD VSS pd_core
 Xpk outa PK ib_pk VDD VSS pk_comp
 
-* clock buffer of the reference and ramp
-Xclk_ana CLK VSS VSS VDD VDD clk_ana sky130_fd_sc_hd__clkbuf_2
-
 * phase control
 Xctl PK RREQ ARMED CAL CAL_RUN CAL_RST rst samp arm wr hold rd run trst FOUND READ VDD VSS chan_ctrl
 
 * ramp, its reference and the calibration comparator
-Xref VREF clk_ana ib_ref iref VDD VSS iref_sc
-Xtac iref TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DONE run trst VREF clk_ana ib_tac TACOUT CMP VDD VSS tac
+* The reference and the ramp take CLK without a buffer, because each stage
+* on the clock costs time points at every edge, and the load is a few gates.
+Xref VREF CLK ib_ref iref VDD VSS iref_sc
+Xtac iref TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DONE run trst VREF CLK ib_tac TACOUT CMP VDD VSS tac
 
 * estimated wire loads of the routed nets (about 0.2 fF/um)
 Cw_ib_pd ib_pd VSS 10f
@@ -27,7 +26,7 @@ Cw_ib_tac ib_tac VSS 20f
 Cw_ib_ref ib_ref VSS 20f
 Cw_pk PK VSS 5f
 Cw_outa outa VSS 5f
-Cw_clk_ana clk_ana VSS 30f
+Cw_clk CLK VSS 30f
 Cw_iref iref VSS 10f
 Cw_rst rst VSS 5f
 Cw_samp samp VSS 5f
