@@ -6,26 +6,35 @@ The budget is 150 CPU minutes for the whole `make test`, no single run over 20 C
 
 ## Clean-clone run
 
-The table comes from the `.ci/run` of commit d19a04c on a clean clone on 2026-12-21, with the extracted core in every bench that holds pd_core. Up to eight runs shared the machine's 8 cores, so a run's CPU is somewhat higher than it would be on an idle machine. The whole `.ci/run` took 27.5 minutes of wall time, of which `signoff run` on `sahel_peak.toml` took 25.4 minutes.
+The table comes from the `.ci/run` of commit 4a887ae on a clean clone beside the project on 2026-12-21, with the extracted core in every bench that holds pd_core. Up to eight runs shared the machine's 8 cores, so a run's CPU is somewhat higher than it would be on an idle machine. The whole `.ci/run` took 23.3 minutes of wall time. A command bench (linearity, model, logic_bench, logic_reset, flow) prints the CPU of all the processes that it ran, and the table counts it once.
 
 | Configuration | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|---|
 | pd_core | read_pm | 3 | 2 to 3 s | 0.1 min |
-| sahel_peak/faults/fault_circuit/run | early_read | 3 | 39 to 44 s | 2.1 min |
-| sahel_peak | burst | 1 | 1042 to 1042 s | 17.4 min |
-| sahel_peak | cal | 10 | 156 to 193 s | 30.1 min |
-| sahel_peak | channel | 3 | 822 to 864 s | 42.1 min |
-| sahel_peak | droop | 2 | 40 to 41 s | 1.3 min |
-| sahel_peak | early_read | 3 | 44 to 58 s | 2.6 min |
-| sahel_peak | iref_step | 3 | 25 to 32 s | 1.4 min |
-| sahel_peak | peak | 48 | 15 to 26 s | 16.6 min |
-| sahel_peak | read_pm | 3 | 2 to 4 s | 0.2 min |
-| sahel_peak | rearm | 6 | 174 to 193 s | 18.3 min |
-| sahel_peak | startup | 3 | 101 to 114 s | 5.4 min |
-| sahel_peak | write_pm | 3 | 5 to 7 s | 0.3 min |
-| all | | 91 | | 138.0 min |
+| sahel_peak/faults/fault_circuit/run | early_read | 3 | 37 to 39 s | 1.9 min |
+| sahel_peak/faults/fault_circuit_model/run | model | 3 | 67 to 73 s | 3.5 min |
+| sahel_peak/faults/fault_logic/run | logic_reset | 1 | 0 to 0 s | 0.0 min |
+| sahel_peak | burst | 1 | 782 to 782 s | 13.0 min |
+| sahel_peak | cal | 10 | 143 to 173 s | 26.1 min |
+| sahel_peak | channel | 3 | 631 to 664 s | 32.6 min |
+| sahel_peak | droop | 2 | 47 to 55 s | 1.7 min |
+| sahel_peak | early_read | 3 | 42 to 52 s | 2.3 min |
+| sahel_peak | flow | 1 | 153 to 153 s | 2.5 min |
+| sahel_peak | iref_step | 3 | 25 to 27 s | 1.3 min |
+| sahel_peak | linearity | 1 | 170 to 170 s | 2.8 min |
+| sahel_peak | logic_bench | 1 | 38 to 38 s | 0.6 min |
+| sahel_peak | logic_reset | 1 | 0 to 0 s | 0.0 min |
+| sahel_peak | model | 3 | 75 to 98 s | 4.1 min |
+| sahel_peak | peak | 48 | 13 to 26 s | 15.3 min |
+| sahel_peak | read_pm | 3 | 3 to 4 s | 0.2 min |
+| sahel_peak | rearm | 6 | 154 to 183 s | 16.9 min |
+| sahel_peak | startup | 3 | 89 to 99 s | 4.6 min |
+| sahel_peak | write_pm | 3 | 5 to 9 s | 0.4 min |
+| all | | 102 | | 130.0 min |
 
-The whole test used 138 CPU minutes, inside the 150 allowed, and the longest run (the burst) 17.4 minutes, inside the 20 allowed. The channel at tt took 13.7 CPU minutes in this run, so `make` misses its 10 minutes, and the open item `cpu_budget` stands for it. The faults check reran the early-read rows at three corners on a copy with the planted circuit fault (the line of `faults/fault_circuit`).
+The whole test used 130 CPU minutes, inside the 150 allowed, and the longest run (the burst) 13.0 minutes, inside the 20 allowed. The channel at tt took 11.0 CPU minutes in this run, with seven other runs on the machine. Run alone in the same clone afterwards, `make` took 6.6 minutes of wall time, of which the channel at tt took 388 CPU seconds, inside its 10 minutes. The faults check reran the early-read rows, the model bench and the reset test on copies with the planted faults (the lines of `faults/`). The noise bench, which no row uses, is not run by `signoff run`, and `make spectra` runs outside CI (29.8 CPU minutes, recorded in the spectra page).
+
+The clean-clone run of the commit before (6f9521d) took 161 CPU minutes, and its burst 20.1 minutes. Two changes brought them inside the budget. The reference's first switch lost its PMOS half and the inverter that drove it, and the channel's clock buffer went, so each clock edge ripples through three stages instead of five or six (design notes, stages on the clock). The re-arming cycles are 0.2 us shorter and the channel bench ramps its supply in 100 ns instead of 2 us.
 
 ## Profile of the channel deck
 
@@ -49,4 +58,4 @@ Each clock edge takes 100 to 130 time points within about 1.3 ns, with steps of 
 
 The levers were taken in this order: the clocked control moved into the logic, the lean chan_ctrl, the calibration latch clocked only in the comparison cycle of a trial, and the reference's phase generator cut from seven kit cells to four. KLU was measured on the whole channel deck at tt and gained nothing there (12.1 against 11.0 CPU minutes), so the default solver stays. ngspice cuts its truncation tolerance from 7 to 1 in every deck that holds an XSPICE device; its option xtrtol would undo that, but it moved the calibrated slope of the cal bench by 0.12 %, so it is not used.
 
-The reset minimum of 10 us sets a third of the channel deck's cost, because the clock runs through it. A start-up aid for the reference that brings the minimum to 3 us is still an open item, and with it `make` would come well inside its 10 minutes.
+The reset minimum of 10 us sets a third of the channel deck's cost, because the clock runs through it. A start-up aid for the reference that brings the minimum to 3 us is still an open item.

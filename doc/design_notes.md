@@ -107,7 +107,7 @@ A working aid therefore needs both halves. The IREF half above can be one of the
 
 **FOUND at time zero after a failed operating point.** At ff and 1.9 V, -20 C, the operating point of the early-read deck fails and the transient starts with nodes near half supply. FOUND rose for 0.2 ns at 0.4 ns, long before reset was released, and the measurement counted a false event. Events are now counted only after RST_N rises, because the channel makes none while it is held in reset.
 
-**Stages on the clock.** The clean-clone run of 6f9521d took 161 CPU minutes, over the budget of 150, and the burst alone 20.1 minutes, over its 20. The channel's clock went through a clkbuf_2 and then the reference's inverter, two NORs and the inverter that drove the PMOS half of the first switch, so every edge rippled through five or six stages. The first switch is now an NMOS alone, since X sits at 0.8 V and the NMOS still has 0.2 V or more of overdrive at ss_cold, and the reference and the ramp take CLK without the buffer. At tt the channel bench fell from 52,893 to 46,066 time points and from 852 to 508 CPU seconds, and the burst from 1203 to 733 seconds (`signoff sim` of a8cfa93, with other runs on the machine). The cal bench at tt without mismatch still ends at code 22, with the slope after calibration at +0.36 % against +0.32 %, and the channel rows at tt moved by less than 0.4 % of slope, 0.05 mV and 2.8 ns.
+**Stages on the clock.** The clean-clone run of 6f9521d took 161 CPU minutes, over the budget of 150, and the burst alone 20.1 minutes, over its 20. The channel's clock went through a clkbuf_2 and then the reference's inverter, two NORs and the inverter that drove the PMOS half of the first switch, so every edge rippled through five or six stages. The first switch is now an NMOS alone, since X sits at 0.8 V and the NMOS still has 0.2 V or more of overdrive at ss_cold, and the reference and the ramp take CLK without the buffer. At tt the channel bench fell from 52,893 to 46,066 time points and from 852 to 508 CPU seconds, and the burst from 1203 to 733 seconds (`signoff sim` of a8cfa93, with other runs on the machine). The cal bench at tt without mismatch still ends at code 22, with the slope after calibration at +0.36 % against +0.32 %, and the channel rows at tt moved by less than 0.4 % of slope, 0.05 mV and 2.8 ns. In the clean-clone run of 4a887ae every row stayed met, but the start-up bench's settling of the ramp current to 0.1 % now reads 11.5 and 11.9 us at tt against 4.2 and 7.1 us before. The current is within 0.15 % from 7 us on, and its four-period average scatters by about ±0.1 % from one period to the next, which the 0.1 % test of the bench now sees at tt as well as at ff_hot. Whether the scatter is the simulator's or the NMOS switch's own has not been found, so the figure stands on the open list.
 
 **Long PWL sources.** The first spectra decks carried each Poisson train as one PWL source of up to 200,000 points, and a run of 2,000 pulses had not ended after 23 CPU minutes. ngspice searches a PWL source's points from the start at every evaluation, so the cost grows with the square of the train: a test deck with only a resistor on such a source took 9 minutes, against 10 s with XSPICE's file source, which reads its table in order. The spectra decks now read the train through a file source. The first trains also had time points closer than the printed precision, which ngspice reported as non-increasing, so the times are now written to 13 digits and points closer than 1 ps are merged.
 
