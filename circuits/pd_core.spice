@@ -47,7 +47,7 @@ XSGP FB ARM_B G VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XPU G ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26            ; holds M1 off outside arm
 
 * Hold node
-XSH D SAMP H VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42             ; small, to limit its charge on H
+XSH D SAMP H VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42         ; small, to limit its charge on H; lvt, since at ss_cold a 0.7 V peak left a regular NMOS 0.3 V of drop while M1 charged D
 XSR H RST VTH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42             ; long, to cut its leakage in hold
 XKS H SAMP KEEP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKL KEEP VTH VTH VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; lvt, sinks 15 to 35 pA at ff_hot and little elsewhere

@@ -78,7 +78,7 @@ def transistor(block, y0, kind, length, width, islands, body, vt=None):
     # Draw the fingers, each source and drain with an li riser down to its line
     count = max(1, int((width - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
     riser_top = y0 + width / 2 + (count - 1) * 0.17 + 0.165
-    x = 0.0
+    x = 0.055 if vt else 0.0  # the threshold layer encloses the diffusion by 0.18, the implant by 0.125
     diffusion = []
     for sds, gates in islands:
         start = x
@@ -296,7 +296,7 @@ def devices():
         simple("XPU", "p", "G", "ARM", "VDD", "VDD", 0.84, 0.15),
 
         # hold node
-        simple("XSH", "n", "D", "SAMP", "H", "VSS", 0.42, 0.15),
+        simple("XSH", "n", "D", "SAMP", "H", "VSS", 0.42, 0.15, vt="lvtn"),
         simple("XSR", "n", "H", "RST", "VTH", "VSS", 0.42, 0.5),
         simple("XKS", "n", "H", "SAMP", "KEEP", "VSS", 0.42, 0.15),
         simple("XKL", "n", "KEEP", "VTH", "VTH", "VSS", 1, 0.15, vt="lvtn"),
@@ -320,7 +320,7 @@ def devices():
 # Placement, left to right, above and below the channel
 UPPER = """XCD2 XCD1 XPB3 XPB2 XPB1 XPT XP1_XP2 XCH1 XCH2 XP5 XP6 XP7 XP8 XSOUTP XSFBP XSGP XPU XM1_XMD
 XQS XQC XSINP XIRP XIHP XIWP XIAP XCC""".split()
-LOWER = """XN1 XNB0 XNB1 XNB3 XNB2 XSR XKL XKS XSH XN3 XN4 XSD2 XSD1 XSOUTN XSFBN XSGN XSGD XRS XRD XRZ
+LOWER = """XN1 XNB0 XNB1 XNB3 XNB2 XSR XKL XKS XN3 XN4 XSD2 XSD1 XSOUTN XSFBN XSH XSGN XSGD XRS XRD XRZ
 XQN XSINN XIRN XIHN XIWN XIAN XN2""".split()
 
 
