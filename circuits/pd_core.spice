@@ -27,7 +27,7 @@ XRD VDD DS VSS sky130_fd_pr__res_high_po_0p35 l=6.965                           
 XMD G G DS VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; twice M1, mirrors half the op-amp current into M1, so the loop gain stops rising with current
 
 * Write-loop compensation
-XRZ G Z VSS sky130_fd_pr__res_high_po_0p35 l=237.74                                                  ; 250 kOhm, zero below the crossover at 0.1 uA
+XRZ G Z VSS sky130_fd_pr__res_high_po_0p35 l=199.70                                                  ; 210 kOhm, zero below the crossover at 0.1 uA; 250 kOhm left 41.7 deg at ss with res and cap low
 XCC Z VDD sky130_fd_pr__cap_mim_m3_1 w=24.49 l=24.49                                                 ; 1.2 pF
 
 * Clamp of the compensation node

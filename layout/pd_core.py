@@ -282,7 +282,7 @@ def devices():
         mos("XM1_XMD", "p", 0.35, 3, [m1, md, md, m1], "VDD", "hvtp"),
 
         # write-loop compensation and its clamp
-        resistor("XRZ", 237.74, 12, "G", "Z"),
+        resistor("XRZ", 199.70, 12, "G", "Z"),
         mim("XCC", 24.49, "Z", "VDD"),
         simple("XQC", "p", "Q", "Z", "VDD", "VDD", 24, 0.35, nf=2, vt="hvtp"),
         simple("XQN", "n", "Q", "IBIAS", "VSS", "VSS", 0.42, 8),
