@@ -21,13 +21,13 @@ XIRN RD_B RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XIRP RD_B RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Charging device with source degeneration
-XRS VDD MS VSS sky130_fd_pr__res_high_po_0p35 l=13.93                                                ; caps the gain of M1 near 10 uA
+XRS VDD MS VSS sky130_fd_pr__res_high_po_0p35 l=6.965                                                ; caps the gain of M1 near 10 uA, small so that G keeps room at ss_cold
 XM1 D G MS VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58              ; hvt for a low off current at 85 C, short for a light gate
-XRD VDD DS VSS sky130_fd_pr__res_high_po_0p35 l=6.965                                                ; half of XRS
+XRD VDD DS VSS sky130_fd_pr__res_high_po_0p35 l=3.48                                                 ; half of XRS
 XMD G G DS VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58             ; twice M1, mirrors half the op-amp current into M1, so the loop gain stops rising with current
 
 * Write-loop compensation
-XRZ G Z VSS sky130_fd_pr__res_high_po_0p35 l=199.70                                                  ; 210 kOhm, zero below the crossover at 0.1 uA; 250 kOhm left 41.7 deg at ss with res and cap low
+XRZ G Z VSS sky130_fd_pr__res_high_po_0p35 l=190.19                                                  ; 200 kOhm, zero below the crossover at 0.1 uA; 250 kOhm left 41.7 deg at ss with res and cap low
 XCC Z VDD sky130_fd_pr__cap_mim_m3_1 w=24.49 l=24.49                                                 ; 1.2 pF
 
 * Clamp of the compensation node

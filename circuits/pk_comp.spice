@@ -11,7 +11,7 @@ XNT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 XNR REP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.244 as=0.244 pd=2.26 ps=2.26           ; 100 nA
 
 * Replica of the charging device
-XRR VDD RS VSS sky130_fd_pr__res_high_po_0p35 l=13.93                                                ; same degeneration as M1
+XRR VDD RS VSS sky130_fd_pr__res_high_po_0p35 l=6.965                                                ; same degeneration as M1
 XMR REP REP RS VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58          ; same device as M1
 
 * Five-transistor stage

@@ -277,12 +277,12 @@ def devices():
         simple("XIRP", "p", "RD_B", "RD", "VDD", "VDD", 0.84, 0.15),
 
         # charging device, interleaved with its diode copy as ABBA units
-        resistor("XRS", 13.93, 1, "VDD", "MS"),
-        resistor("XRD", 6.965, 1, "VDD", "DS"),
+        resistor("XRS", 6.965, 1, "VDD", "MS"),
+        resistor("XRD", 3.48, 1, "VDD", "DS"),
         mos("XM1_XMD", "p", 0.35, 3, [m1, md, md, m1], "VDD", "hvtp"),
 
         # write-loop compensation and its clamp
-        resistor("XRZ", 199.70, 12, "G", "Z"),
+        resistor("XRZ", 190.19, 12, "G", "Z"),
         mim("XCC", 24.49, "Z", "VDD"),
         simple("XQC", "p", "Q", "Z", "VDD", "VDD", 24, 0.35, nf=2, vt="hvtp"),
         simple("XQN", "n", "Q", "IBIAS", "VSS", "VSS", 0.42, 8),
