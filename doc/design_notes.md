@@ -14,6 +14,10 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Charge added after the peak.** H overshot the peak by up to 16 mV (ss_cold, 0.7 V) before PK tripped, and more at 0.7 V than at 0.3 V. The series R and C from G to VDD keeps the gate drive of the rising edge, so to lift G by about 0.2 V and stop M1, the op-amp must also drive that step through the 250 kOhm. That takes an input error of several millivolts, during which M1 keeps charging H. A 100 kOhm resistor, tried for more margin at 0.1 uA, made it worse (+6.9 mV at tt, 0.7 V). The fix is more op-amp gm for the same step (see the tail above) and less capacitance on G, from M1 at W = 6 um and L = 0.35 um instead of 12 um and 0.5 um. The replica in pk_comp and the clamp device follow M1. The error now spans -1.43 to +2.67 mV over the three corners and amplitudes (peak bench, schematic).
 
+**Drop across S_h at ss_cold.** On the extracted core the peak error at ss_cold and 0.7 V was +4.70 mV, against -0.21 mV on the schematic without wire loads. S_h, a regular NMOS with its gate at VDD, had little overdrive at 1.7 V and -20 C with its source at 0.7 V, so D stood up to 0.42 V above H while M1 charged H through it. After the peak the charge on D, about 20 fF on the extracted core, ran into H. S_h is now an lvt NMOS placed beside the gate switches, which cuts the drop to about 40 mV and shortens D's track, and the error there is +1.55 mV (extracted, with the changes below). Since D follows OUTA in hold, the lower threshold adds no leakage onto H.
+
+**Op-amp output near its floor at ss_cold.** On the rising edge of a 0.7 V pulse at ss_cold the op-amp drove G down to 0.27 V, where its output cascode runs out of room and the loop slows, so the error bends upwards from 0.5 to 0.7 V. Halving M1's degeneration (XRS, XRD and the replica's XRR) gives G about 50 mV more room and took the 0.7 V error at ss_cold from +2.20 to +1.54 mV, and at ff_hot from +2.99 to +2.60 mV, in copies of the extracted deck. A wider input-pair tail (for its headroom at 0.7 V), a lower cascode bias and a regular-threshold M1 were tried in the same copies and did not remove the bend.
+
 **Buffer ringing in hold.** With only the light load on OUTA in hold, the buffer rang and H moved by 20 to 30 mV through the input pair's gate capacitance. A dummy 2 pF MIM capacitor is switched onto OUTA in hold while S_out is off.
 
 **Recovery of the compensation node after a read.** In hold and read, XPU holds G at VDD and Z followed it through XRZ, while the clamp was off. After re-arming, the clamp, slow because its node Q is driven by 40 nA against XQC's Miller capacitance, needed about 1 us to bring Z back near M1's threshold, and a pulse arriving within 0.35 us of re-arming was held 9 to 13 mV low. A switch that opened XRZ outside arm kept Z from rising, but froze it at the level that the last write had left, below the clamp's. A pulse 0.4 us after the next re-arming was then held 4.4 mV low (re-arming bench, tt, 0.3 V, extracted), and the switch's capacitance on G cost up to 5 deg of write-loop margin. The switch was taken out. The clamp now stays on in every phase (XQS's source goes straight to VSS), so Z sits at its level through hold and read, at the cost of about 3 uA through XRZ in those phases.
@@ -146,6 +150,8 @@ With commit 466c055, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on th
 
 **Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 17 to 24 fF each where the schematic first estimated 3 fF, and the write-loop phase margin fell by about 5 deg on the extracted core. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot with the first sizes. With the present sizes it is 48.4 deg at tt, 51.6 deg at ss_cold and 49.6 deg at ff_hot, extracted, always at 0.1 uA of charging current. The schematic now carries the extracted loads and gives 48.4 deg at tt and 49.5 deg at ff_hot. The margin is measured with the core's layout given in a copy of the channel's configuration (a `[[cell]]` with `layout`, the schematic without wire loads and `parasitics = "c"`), worst of the three charging currents.
 
+**Threshold layer moved a row.** Drawing S_h as an lvt device made its cell 0.055 um wider on the left, because the lvtn layer encloses the diffusion by 0.18 um and the implant only by 0.125 um. The lower row shifted, and the stub search found no free column for XPU's supply lines. Devices with a threshold layer now start their diffusion 0.055 um in, so that every cell keeps the implant as its left edge.
+
 **Stub columns after a resize.** When M1, MD and the bias diode XNB0 were redrawn smaller, the lower row moved left against the upper one, and the script found no free stub column for RD_B over XRS. XNB0 is drawn as two fingers of 5 um, so that the rows keep their alignment.
 
 ## Crossings
@@ -154,7 +160,7 @@ The shortest benches are run once at the crossings of the supply, temperature, p
 
 **A deck that signoff cannot read stops the call.** signoff reads every deck of a `signoff sim` call before it runs any, so a cal bench that had lost its logic include voided the other block benches at every crossing. The cal bench has a call of its own, so a failure of it is written down and the others still run.
 
-**Write-loop margin follows the passives.** At ss_rc_low the write loop has 41.7 deg at 0.1 uA on the extracted core against the row's 45 deg, while the CI corners give 48.4 to 51.6 deg. At the low corner RZ falls by 15 % and CC by 11 %, so the compensation zero moves up by about a third, towards the crossover. This is still open.
+**Write-loop margin follows the passives.** At ss_rc_low the write loop had 41.7 deg at 0.1 uA on the extracted core against the row's 45 deg, while the CI corners gave 48.4 to 51.6 deg. At 0.1 uA the gate node's resistance, XRZ in parallel with MD's 1/gm, and its capacitance set a pole near the crossover, and the low passives raise the op-amp's bias and lower C_H, which moves the crossover up. XRZ is now 200 kOhm instead of 250 kOhm, which lowers that resistance and the loop gain together, and the margin is 45.9 deg at ss_rc_low and 52.2 to 54.8 deg at the CI corners (write_pm bench, extracted, commit e266cdb). The price is a larger charge after the peak, which the halved degeneration of M1 paid back.
 
 **Compensation node left high after a short read.** In the early-read bench, the 0.3 V pulse that followed a 60 ns read was held 10 to 13 mV low at ff_cold_high and ff_rc_high, because Z had risen towards VDD through hold and read and the clamp had not pulled it back before the pulse. The clamp now stays on in every phase (see the peak detector notes), and every event of the early-read bench is now held within -0.6 to +3.8 mV at the five crossings.
 

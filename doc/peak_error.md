@@ -25,7 +25,7 @@ When PK trips before the true peak, H stops there, so the lag is taken at the tr
 
 The write loop dominates. It lags the input by up to 12 mV on the rising edge and then keeps charging H after the peak, by more than it lagged at 0.7 V, so the error rises with amplitude at every corner. The overshoot comes from the compensation branch (series R and C from G to VDD), which holds G at the gate drive of the rising edge. To lift G by about 0.2 V and stop M1, the op-amp must drive that step through the resistor, and the input error that this takes is the charge added after the peak. The early trip at ff_hot and 0.3 V comes from the replica current, which follows the bias up by a third at ff_hot.
 
-## Present design
+## Faster write loop, on the schematic
 
 The op-amp runs at twice the current for twice the gm, MD is twice the size of M1 so that the loop gain at 1 and 10 uA stays as it was, M1 is shorter and narrower for less capacitance on G, and the replica in pk_comp runs at 100 nA instead of 200 nA.
 
@@ -38,7 +38,7 @@ The op-amp runs at twice the current for twice the gm, MD is twice the size of M
 | ff_hot | 0.3 V | +0.19 | +0.87 | -0.68 | +0.21 | +0.41 | +1.00 mV | +11.2 ns |
 | ff_hot | 0.7 V | -0.94 | +3.43 | -0.50 | +0.61 | +0.06 | +2.67 mV | +20.8 ns |
 
-The peak bench itself (`signoff sim signoff/sahel_peak.toml peak --corner C --at amp=A`) gives the following errors and trip times.
+The peak bench gave the following errors and trip times on the schematic.
 
 | Corner | 0.3 V | 0.5 V | 0.7 V |
 |---|---|---|---|
@@ -48,9 +48,9 @@ The peak bench itself (`signoff sim signoff/sahel_peak.toml peak --corner C --at
 
 The error stays within -1.43 to +2.67 mV, inside the ±3 mV margin that leaves room for mismatch and the extracted core. The trip time lies 15.5 ns before to 12.1 ns after its value at tt and 0.5 V (26.8 ns), against a design target of ±12 ns. The early end is ff_hot at 0.3 V and the late end ss_cold at 0.3 V, where the bias currents, and with them the replica current and the speed of the write loop, differ by a factor of 1.7.
 
-## Extracted core
+## Extracted core, before the hold switch was changed
 
-The peak bench run with the drawn core (a copy of the channel's configuration that gives pd_core its `layout`, with `parasitics = "c"`) gives the errors and trip times below, at 200 ns peaking.
+The peak bench run with the drawn core (pd_core given its `layout`, with `parasitics = "c"`) gave the errors and trip times below, at 200 ns peaking.
 
 | Corner | 0.3 V | 0.5 V | 0.7 V |
 |---|---|---|---|
@@ -58,7 +58,34 @@ The peak bench run with the drawn core (a copy of the channel's configuration th
 | ss_cold | -1.14 mV, +34.0 ns | -0.72 mV, +34.1 ns | +4.70 mV, +31.9 ns |
 | ff_hot | +0.39 mV, +9.4 ns | +1.82 mV, +19.5 ns | +2.52 mV, +21.2 ns |
 
-The 17 to 24 fF of wiring on G, D, OUTA and FB slow the lift of G after the peak, and at ss_cold and 0.7 V the charge added after the peak rises by about 4 mV over the schematic with its first estimates. The schematic with the extracted wire loads gives +3.22 mV there, so ground loads account for most of the shift and the coupling between nets for the rest. This corner misses the ±4 mV row on the extracted core (the re-arming bench agrees, at +4.5 to +4.9 mV for every event) and is still open. One peak run on the extracted core takes 19 s of CPU at tt.
+At ss_cold and 0.7 V the charge added after the peak was about 4 mV larger than on the schematic. A copy of the peak deck that also saves D showed why. S_h was a regular NMOS with its gate at VDD, and at 1.7 V and -20 C it passes 0.7 V with almost no overdrive, so while M1 charged H through it, D stood up to 0.42 V above H. After the peak, the charge on D (about 20 fF of wiring and junctions on the extracted core, against a few fF on the schematic) ran into H and raised it by about 3 mV. The re-arming bench showed the same, at +4.5 to +4.9 mV for every event.
+
+## Present design
+
+S_h is now an nfet_01v8_lvt of the same size, placed beside the gate switches so that D's track is short. In hold D follows OUTA, which sits at H, so the lower threshold adds no leakage onto H. D now stands at most about 40 mV above H. M1's degeneration (XRS, with XRD and the replica's XRR) is halved, which gives G about 50 mV more room at ss_cold, where the op-amp output came within 0.25 V of ground on the rising edge of a 0.7 V pulse. The write-loop resistor XRZ is 200 kOhm instead of 250 kOhm for phase margin (see below).
+
+The terms below come from copies of the peak deck that also save H, G, D, SAMP and the op-amp's inner nodes, run on the extracted core at commit e266cdb. Each copy gives the same error as the peak bench.
+
+| Corner | Peak | Lag at the peak | After the peak | S_h and keeper | Hold to read | Read buffer | Error | Trip |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.3 V | -0.67 | +1.72 | -0.97 | +0.23 | +0.12 | +0.43 mV | +21.8 ns |
+| tt | 0.7 V | -4.01 | +5.76 | -0.82 | +0.88 | -0.05 | +1.76 mV | +27.6 ns |
+| ss_cold | 0.3 V | -3.62 | +2.70 | -0.76 | +0.19 | +0.01 | -1.48 mV | +36.0 ns |
+| ss_cold | 0.7 V | -7.21 | +8.71 | -0.68 | +0.84 | -0.12 | +1.55 mV | +35.4 ns |
+| ff_hot | 0.3 V | +0.25 | +0.94 | -1.19 | +0.15 | +0.36 | +0.51 mV | +10.2 ns |
+| ff_hot | 0.7 V | -1.33 | +4.15 | -1.04 | +0.88 | +0.01 | +2.68 mV | +21.7 ns |
+
+The lvt switch carries more channel charge, so the S_h term grew from about -0.3 to between -0.7 and -1.2 mV, and it now offsets part of the charge added after the peak. The peak bench on the extracted core (`signoff sim signoff/sahel_peak.toml peak --corner C --at amp=A`, commit e266cdb) gives the following errors and trip times.
+
+| Corner | 0.3 V | 0.5 V | 0.7 V |
+|---|---|---|---|
+| tt | +0.43 mV, +21.8 ns | +1.36 mV, +26.8 ns | +1.76 mV, +27.6 ns |
+| ss_cold | -1.48 mV, +36.0 ns | -1.05 mV, +35.1 ns | +1.55 mV, +35.4 ns |
+| ff_hot | +0.51 mV, +10.2 ns | +2.03 mV, +20.0 ns | +2.68 mV, +21.7 ns |
+
+The error stays within -1.48 to +2.68 mV, inside the ±3 mV that leaves room for mismatch. At ss_cold the error still bends upwards between 0.5 and 0.7 V, because the op-amp output nears its floor on the rising edge and the loop lags more. A wider tail for the input pair and a lower cascode bias were tried in copies of the extracted deck and made the 0.7 V error larger, and a regular-threshold M1 left the bend in place. The trip time lies 16.6 ns before to 9.2 ns after its value at tt and 0.5 V (26.8 ns), against the design target of ±12 ns.
+
+The write-loop margin on the extracted core (write_pm bench, worst of 0.1, 1 and 10 uA, commit e266cdb) is 52.2 deg at tt, 54.8 deg at ss_cold and 53.0 deg at ff_hot, and 45.9 deg at the crossing of ss with low resistors and capacitors, where 250 kOhm gave 41.7 deg. With 210 kOhm the margin was 51.4 deg at tt and 45.1 deg at that crossing, and the error at ff_hot and 0.7 V was 2.99 mV before the degeneration was halved.
 
 ## Gain between the phases
 
@@ -73,10 +100,16 @@ The op-amp's output moves from G in write (0.7 to 1.2 V) to the held value in re
 | ff_hot | 0.3 V | 1.20 V | +0.48 mV | +0.65 mV |
 | ff_hot | 0.7 V | 1.22 V | +0.20 mV | +0.42 mV |
 
-The column of G gives the present design. The open-loop gain at OUTA = 0.3 V (read_pm) is 57.9 dB at tt, 61.7 dB at ss_cold and 47.0 dB at ff_hot, against the 66 dB target, and the term misses its 0.5 mV budget at ff_hot and 0.3 V. The op-amp's doubled current lowered the gain at both ends of the swing. The two weak diodes that bias the cascodes (XNB2, XPB3) now carry twice their first-cut current, and restoring their current density is the first thing to try.
+The column of G gives the faster write loop on the schematic. The open-loop gain at OUTA = 0.3 V (read_pm) is 57.9 dB at tt, 61.7 dB at ss_cold and 47.0 dB at ff_hot, against the 66 dB target, and the term misses its 0.5 mV budget at ff_hot and 0.3 V. The op-amp's doubled current lowered the gain at both ends of the swing. The two weak diodes that bias the cascodes (XNB2, XPB3) now carry twice their first-cut current, and restoring their current density is the first thing to try.
 
 ## Mismatch and stretch figures
 
-Over 30 mismatch seeds at tt and 0.5 V (`signoff sim signoff/sahel_peak.toml peak --corner tt --at amp=0.5 --samples 30`, schematic), the peak error has a mean of +1.17 mV and a standard deviation of 0.29 mV (from +0.27 to +1.66 mV), against the specification's 1.5 mV. The trip time has a standard deviation of 2.5 ns.
+Over 30 mismatch seeds at tt on the extracted core (`signoff sim signoff/sahel_peak.toml peak --corner tt --at amp=A --samples 30`, commit e266cdb), the peak error has the means and standard deviations below, against the specification's 1.5 mV of sigma.
 
-With 50 ns peaking, the same run gives -11.66 mV at tt and 0.5 V, against the stretch row's ±6 mV. The loop still lags a pulse this fast. The 50 ns figures at 0.7 V and at the other corners, and the 30-seed statistics at 0.3 and 0.7 V, have not been run for the present design.
+| Peak | Mean | Sigma | Range | Sigma of the trip time |
+|---|---|---|---|---|
+| 0.3 V | +0.39 mV | 0.24 mV | -0.29 to +0.81 mV | 4.3 ns |
+| 0.5 V | +1.39 mV | 0.31 mV | +0.92 to +2.08 mV | 2.4 ns |
+| 0.7 V | +1.89 mV | 0.47 mV | +1.00 to +2.89 mV | 2.0 ns |
+
+With 50 ns peaking, the same runs give -3.74 mV at 0.3 V, -10.68 mV at 0.5 V and -27.02 mV at 0.7 V at tt, against the stretch row's ±6 mV. The write loop still lags a pulse this fast, by more at larger amplitudes.
