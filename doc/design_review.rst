@@ -81,12 +81,12 @@ The plan of the channel was reviewed against its requirements before design work
      - PK is asynchronous to CLK. A synchronized arm decision made on a stale PK lets the channel arm while a pulse is already rising, and hold its tail.
      - serious
      - Live PK low clears the one-period count asynchronously and blocks the move to arm. FOUND is held clear until S_g has closed.
-     - ``chan_ctrl`` structure, checked once, outside the project's benches, at tt, ss_cold and ff_hot, with PK lows 20 ns before and across the arm decision. A bench that sweeps pulse arrival across re-arming is not built yet and stands on the pending list.
+     - ``chan_ctrl`` structure, checked once, outside the project's benches, at tt, ss_cold and ff_hot, with PK lows 20 ns before and across the arm decision, and ``rearm``, which sweeps the pulse's arrival across re-arming (rows ``rearm_false`` and ``rearm_error``).
    * - R3
      - A read request before the peak runs the hold sequence on a rising input and gives a FOUND with a short amplitude.
      - serious
      - A read request is accepted only in hold. A request made before FOUND is ignored, including its falling edge.
-     - ``chan_ctrl`` structure, checked once, outside the project's benches, at the three corners, where a request before FOUND was ignored on both edges. A bench with an early read request is not built yet and stands on the pending list.
+     - ``chan_ctrl`` structure, checked once, outside the project's benches, at the three corners, where a request before FOUND was ignored on both edges, and ``early_read`` (rows ``early_read_false`` and ``early_read_lost``).
    * - R4
      - Calibration that starts before the bias and reference settle keeps a wrong MSB and reports done with the slope 10 % high.
      - serious
@@ -95,17 +95,17 @@ The plan of the channel was reviewed against its requirements before design work
    * - R5
      - The whole test took about 330 CPU minutes (channel 45 minutes a run, burst 68), more than CI allows on two cores, and the extracted core adds to every run. The kit-cell controller was 560 of the 900 transistors, and each clock edge cost about 40 time points.
      - serious
-     - The clocked control is ``sahel_ctrl`` in the logic, chan_ctrl keeps only FOUND, READ and the switch order in about 100 transistors, the calibration latch is clocked only in the comparison cycle of a trial, the reference's phase generator has four cells, and the burst's pulses follow the re-arming by 0.8 to 1.1 us. Each change was measured on the channel deck first. A start-up aid for the reference, which would bring the reset minimum from 10 to 3 us, was tried three times and is not in the design, so the channel at tt still takes more than the 10 minutes of ``make`` (open).
+     - The clocked control is ``sahel_ctrl`` in the logic, chan_ctrl keeps only FOUND, READ and the switch order in about 100 transistors, the calibration latch is clocked only in the comparison cycle of a trial, the reference's phase generator has four cells, and the burst's pulses follow the re-arming by 0.8 to 1.1 us. Each change was measured on the channel deck first. The channel at tt takes under the 10 minutes of ``make``. A start-up aid for the reference, which would bring the reset minimum from 10 to 3 us, was tried three times and is not in the design (open).
      - ``doc/cpu_time.md``, with the profile of the channel deck and the CPU of every run of a clean-clone ``make test``.
    * - R6
      - The peak error rose by about 7 mV from 0.3 to 0.7 V at every corner and missed at 0.7 V at both extremes.
      - serious
-     - The error was broken down by source, and the write loop, its largest term, was made faster (twice the op-amp current, a smaller M1, a replica at 100 nA). On the extracted core the error is -1.14 to +2.52 mV except at ss_cold and 0.7 V (+4.70 mV, open).
+     - The error was broken down by source, and the write loop, its largest term, was made faster (twice the op-amp current, a smaller M1, a replica at 100 nA). On the extracted core S_h dropped up to 0.42 V at ss_cold and 0.7 V, and the charge left on D reached H after the peak. S_h is now an lvt device beside the gate switches, and M1's degeneration is halved, which leaves G more room at ss_cold. The error on the extracted core is -1.48 to +2.68 mV.
      - ``peak`` at every corner and amplitude, and the error table in ``doc/peak_error.md``.
    * - R7
      - The write loop had 45.7 degrees at ff_hot, so the parasitics of the drawn core could break it.
      - serious
-     - Design target 50 degrees at every corner, on the extracted core.
+     - Design target 50 degrees at every corner, on the extracted core. The write-loop resistor is 200 kOhm instead of 250 kOhm, for 52.2 to 54.8 degrees at the CI corners and 45.9 degrees at ss with low resistors and capacitors.
      - ``write_pm`` on the extracted core at 0.1, 1 and 10 uA.
    * - R8
      - The time stamp read -42.7 ns at ss_cold, because FOUND came from 14 ns before to 42 ns after the peak.
@@ -130,7 +130,7 @@ The plan of the channel was reviewed against its requirements before design work
    * - R12
      - PK lags the input in reset, so an arming edge soon after a pulse crosses VTH arms the channel on a rising pulse with H at VTH.
      - minor
-     - The re-arming bench sweeps the test pulse across the end of the read, the reset count and the arming edge. It gave no false event, but showed that a pulse arriving soon after re-arming was held 9 mV low because the compensation node had risen during hold and read; its clamp now stays on in every phase. At ss_cold and 0.7 V every event, re-armed or not, is still held 4.5 to 4.9 mV high on the extracted core (open).
+     - The re-arming bench sweeps the test pulse across the end of the read, the reset count and the arming edge. It gave no false event, but showed that a pulse arriving soon after re-arming was held 9 mV low because the compensation node had risen during hold and read; its clamp now stays on in every phase. At ss_cold and 0.7 V every event was held 4.5 to 4.9 mV high on the extracted core, from the drop across S_h (R6), and is now within the specification's 4 mV.
      - ``rearm`` (rows ``rearm_false`` and ``rearm_error``) at 0.3 and 0.7 V at every corner.
    * - R13
      - The logic runs in d_cosim and draws nothing in ngspice, so the supply current leaves out its 10 MHz current.
