@@ -21,10 +21,10 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
     // Defaults are the fits of the model bench at tt on the schematic.
 
     // charging device M1, I = m1_i0 * softplus((Vsg - m1_vt)/m1_vs)^m1_k
-    parameter real m1_i0 = 743e-9 from (0:inf);
-    parameter real m1_vt = 0.943;
-    parameter real m1_vs = 0.0673 from (0:inf);
-    parameter real m1_k = 1.452 from [1:3];
+    parameter real m1_i0 = 943e-9 from (0:inf);
+    parameter real m1_vt = 0.949;
+    parameter real m1_vs = 0.0746 from (0:inf);
+    parameter real m1_k = 1.652 from [1:3];
 
     // most that the charging path passes, path_i0 * softplus((VDD - H - path_vt)/path_vs)^2
     parameter real path_i0 = 10e-3 from (0:inf);
@@ -32,15 +32,15 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
     parameter real path_vs = 0.158 from (0:inf);
 
     // op-amp: transconductance, output current limit, gain and offset
-    parameter real oa_gm = 305e-6 from (0:inf);
+    parameter real oa_gm = 310e-6 from (0:inf);
     parameter real oa_imax = 40e-6 from (0:inf);
     parameter real oa_gain = 1000 from (1:inf);
-    parameter real oa_vos = -1.30e-3;
+    parameter real oa_vos = -1.47e-3;
     parameter real c_outa = 60e-15 from (0:inf);
 
     // gate node, compensation and its clamp
     parameter real c_gate = 60e-15 from (0:inf);
-    parameter real r_comp = 250e3 from (0:inf);
+    parameter real r_comp = 200e3 from (0:inf);
     parameter real c_comp = 1.2e-12 from (0:inf);
     parameter real clamp_i = 10e-9 from (0:inf);
     parameter real clamp_g = 100e-6 from (0:inf);
@@ -48,15 +48,15 @@ module sahel_peak_model(in, vth, rst, samp, arm, wr, hold, rd, pdout, pk, vdd, v
     // hold node and switches
     parameter real c_hold = 2.048e-12 from (0:inf);
     parameter real hold_leak = 2.10e-12;
-    parameter real shift_0 = 0.599e-3;
-    parameter real shift_1 = 3.49e-3;
+    parameter real shift_0 = 0.650e-3;
+    parameter real shift_1 = 3.41e-3;
     parameter real r_reset = 20e3 from (0:inf);
     parameter real r_gate = 3e3 from (0:inf);
     parameter real r_pullup = 5e3 from (0:inf);
     parameter real r_out = 1e3 from (0:inf);
 
     // peak comparator: replica current, width and delay
-    parameter real pk_irep = 70.5e-9 from (0:inf);
+    parameter real pk_irep = 70.7e-9 from (0:inf);
     parameter real pk_width = 10e-3 from (0:inf);
     parameter real pk_tau = 2e-9 from (0:inf);
     parameter real r_pk = 500 from (0:inf);

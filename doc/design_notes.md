@@ -307,7 +307,7 @@ Every control input switches smoothly at half supply, and every lag is a first-o
 
 ### Peak part
 
-The op-amp is a transconductance `oa_gm` from its inputs into OUTA, limited to ±40 uA by a tanh and loaded so that its gain is 1000. In write its inverting input is IN, in hold and read it is OUTA, so the write offset `oa_vos` cancels as it does on transistors. In arm, S_g joins OUTA to G. G carries MD, which mirrors twice M1's current, the 250 kOhm and 1.2 pF compensation to VDD and the clamp that holds the compensation node where M1 would carry 10 nA. M1's one-way conductance against its gate drive is
+The op-amp is a transconductance `oa_gm` from its inputs into OUTA, limited to ±40 uA by a tanh and loaded so that its gain is 1000. In write its inverting input is IN, in hold and read it is OUTA, so the write offset `oa_vos` cancels as it does on transistors. In arm, S_g joins OUTA to G. G carries MD, which mirrors twice M1's current, the 200 kOhm and 1.2 pF compensation to VDD and the clamp that holds the compensation node where M1 would carry 10 nA. M1's one-way conductance against its gate drive is
 
 I = m1_i0 · softplus((Vsg − m1_vt) / m1_vs)^m1_k
 
@@ -348,7 +348,7 @@ The figures below come from `signoff sim signoff/sahel_peak.toml model --corner 
 | shift_0, shift_1 | +1.22 mV, 6.06 mV/V | +4.33 mV, 24.7 mV/V | +0.77 mV, 4.79 mV/V |
 | ramp_fixed, ramp_lsb, ramp_half | 773 nA, 15.12 nA, 7.69 nA | 764 nA, 15.18 nA, 1.22 nA | 771 nA, 14.92 nA, 8.54 nA |
 
-The defaults in the model file are the fits of `signoff sim signoff/sahel_peak.toml model --corner tt --schematic`, which gives a peak error of +1.047 mV on transistors and +0.955 mV in the model (peak_delta_mv = −0.092 mV, schematic) in 89 s of ngspice CPU.
+The defaults of the peak part in the model file are the fits of `signoff sim signoff/sahel_peak.toml model --corner tt --schematic` at commit e266cdb, which gives a peak error of +1.132 mV on transistors and +1.040 mV in the model (peak_delta_mv = −0.091 mV, schematic) in 56 s of ngspice CPU. The charging-path limit keeps a default that never limits, since its fit runs to the edge of its range at tt.
 
 ### Rows and the planted fault
 
