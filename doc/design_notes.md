@@ -8,7 +8,7 @@ Each note is a design failure met while the first cut was built at the typical c
 
 **Write loop starting from the rail.** In arm, H sits at VTH above the baseline, so OUTA is at the top rail. With 8 pF of compensation, G took 300 ns to reach M1's threshold and a 0.3 V peak was missed by 19 mV. A clamp on the compensation node, referenced to a replica of M1, now holds it near M1's threshold.
 
-**Loop gain following M1's transconductance.** M1's gm spans about 100 times from 0.1 to 10 uA, and RC compensation that held 45 degrees at every current needed 8 pF or more, which G could not slew. A diode copy of M1 on G mirrors the op-amp current into M1 and caps the loop gain at high current, so 250 kOhm and 1.2 pF now give 53 degrees at tt.
+**Loop gain following M1's transconductance.** M1's gm spans about 100 times from 0.1 to 10 uA, and RC compensation that held 45 degrees at every current needed 8 pF or more, which G could not slew. A diode copy of M1 on G mirrors the op-amp current into M1 and caps the loop gain at high current, so 250 kOhm and 1.2 pF gave 53 degrees at tt on the schematic (the resistor is 200 kOhm since, see the crossings notes).
 
 **Wider op-amp tail.** Doubling the tail to 32 uA alone cut the margin at 1 uA to 40 degrees and made the peak error worse, because the loop gain at high current rose with it. The op-amp now runs at twice the first cut's currents (40 uA tail) with MD twice the size of M1, so that only half of the op-amp's output current is mirrored into M1 and the loop gain at 1 and 10 uA stays where it was.
 
@@ -148,7 +148,7 @@ With commit 466c055, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on th
 
 **Hold node coupling.** In the first placement, the H track ran beside IN and HOLD_B, with 15 fF to IN and 4 fF to HOLD_B. Since HOLD_B switches after S_h opens, that alone would move the held value by about 3 mV. H now runs between two ground tracks laid along its whole length, and its stubs keep 1.2 um from every other stub. Its largest coupling to a switching net is 0.56 fF, to SAMP.
 
-**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 17 to 24 fF each where the schematic first estimated 3 fF, and the write-loop phase margin fell by about 5 deg on the extracted core. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot with the first sizes. With the present sizes it is 48.4 deg at tt, 51.6 deg at ss_cold and 49.6 deg at ff_hot, extracted, always at 0.1 uA of charging current. The schematic now carries the extracted loads and gives 48.4 deg at tt and 49.5 deg at ff_hot. The margin is measured with the core's layout given in a copy of the channel's configuration (a `[[cell]]` with `layout`, the schematic without wire loads and `parasitics = "c"`), worst of the three charging currents.
+**Write-loop margin on the extracted core.** The op-amp output (OUTA and FB), G and D carry 17 to 24 fF each where the schematic first estimated 3 fF, and the write-loop phase margin fell by about 5 deg on the extracted core. Placing the op-amp output stage, its switches, M1 and XRZ next to each other brought it from 36 to 40 deg at ff_hot with the first sizes. With 250 kOhm in XRZ it was 48.4 deg at tt, 51.6 deg at ss_cold and 49.6 deg at ff_hot, and with 200 kOhm it is 52.2, 54.8 and 53.0 deg (write_pm bench, extracted, commit e266cdb), always worst at 0.1 uA of charging current.
 
 **Threshold layer moved a row.** Drawing S_h as an lvt device made its cell 0.055 um wider on the left, because the lvtn layer encloses the diffusion by 0.18 um and the implant only by 0.125 um. The lower row shifted, and the stub search found no free column for XPU's supply lines. Devices with a threshold layer now start their diffusion 0.055 um in, so that every cell keeps the implant as its left edge.
 
