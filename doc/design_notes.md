@@ -364,7 +364,7 @@ The fault fault_circuit_model (`tests/faults/ramp_diode_units.patch`) draws the 
 
 **Op-amp gain not seen in the sweep.** OUTA moves with the current in the sweep, so a fit of transconductance, offset and gain together gave negative gains at ss_cold. The gain is fixed at 1000, and what the finite gain leaves between the phases goes into the shift.
 
-**Charge after the peak.** With the transconductance of the sweep, the model added 1.8 mV after a 0.3 V peak at ss_cold against the transistors' 2.5 mV, and 6.0 mV against 11.2 mV at 0.7 V. A capacitance from G to H, switched by SAMP, stopped the replay with a time step too small at 300 fF, when S_g closed in arm. A first-order lag on the op-amp's drive lowered the charge instead of raising it. A lower transconductance raises it, so the bench fits a scale of `oa_gm` against the charge after the peak. A larger compensation resistor lowered the charge as well.
+**Charge after the peak.** With the transconductance of the sweep, the model added 1.8 mV after a 0.3 V peak at ss_cold against the transistors' 2.5 mV, and 6.0 mV against 11.2 mV at 0.7 V. A capacitance from G to H, switched by SAMP, stopped the replay with a time step too small at 300 fF, when S_g closed in arm. A first-order lag on the op-amp's drive lowered the charge instead of raising it. A lower transconductance raises it, so the bench fits a scale of `oa_gm` against the charge after the peak. A larger compensation resistor lowered the charge as well. With the present core (lvt S_h, halved degeneration of M1), the model's H lags the pulse at ss_cold by about twice the transistors' lag at the peak, and makes up for it with less charge after the peak, so its error is close to linear in amplitude while the transistors' bends upwards near 0.7 V. Gate and output capacitances at the extracted core's values (150 and 100 fF instead of 60 fF) raised the difference at ss_cold from 1.25 to 1.35 mV and were not kept.
 
 **Replica currents that never trip.** In hold OUTA follows H, so an instance of the replay with a low replica current never raises PK. The replay counts such an instance as tripping at the end of the record, and one whose PK never falls as tripping long before the peak.
 
