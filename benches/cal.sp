@@ -1,16 +1,17 @@
 Ramp calibration: reference, ramp, bias generator and search logic, then one ramp at the final code
 .include $ROOT/benches/logic.inc
 
-* reset is released once the reference has settled, the search ends within
-* 95 cycles, and the bench then runs one more ramp with the half-LSB cell on
-.param trel=3.52u tfinal={trel+9.3u} tstop={tfinal+2.4u}
+* the supply ramps up and the clock starts once it is valid, reset is released
+* after the reset minimum, the search ends within 95 cycles, and the bench then
+* runs one more ramp with the half-LSB cell on
+.param tramp=100n tsettle=3u trel={tramp+tsettle} tfinal={trel+9.3u} tstop={tfinal+2.4u}
 
 * supply, reference and clock
-Vdd vdd_src 0 {vdd}
+Vdd vdd_src 0 pwl(0 0 {tramp} {vdd})
 Rdd vdd_src vdd 0.5
 Vref vref_src 0 0.8
 Rref vref_src vref 1k
-Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+Vclk clk_src 0 pulse(0 {vdd} {tramp} 1n 1n 49n 100n)
 Rclk clk_src clk 100
 
 * reset release
@@ -41,12 +42,7 @@ Xor_run cal_run run_b 0 0 vdd vdd run sky130_fd_sc_hd__or2_1
 Xor_rst cal_rst rst_b 0 0 vdd vdd rst sky130_fd_sc_hd__or2_1
 
 * reference and ramp, with DONE switching the half-LSB cell on
-* Start the reference near its operating point (X at VREF, PG at its typical
-* level), because from the rails it takes about 8 us to settle. PG is set as
-* well because the OTA offset would otherwise rail PG in the operating point.
-* The channel bench shows the start-up from the supply ramp.
 Xref vref clk ib_ref iref vdd 0 iref_sc
-.ic v(xref.x)=0.8 v(xref.pg)=0.69
 Xtac iref trim0 trim1 trim2 trim3 trim4 done run rst vref clk ib_tac tacout cmp vdd 0 tac
 
 * next stage on TACOUT

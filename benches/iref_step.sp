@@ -31,12 +31,7 @@ Vhalf half_src 0 0
 Rhalf half_src half 100
 
 * reference and ramp, with an ammeter on the unit current
-* Start the reference near its operating point (X at VREF, PG at its typical
-* level), because from the rails it takes about 8 us to settle. PG is set as
-* well because the OTA offset would otherwise rail PG in the operating point.
-* The channel bench shows the start-up from the supply ramp.
 Xref vref clk ib_ref iref vdd 0 iref_sc
-.ic v(xref.x)=0.8 v(xref.pg)=0.69
 Viref iref iref_tac 0
 Xtac iref_tac trim0 trim1 trim2 trim3 trim4 half run rst vref clk ib_tac tacout cmp vdd 0 tac
 

@@ -1,7 +1,9 @@
 Bias generator and reference start-up from a slow and a fast supply ramp
 
 .param vdd=1.8 tramp=10u
-.option method=gear
+* The reference's clock-period average is judged to 0.1 %, and at reltol = 1e-4
+* the solver's own error moves it by about 0.1 % from period to period.
+.option method=gear reltol=1e-5
 
 * supply ramp, then the clock once the supply is valid
 vramp ramp 0 pwl(0 0 {tramp} {vdd})

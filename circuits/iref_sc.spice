@@ -6,59 +6,69 @@
 XMNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the 1 uA bias
 XMNT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA OTA tail
 
-* OTA holding X at VREF
-* X drives the diode side, so PG rises with X and MP throttles back
+* OTA comparing X with VREF
+* The resistor load gives a gain near 8 with no pole of its own below a few
+* MHz, so X carries the only slow pole of the loop. The finite gain leaves X
+* 5 to 55 mV above VREF depending on the corner, which calibration trims out.
 XMNA DA X TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate size, offset only moves the untrimmed slope
-XMNR PG VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPA DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-XMPR PG DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR G VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPA DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, mirrored by the start-up flag
+XRG VDD G VSS sky130_fd_pr__res_high_po_0p35 l=1300 $ 1.3 MOhm, G near 1.3 V at tt
 
-* loop zero, PG to VDD
-* Rc sets the mid-band gain of OTA and MP so that the loop crosses near 1 MHz
-* above the zero, because X itself carries 8 pF and cannot be made resistive.
-XRC PG NZ VSS sky130_fd_pr__res_high_po_0p35 l=400 $ 400 kOhm
-XCC1 NZ VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, zero near 200 kHz with XCC2
-XCC2 NZ VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* follower driving the ramp's gate line
+* IREF is the gate line of the TAC mirror, about 8 pF. The follower holds it
+* at a low impedance (pole near 3 MHz), so the line no longer settles with the
+* diode's own C/gm. Body tied to the source in an isolated p-well (deep n-well),
+* because with its body at VSS the follower would need G above 1.5 V at ff_hot.
+XMSF VDD G IREF IREF sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNS IREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 6 uA, the diode takes 1 uA and the follower the rest
 
-* source feeding X, and its copy for the output
-XMP X PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA with PG near 0.7 V
-XMP2 NI PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMP
+* replica of the ramp units, sourcing X
+* Same width and current density as the TAC units, so the TAC current is a
+* fixed multiple of the replica's. L = 10 um keeps its drain transcapacitance
+* zero above 4 MHz, where the 20 um units put it near 1 MHz, and tracks the
+* 20 um units within 2 % over the corners.
+XMR X IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=17 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 17 units set the untrimmed slope near nominal
 
-* output sink
-XMNI NI NI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching with XMNO
-XMNO IREF NI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the unit current from the TAC
+* start-up flag
+* LF falls while the X side carries less than 0.12 uA of the 1 uA tail, that
+* is while X is more than about 70 mV below VREF.
+XMMU LF DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSU LF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.12 uA threshold
+
+* start-up aids, off once LF is high
+* XMUP charges X at about 10 uA and XMKI pulls the gate line down from VDD,
+* where the supply ramp leaves it, to about one threshold below VDD.
+XMUP X LF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKI VSS LF IREF IREF sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * filter capacitance on X, 8 pF
-* Each period C_sc draws 100 fC from X, so the dip stays near 12 mV.
-XCX1 X VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF each, five in all
-XCX2 X VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCX3 X VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCX4 X VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCX5 X VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=5 $ five 1.6 pF cells, dip of 3 mV each half period
 
-* switched capacitor, 125 fF
-* Same unit as each of the 16 ramp capacitor cells in the TAC
-XCSC Y VSS sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 125 fF
-
-* phase 1 connects C_sc to X, phase 2 discharges it
-* X sits at 0.8 V, so an NMOS alone passes it with 0.2 V or more of overdrive
-* at ss_cold. A PMOS half would need one more cell on every clock edge.
-XMS1N X P1 Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum, settles 125 fF in a few ns
-XMS2N Y P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
+* switched capacitors, 30 fF each, one on each clock phase
+* Two capacitors in antiphase draw charge from X twice a period, so the
+* ripple on X and the gate line is at 20 MHz and half the size.
+XCSA YA VSS sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+XCSB YB VSS sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+XMSA1 X P1 YA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ NMOS alone, X at 0.8 V leaves 0.2 V of overdrive at ss_cold
+XMSA2 YA P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMSB1 X P2 YB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMSB2 YB P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * non-overlapping phases
-* Each phase rises one NOR delay after the other has fallen, which these
-* small switches need. Delay cells would only add clocked nodes.
 XICK CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__inv_1
 XNP1 CLKB P2 VSS VSS VDD VDD P1 sky130_fd_sc_hd__nor2_1
 XNP2 CLK P1 VSS VSS VDD VDD P2 sky130_fd_sc_hd__nor2_1
 
 * wire loads
 Cw_X X VSS 5f
-Cw_PG PG VSS 3f
-Cw_Y Y VSS 2f
-Cw_P1 P1 VSS 1f
-Cw_P2 P2 VSS 1f
+Cw_G G VSS 3f
+Cw_DA DA VSS 2f
+Cw_LF LF VSS 2f
+Cw_YA YA VSS 2f
+Cw_YB YB VSS 2f
+Cw_P1 P1 VSS 2f
+Cw_P2 P2 VSS 2f
 Cw_CLKB CLKB VSS 1f
 Cw_IREF IREF VSS 5f
 Cw_IBIAS IBIAS VSS 5f

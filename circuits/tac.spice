@@ -8,8 +8,11 @@ XMNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 * cascode gate for the ramp mirror
 * Sized so the mirror sources sit about 0.25 V below VDD, which keeps
 * TACOUT free to 1.2 V at ss_cold.
-XMNC PC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the bias current
-XMPC PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its drop sets PC near VDD - 1.1 V
+* The supply ramp leaves PC near VDD, where the cascodes starve the ramp, and
+* the 150 cascode gates must then be pulled down. Four fingers of the first
+* sizes carry 1 uA, so PC lands within about 0.5 us and keeps its level.
+XMNC PC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 uA, the bias current
+XMPC PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its drop sets PC near VDD - 1.1 V
 
 * reference diode, 67 units
 * IREF sinks the unit current I here, so each unit carries I/67 (15 nA).
