@@ -36,6 +36,15 @@ XMR X IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=17 ad=0.145 as=0.145 pd=
 XMMU LF DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSU LF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.12 uA threshold
 
+* clamp flag
+* HF rises once the X side carries 0.9 uA, with X 75 to 95 mV above VREF,
+* beyond the offset of every corner. XMDN then discharges X. It matters at
+* start-up and in an operating point, where the switched capacitors draw no
+* current and X would otherwise float up to the rail.
+XMMD HF DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD HF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=4 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 0.9 uA threshold
+XMDN X HF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * start-up aids, off once LF is high
 * XMUP charges X at about 10 uA and XMKI pulls the gate line down from VDD,
 * where the supply ramp leaves it, to about one threshold below VDD.
@@ -65,6 +74,7 @@ Cw_X X VSS 5f
 Cw_G G VSS 3f
 Cw_DA DA VSS 2f
 Cw_LF LF VSS 2f
+Cw_HF HF VSS 2f
 Cw_YA YA VSS 2f
 Cw_YB YB VSS 2f
 Cw_P1 P1 VSS 2f
