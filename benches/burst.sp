@@ -5,7 +5,7 @@ Burst bench: calibration, then five pulses of 0.3 to 0.7 V at irregular times
 .include $ROOT/benches/burst_stimulus.inc
 
 * reset is released after the minimum settling time of the bias and reference
-.param tsettle=10u trel={tsettle} tfirst={trel+9.8u} tstop={tfirst+tburst}
+.param tsettle=3u trel={tsettle} tfirst={trel+9.8u} tstop={tfirst+tburst}
 
 * supply and references
 Vdd vdd 0 {vdd}

@@ -5,7 +5,7 @@ Channel bench: power-up, calibration, one 0.5 V pulse, read 1 us after its peak
 
 * the supply ramps up, the clock starts once the supply is valid,
 * and reset is released after the minimum settling time of the bias and reference
-.param tramp=100n tsettle=10u trel={tramp+tsettle}
+.param tramp=100n tsettle=3u trel={tramp+tsettle}
 .param amp=0.5 tpk=200n t0={trel+9.8u} tread={t0+tpk+1u} tstop={tread+0.7u}
 
 * supply and references
