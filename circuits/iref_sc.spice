@@ -7,13 +7,14 @@ XMNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMNT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA OTA tail
 
 * OTA comparing X with VREF
-* The resistor load gives a gain near 8 with no pole of its own below a few
+* The resistor load gives a gain near 7 with no pole of its own below a few
 * MHz, so X carries the only slow pole of the loop. The finite gain leaves X
-* 5 to 55 mV above VREF depending on the corner, which calibration trims out.
+* between 5 mV below and 45 mV above VREF, depending on the corner, which
+* calibration trims out.
 XMNA DA X TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate size, offset only moves the untrimmed slope
 XMNR G VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPA DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, mirrored by the start-up flag
-XRG VDD G VSS sky130_fd_pr__res_high_po_0p35 l=1300 $ 1.3 MOhm, G near 1.3 V at tt
+XMPA DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, so the flags follow X quickly
+XRG VDD G VSS sky130_fd_pr__res_high_po_0p35 l=1100 $ 1.1 MOhm, G near 1.3 V at tt
 
 * follower driving the ramp's gate line
 * IREF is the gate line of the TAC mirror, about 8 pF. The follower holds it
@@ -33,7 +34,7 @@ XMR X IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=17 ad=0.145 as=0.145 pd=
 * start-up flag
 * LF falls while the X side carries less than 0.12 uA of the 1 uA tail, that
 * is while X is more than about 70 mV below VREF.
-XMMU LF DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMMU LF DA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSU LF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.12 uA threshold
 
 * clamp flag
@@ -41,7 +42,7 @@ XMSU LF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42
 * beyond the offset of every corner. XMDN then discharges X. It matters at
 * start-up and in an operating point, where the switched capacitors draw no
 * current and X would otherwise float up to the rail.
-XMMD HF DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMMD HF DA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD HF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=4 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 0.9 uA threshold
 XMDN X HF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -81,7 +81,7 @@ Each note is a design failure met while the first cut was built at the typical c
 
 At ff_hot the period averages scatter by about 0.1 % from period to period in steady state, so the 10 us figure there is set by that scatter more than by the circuit.
 
-The reset minimum that covers every corner is therefore 10 us, not the 3 us aimed at. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
+With that loop the reset minimum that covered every corner was 10 us, not the 3 us aimed at, and the block benches of the reference and ramp started X and PG near their operating point to save time. The loop has since been replaced (see the reference loop through the gate line, below).
 
 **Start-up aid, not yet found.** Two parts were tried and taken out again. In the reference, a copy of the OTA's X-side current flagged X within about 40 mV of VREF. Until then a PMOS charged X directly, the zero network was preset to the gate voltage of a copy of XMP at the bias current, and NI was held off. The reference then delivered its final current 1.5 us after a 100 ns ramp at tt. With NI held off, though, IREF is left near VDD and must then slew at 1 uA, so this part only helps together with an aid on IREF. In the TAC, a resistor between IREF and the unit gates carried the gates' charging current, and a comparator across it pulled the gates down while the diode was a few % short of IREF. The gates slewed in under 0.5 us but overshot by 0.17 V. While the gates of the 20 um units fall, their drains give up their share of the channel charge, so the diode's drain current stays near zero until the gates have passed their final level, and the comparator, which sees that drain current, holds the aid on. The resistor also let the clock ripple of XMNO reach IREF. Slewing the gates faster than about 0.4 V/us defeats any sensing at the drain, so a working aid needs a landing level that does not come from the diode itself.
 
@@ -90,6 +90,31 @@ The reset minimum that covers every corner is therefore 10 us, not the 3 us aime
 The limit is the zero network of the reference loop (400 kOhm and 2 pF, 0.8 us). After a 100 ns ramp, PG slews at the 1 uA tail for about 2.5 us, X overshoots to 0.82 V, NZ is left 40 mV below its level, and the loop then recovers with the time constant of its zero. With every node of the reference started at its operating level (X, PG, NZ, NI and IREF as initial conditions, supply already up), the ramp current still took 2.4 us to come within 0.1 % at tt, and with NZ started 10 mV off it took 4.8 us. NZ must therefore land within about 1 mV of a level that the switched-capacitor current sets. A replica of XMP on the bias current cannot give that, because at ss_cold the bias generator delivers 0.78 uA and the reference about 1.14 uA, the ramp current at mid code (start-up deck, schematic). A fast loop during the aid, with four times the OTA tail current and Rc halved, brought NZ within 2 mV of its level by 2.3 us. The larger tail, though, moves the loop's equilibrium by about 1.5 mV on X and NZ, so the return to normal operation left a 0.5 % error that again decays with the 0.8 us of the zero (0.37 % 3.9 us after the ramp). Halving Rc alone leaves PG slewing at 1 uA and gained nothing. None of these parts is in the circuit, and the reset minimum stays at 10 us.
 
 A working aid therefore needs both halves. The IREF half above can be one of them, because it is switched off with the aid signal and leaves only the off leakage of two small switches on IREF, but it has been run only in the start-up deck and not against the stability, calibration and channel rows. The loop half must slew PG fast and still settle to exactly the equilibrium of normal operation, for example with a slew assist that is off within a few tens of mV of VREF and a smaller Rc during the aid. Its timing must end about 1 us before reset, so that the mismatch of the extra units and of the copy of XMNO has decayed when calibration starts.
+
+**Reference loop through the gate line.** The fourth attempt replaced the loop, because its zero network and the IREF node were two slow poles, and no preset of either settled the ramp current to 0.1 % in 3 us. The reference now drives IREF, the gate line of the TAC mirror, itself and closes its loop through a replica of the ramp units. The OTA compares X with VREF on a 1.3 MOhm load, for a gain near 8. Its output G drives an NMOS follower that holds IREF against a 6 uA sink, so the 8 pF of the gate line has a pole near 3 MHz instead of the diode's C/gm of 0.45 us. Seventeen units of W = 0.5 um and L = 10 um, with their gates on IREF, source X, and two 30 fF capacitors in antiphase draw 2 C f X from it. X, with 8 pF, is then the only slow node. The loop crosses near 0.7 MHz with 61 to 67 degrees of margin at the three corners (AC analysis of a copy of the start-up deck with the loop broken at G and the switched capacitors replaced by 1.6 MOhm, schematic). The load step of the stability bench now barely moves the loop, so that bench reads an overshoot of 0.11 to 0.37 %.
+
+The finite gain leaves X 5 to 55 mV above VREF, depending on the corner, and the untrimmed current follows it. The 17 replica units set the untrimmed slope near nominal (precal error -1.8 % at tt in the channel deck, against -8.2 % before). Because X has no DC load in an operating point, it would float up and leave the reference off at the start of a deck with a fixed supply. A clamp flag (HF) discharges X once the X side of the OTA carries 0.9 uA, 75 to 95 mV above VREF, which is beyond the offset of every corner.
+
+At start-up a second flag (LF) holds a 10 uA charger on X and pulls IREF down from VDD while X is more than about 70 mV below VREF. X overshoots by 10 to 15 mV when LF releases, and only the switched capacitors bring it back, at about 70 mV/us.
+
+The start-up bench gives these settling times of the ramp current to 0.1 %, counted from the end of the supply ramp (schematic):
+
+| Corner | 10 us ramp | 100 ns ramp |
+|---|---|---|
+| tt | TT_SLOW us | TT_FAST us |
+| ss_cold | SS_SLOW us | SS_FAST us |
+| ff_hot | FF_SLOW us | FF_FAST us |
+
+The reset minimum is therefore 3 us at every corner. The channel and burst decks release reset 3 us after the supply is valid, and the cal deck now ramps its supply in 100 ns and releases reset 3 us later, with no preset node.
+
+Four failures were met on the way:
+
+- A PMOS diode load on the OTA output (pfet_01v8_lvt next to a current source) set G with little parasitic capacitance, but the OTA's offset then moved the diode's share of the current, and with it the gain, by ten times over the corners. The loop oscillated at ss_cold and was slow at ff_hot, so the resistor load came back.
+- Replica units of L = 20 um have a drain transcapacitance that puts a right-half-plane zero near 1 MHz, which cost 30 degrees at the crossover. Units of L = 5 um moved that zero out of the way, but tracked the 20 um units of the TAC only within 5 % over the corners. L = 10 um tracks them within 2 %.
+- The TAC's cascode gate PC starts near VDD after a fast supply ramp, and with 0.25 uA in XMNC it took up to 1.5 us at ss_cold to come down, while the cascodes starved the ramp. XMNC and XMPC now carry 1 uA in four fingers of the first sizes, so PC keeps its level and lands within about 0.5 us.
+- The period-to-period scatter of the ramp current, left open since the first switch became an NMOS alone, is the solver's. A copy of the start-up deck at reltol = 1e-5 shows a peak-to-peak scatter of the single-period averages of 0.03 % at tt, against 0.34 % at 1e-4, and the period average of IREF wanders by 14 uV instead of 0.2 mV. The start-up bench therefore runs at reltol = 1e-5, which roughly doubles its CPU time.
+
+The new parts cost supply current: the channel deck at tt draws 122.0 uA against 115.6 uA before. The ripple on IREF is 1.0 mV peak to peak at tt, against 1.1 mV before (copy of the start-up deck, schematic).
 
 **Latch clocked every cycle.** The cal comparator's latch evaluated at every falling edge of CLK, after calibration too, and its nodes alone cost about 70 time points at every clock edge of a calibrating deck. The latch clock is now a NOR of CLK with RUN, RST and HALF, so the latch evaluates once a trial, in the hold cycle, and stays in precharge while the ramp runs, while it is reset and once calibration is done. The NOR latch behind it holds CMP at a logic level throughout.
 
