@@ -73,8 +73,8 @@ def reference_settle_time(boundaries, current, start):
     clock periods, stays within REFERENCE_TOLERANCE of its final value.
 
     The final value is the mean of the last SETTLED_PERIODS periods. The
-    average over several periods keeps the simulator's period-to-period
-    scatter, near 0.1 % at ff_hot, out of the figure.
+    average over several periods keeps what is left of the solver's
+    period-to-period scatter out of the figure.
     """
     final = float(np.mean(current[-SETTLED_PERIODS:]))
     if final < MINIMUM_CURRENT:
