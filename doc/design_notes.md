@@ -116,6 +116,8 @@ Four failures were met on the way:
 
 The new parts cost supply current: the channel deck at tt draws 121.9 uA against 115.6 uA before, and the start-up deck 39.9 uA against 27.4 uA. The ripple on IREF is 0.9 mV peak to peak at tt, 0.7 mV at ss_cold and 1.2 mV at ff_hot, against 1.1 mV at tt before (copies of the start-up deck, schematic).
 
+**Half-LSB cell of the model bench at ss_cold.** The model bench fitted the half-LSB cell at 0.69 nA at ss_cold, against 7.3 and 8.7 nA at tt and ff_hot. Its ramp deck presets X and PG and measures its three ramps 2.2 to 5.6 us after the start, while the old reference was still settling there, by about 1 % over the three ramps. A copy of that deck with the old circuits fits 0.69 nA, as the bench does, and 7.54 nA with the ramps 12 us after the start. With the present reference the same copy, otherwise unchanged, fits 8.16 nA at ss_cold. The TAC's half-LSB cell is therefore sound. Note that the deck's preset of PG names a node that the reference no longer has, and ngspice ignores it.
+
 **Latch clocked every cycle.** The cal comparator's latch evaluated at every falling edge of CLK, after calibration too, and its nodes alone cost about 70 time points at every clock edge of a calibrating deck. The latch clock is now a NOR of CLK with RUN, RST and HALF, so the latch evaluates once a trial, in the hold cycle, and stays in precharge while the ramp runs, while it is reset and once calibration is done. The NOR latch behind it holds CMP at a logic level throughout.
 
 **Non-overlap generator on the clock.** The two-phase generator of the reference used seven kit cells, with two inverters of delay on each phase, so every clock edge rippled through six cells one after the other. Each transition costs ngspice 10 to 15 time points at reltol = 1e-4. A pair of cross-coupled NORs with one inverter for the PMOS switch now gives a non-overlap of one NOR delay with four cells and half the chain. Together with the stopped latch clock this cut the time points of the cal bench by 22 % and its CPU time by about a fifth. At tt without mismatch the search still ends at code 22, and the slope after calibration moved from +0.50 % to +0.32 % (schematic, cal deck).
