@@ -20,15 +20,16 @@ XRG VDD G VSS sky130_fd_pr__res_high_po_0p35 l=1100 $ 1.1 MOhm, G near 1.3 V at 
 * IREF is the gate line of the TAC mirror, about 8 pF. The follower holds it
 * at a low impedance (pole near 3 MHz), so the line no longer settles with the
 * diode's own C/gm. Body tied to the source in an isolated p-well (deep n-well),
-* because with its body at VSS the follower would need G above 1.5 V at ff_hot.
+* because with its body at VSS it needed G near 1.4 V at tt, which left X 50 mV
+* above VREF.
 XMSF VDD G IREF IREF sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNS IREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 6 uA, the diode takes 1 uA and the follower the rest
 
 * replica of the ramp units, sourcing X
 * Same width and current density as the TAC units, so the TAC current is a
-* fixed multiple of the replica's. L = 10 um keeps its drain transcapacitance
-* zero above 4 MHz, where the 20 um units put it near 1 MHz, and tracks the
-* 20 um units within 2 % over the corners.
+* fixed multiple of the replica's. L = 10 um moves the zero of its drain
+* transcapacitance well above the crossover, where 20 um units put it near
+* 1 MHz, and still tracks the 20 um units within 2 % over the corners.
 XMR X IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=17 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 17 units set the untrimmed slope near nominal
 
 * start-up flag
@@ -48,7 +49,7 @@ XMDN X HF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=
 
 * start-up aids, off once LF is high
 * XMUP charges X at about 10 uA and XMKI pulls the gate line down from VDD,
-* where the supply ramp leaves it, to about one threshold below VDD.
+* where the supply ramp leaves it, towards one threshold above VSS.
 XMUP X LF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKI VSS LF IREF IREF sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
