@@ -114,9 +114,11 @@ Four failures were met on the way:
 - The TAC's cascode gate PC starts near VDD after a fast supply ramp, and with 0.25 uA in XMNC it took up to 1.5 us at ss_cold to come down, while the cascodes starved the ramp. XMNC and XMPC now carry 1 uA in four fingers of the first sizes, so PC keeps its level and lands within about 0.5 us.
 - The period-to-period scatter of the ramp current, left open since the first switch became an NMOS alone, is the solver's. A copy of the start-up deck at reltol = 1e-5 shows a peak-to-peak scatter of the single-period averages of 0.03 % at tt, against 0.34 % at 1e-4, and the period average of IREF wanders by 14 uV instead of 0.2 mV. The start-up bench therefore runs at reltol = 1e-5, and with the new reference it takes 205 to 248 s of CPU a corner, against 70 to 80 s before.
 
+The TAC's diode (XMD and XMDC) no longer sets the gate line. It only loads the follower, so a change of its unit count no longer moves the ramp. With the untrimmed slope near nominal, the trim LSB is close to 1/67 of the nominal slope, and the model bench fits it at 1.48 % at ss_cold, against the 1.5 % of its row (`signoff sim` of the model bench, schematic).
+
 The new parts cost supply current: the channel deck at tt draws 121.9 uA against 115.6 uA before, and the start-up deck 39.9 uA against 27.4 uA. The ripple on IREF is 0.9 mV peak to peak at tt, 0.7 mV at ss_cold and 1.2 mV at ff_hot, against 1.1 mV at tt before (copies of the start-up deck, schematic).
 
-**Half-LSB cell of the model bench at ss_cold.** The model bench fitted the half-LSB cell at 0.69 nA at ss_cold, against 7.3 and 8.7 nA at tt and ff_hot. Its ramp deck presets X and PG and measures its three ramps 2.2 to 5.6 us after the start, while the old reference was still settling there, by about 1 % over the three ramps. A copy of that deck with the old circuits fits 0.69 nA, as the bench does, and 7.54 nA with the ramps 12 us after the start. With the present reference the same copy, otherwise unchanged, fits 8.16 nA at ss_cold. The TAC's half-LSB cell is therefore sound. Note that the deck's preset of PG names a node that the reference no longer has, and ngspice ignores it.
+**Half-LSB cell of the model bench at ss_cold.** The model bench fitted the half-LSB cell at 0.69 nA at ss_cold, against 7.3 and 8.7 nA at tt and ff_hot. Its ramp deck presets X and PG and measures its three ramps 2.2 to 5.6 us after the start, while the old reference was still settling there, by about 1 % over the three ramps. A copy of that deck with the old circuits fits 0.69 nA, as the bench does, and 7.54 nA with the ramps 12 us after the start. With the present reference the same copy, otherwise unchanged, fits 8.16 nA at ss_cold, and so does the model bench itself. The TAC's half-LSB cell is therefore sound. Note that the deck's preset of PG names a node that the reference no longer has, and ngspice ignores it.
 
 **Latch clocked every cycle.** The cal comparator's latch evaluated at every falling edge of CLK, after calibration too, and its nodes alone cost about 70 time points at every clock edge of a calibrating deck. The latch clock is now a NOR of CLK with RUN, RST and HALF, so the latch evaluates once a trial, in the hold cycle, and stays in precharge while the ramp runs, while it is reset and once calibration is done. The NOR latch behind it holds CMP at a logic level throughout.
 
