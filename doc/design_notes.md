@@ -85,7 +85,7 @@ Each note is a design failure met while the first cut was built at the typical c
 
 At ff_hot the period averages scatter by about 0.1 % from period to period in steady state, so the 10 us figure there is set by that scatter more than by the circuit.
 
-The reset minimum that covers every corner is therefore 10 us, not the 3 us aimed at. The block benches of the reference and ramp start X and PG near their operating point to save time, and the channel bench shows the real start-up.
+With that loop the reset minimum that covered every corner was 10 us, not the 3 us aimed at, and the block benches of the reference and ramp started X and PG near their operating point to save time. The loop has since been replaced (see the reference loop through the gate line, below).
 
 **Start-up aid, not yet found.** Two parts were tried and taken out again. In the reference, a copy of the OTA's X-side current flagged X within about 40 mV of VREF. Until then a PMOS charged X directly, the zero network was preset to the gate voltage of a copy of XMP at the bias current, and NI was held off. The reference then delivered its final current 1.5 us after a 100 ns ramp at tt. With NI held off, though, IREF is left near VDD and must then slew at 1 uA, so this part only helps together with an aid on IREF. In the TAC, a resistor between IREF and the unit gates carried the gates' charging current, and a comparator across it pulled the gates down while the diode was a few % short of IREF. The gates slewed in under 0.5 us but overshot by 0.17 V. While the gates of the 20 um units fall, their drains give up their share of the channel charge, so the diode's drain current stays near zero until the gates have passed their final level, and the comparator, which sees that drain current, holds the aid on. The resistor also let the clock ripple of XMNO reach IREF. Slewing the gates faster than about 0.4 V/us defeats any sensing at the drain, so a working aid needs a landing level that does not come from the diode itself.
 
@@ -94,6 +94,35 @@ The reset minimum that covers every corner is therefore 10 us, not the 3 us aime
 The limit is the zero network of the reference loop (400 kOhm and 2 pF, 0.8 us). After a 100 ns ramp, PG slews at the 1 uA tail for about 2.5 us, X overshoots to 0.82 V, NZ is left 40 mV below its level, and the loop then recovers with the time constant of its zero. With every node of the reference started at its operating level (X, PG, NZ, NI and IREF as initial conditions, supply already up), the ramp current still took 2.4 us to come within 0.1 % at tt, and with NZ started 10 mV off it took 4.8 us. NZ must therefore land within about 1 mV of a level that the switched-capacitor current sets. A replica of XMP on the bias current cannot give that, because at ss_cold the bias generator delivers 0.78 uA and the reference about 1.14 uA, the ramp current at mid code (start-up deck, schematic). A fast loop during the aid, with four times the OTA tail current and Rc halved, brought NZ within 2 mV of its level by 2.3 us. The larger tail, though, moves the loop's equilibrium by about 1.5 mV on X and NZ, so the return to normal operation left a 0.5 % error that again decays with the 0.8 us of the zero (0.37 % 3.9 us after the ramp). Halving Rc alone leaves PG slewing at 1 uA and gained nothing. None of these parts is in the circuit, and the reset minimum stays at 10 us.
 
 A working aid therefore needs both halves. The IREF half above can be one of them, because it is switched off with the aid signal and leaves only the off leakage of two small switches on IREF, but it has been run only in the start-up deck and not against the stability, calibration and channel rows. The loop half must slew PG fast and still settle to exactly the equilibrium of normal operation, for example with a slew assist that is off within a few tens of mV of VREF and a smaller Rc during the aid. Its timing must end about 1 us before reset, so that the mismatch of the extra units and of the copy of XMNO has decayed when calibration starts.
+
+**Reference loop through the gate line.** The fourth attempt replaced the loop, because its zero network and the IREF node were two slow poles, and no preset of either settled the ramp current to 0.1 % in 3 us. The reference now drives IREF, the gate line of the TAC mirror, itself and closes its loop through a replica of the ramp units. The OTA compares X with VREF on a 1.1 MOhm load, for a gain near 7. Its output G drives an NMOS follower (nfet_01v8_lvt with its body on its source, in an isolated p-well) that holds IREF against a 6 uA sink, so the 8 pF of the gate line has a pole near 3 MHz instead of the diode's C/gm of 0.45 us. Seventeen units of W = 0.5 um and L = 10 um, with their gates on IREF, source X, and two 30 fF capacitors in antiphase draw 2 C f X from it. X, with 8 pF, is then the only slow node. The loop crosses near 0.6 MHz with 67 to 71 degrees of margin at the three corners (AC analysis of a copy of the start-up deck with the loop broken at G and the switched capacitors replaced by 1.6 MOhm, schematic). The load step of the stability bench now barely moves the loop, so that bench reads an overshoot of 0.18 to 0.29 %.
+
+The finite gain leaves X between 5 mV below and 45 mV above VREF, depending on the corner, and the untrimmed current follows it. The 17 replica units set the untrimmed slope near nominal (precal error -3.3 % at tt in the channel deck, against -8.2 % before). Because X has no DC load in an operating point, it would float up and leave the reference off at the start of a deck with a fixed supply. A clamp flag (HF) discharges X once the X side of the OTA carries 0.9 uA, 75 to 95 mV above VREF, which is beyond the offset of every corner.
+
+At start-up a second flag (LF) holds a 10 uA charger on X and pulls IREF down from VDD while X is more than about 70 mV below VREF. X overshoots by a few mV when LF releases, and only the switched capacitors bring it back, at about 70 mV/us. The mirrors that feed LF and HF from the diode of the OTA's X side are kept small (W = 0.5 um, L = 1 um). With the first sizes (W = 1 um, L = 2 um) the added clamp flag slowed that node, X overshot by 33 mV at ss_cold, and the settling after a 100 ns ramp grew from 2.7 to 3.3 us. The 1.3 MOhm load of the first version also left the loop ringing with a period near 1 us after start-up at ss_cold, and 1.1 MOhm settles it in 2.4 us instead of 2.9 us (copies of the start-up deck at reltol = 1e-5).
+
+The start-up bench gives these settling times of the ramp current to 0.1 %, counted from the end of the supply ramp (`signoff sim` of the start-up bench, schematic):
+
+| Corner | 10 us ramp | 100 ns ramp |
+|---|---|---|
+| tt | 1.7 us | 2.0 us |
+| ss_cold | 1.7 us | 2.4 us |
+| ff_hot | 1.8 us | 1.8 us |
+
+The reset minimum is therefore 3 us at every corner. The channel and burst decks release reset 3 us after the supply is valid, and the cal deck now ramps its supply in 100 ns and releases reset 3 us later. No deck of the reference presets a node any more, and the stability bench starts from its operating point. With reset released at 3 us the channel deck at tt took 479 s of CPU and 33,888 time points, against 609 s and 46,135 with 10 us (`signoff sim`, with other runs on the machine).
+
+Four failures were met on the way:
+
+- A PMOS diode load on the OTA output (pfet_01v8_lvt next to a current source) set G with little parasitic capacitance, but the OTA's offset then moved the diode's share of the current, and with it the gain, by ten times over the corners. The loop oscillated at ss_cold and was slow at ff_hot, so the resistor load came back.
+- Replica units of L = 20 um have a drain transcapacitance that puts a right-half-plane zero near 1 MHz, which cost 30 degrees at the crossover. Units of L = 5 um moved that zero out of the way, but tracked the 20 um units of the TAC only within 5 % over the corners. L = 10 um tracks them within 2 %.
+- The TAC's cascode gate PC starts near VDD after a fast supply ramp, and with 0.25 uA in XMNC it took up to 1.5 us at ss_cold to come down, while the cascodes starved the ramp. XMNC and XMPC now carry 1 uA in four fingers of the first sizes, so PC keeps its level and lands within about 0.5 us.
+- The period-to-period scatter of the ramp current, left open since the first switch became an NMOS alone, is the solver's. A copy of the start-up deck at reltol = 1e-5 shows a peak-to-peak scatter of the single-period averages of 0.03 % at tt, against 0.34 % at 1e-4, and the period average of IREF wanders by 14 uV instead of 0.2 mV. The start-up bench therefore runs at reltol = 1e-5, and with the new reference it takes 205 to 248 s of CPU a corner, against 70 to 80 s before.
+
+The TAC's diode (XMD and XMDC) no longer sets the gate line. It only loads the follower, so a change of its unit count no longer moves the ramp. With the untrimmed slope near nominal, the trim LSB is close to 1/67 of the nominal slope, and the model bench fits it at 1.48 % at ss_cold, against the 1.5 % of its row (`signoff sim` of the model bench, schematic).
+
+The new parts cost supply current: the channel deck at tt draws 121.9 uA against 115.6 uA before, and the start-up deck 39.9 uA against 27.4 uA. The ripple on IREF is 0.9 mV peak to peak at tt, 0.7 mV at ss_cold and 1.2 mV at ff_hot, against 1.1 mV at tt before (copies of the start-up deck, schematic).
+
+**Half-LSB cell of the model bench at ss_cold.** The model bench fitted the half-LSB cell at 0.69 nA at ss_cold, against 7.3 and 8.7 nA at tt and ff_hot. Its ramp deck presets X and PG and measures its three ramps 2.2 to 5.6 us after the start, while the old reference was still settling there, by about 1 % over the three ramps. A copy of that deck with the old circuits fits 0.69 nA, as the bench does, and 7.54 nA with the ramps 12 us after the start. With the present reference the same copy, otherwise unchanged, fits 8.16 nA at ss_cold, and so does the model bench itself. The TAC's half-LSB cell is therefore sound. Note that the deck's preset of PG names a node that the reference no longer has, and ngspice ignores it.
 
 **Latch clocked every cycle.** The cal comparator's latch evaluated at every falling edge of CLK, after calibration too, and its nodes alone cost about 70 time points at every clock edge of a calibrating deck. The latch clock is now a NOR of CLK with RUN, RST and HALF, so the latch evaluates once a trial, in the hold cycle, and stays in precharge while the ramp runs, while it is reset and once calibration is done. The NOR latch behind it holds CMP at a logic level throughout.
 
