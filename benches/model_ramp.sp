@@ -1,6 +1,6 @@
 Model fit: ramp slope at fixed trim codes, with the reference as its source
 
-* The reference starts near its operating point, as in the cal bench. The
+* The reference starts from its operating point, which it holds. The
 * ramp then runs for 1 us at code 31, at code 0, and at code 0 with the
 * half-LSB cell, each after 0.2 us of reset.
 .param tset=2u
@@ -38,7 +38,6 @@ Rrun run_src run 100
 
 * reference and ramp
 Xref vref clk ib_ref iref vdd 0 iref_sc
-.ic v(xref.x)=0.8 v(xref.pg)=0.69
 Xtac iref trim0 trim1 trim2 trim3 trim4 half run rst vref clk ib_tac tacout cmp vdd 0 tac
 
 * next stage on TACOUT

@@ -30,7 +30,7 @@ XMNS IREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.6
 * fixed multiple of the replica's. L = 10 um moves the zero of its drain
 * transcapacitance well above the crossover, where 20 um units put it near
 * 1 MHz, and still tracks the 20 um units within 2 % over the corners.
-XMR X IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=17 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 17 units set the untrimmed slope near nominal
+XMR X IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 18 units leave the untrimmed slope a few % low, so the trim LSB stays under 1.5 % of nominal
 
 * start-up flag
 * LF falls while the X side carries less than 0.12 uA of the 1 uA tail, that

@@ -15,7 +15,9 @@ XMNC PC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=4 ad=0.145 as=0.145 pd
 XMPC PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its drop sets PC near VDD - 1.1 V
 
 * reference diode, 67 units
-* IREF sinks the unit current I here, so each unit carries I/67 (15 nA).
+* The follower of iref_sc holds IREF and its replica sets the unit current,
+* so this diode only returns its 67 unit currents (about 1 uA) to the
+* follower's sink.
 * Units are long and narrow, so they run near gm/I = 12 and match to about
 * 2.3 % sigma.
 XMD NDD IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 m=67 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 67 units, one unit current each

@@ -140,7 +140,7 @@ The new parts cost supply current: the channel deck at tt draws 121.9 uA against
 
 **FOUND at time zero after a failed operating point.** At ff and 1.9 V, -20 C, the operating point of the early-read deck fails and the transient starts with nodes near half supply. FOUND rose for 0.2 ns at 0.4 ns, long before reset was released, and the measurement counted a false event. Events are now counted only after RST_N rises, because the channel makes none while it is held in reset.
 
-**Stages on the clock.** The clean-clone run of 6f9521d took 161 CPU minutes, over the budget of 150, and the burst alone 20.1 minutes, over its 20. The channel's clock went through a clkbuf_2 and then the reference's inverter, two NORs and the inverter that drove the PMOS half of the first switch, so every edge rippled through five or six stages. The first switch is now an NMOS alone, since X sits at 0.8 V and the NMOS still has 0.2 V or more of overdrive at ss_cold, and the reference and the ramp take CLK without the buffer. At tt the channel bench fell from 52,893 to 46,066 time points and from 852 to 508 CPU seconds, and the burst from 1203 to 733 seconds (`signoff sim` of a8cfa93, with other runs on the machine). The cal bench at tt without mismatch still ends at code 22, with the slope after calibration at +0.36 % against +0.32 %, and the channel rows at tt moved by less than 0.4 % of slope, 0.05 mV and 2.8 ns. In the clean-clone run of 4a887ae every row stayed met, but the start-up bench's settling of the ramp current to 0.1 % now reads 11.5 and 11.9 us at tt against 4.2 and 7.1 us before. The current is within 0.15 % from 7 us on, and its four-period average scatters by about ±0.1 % from one period to the next, which the 0.1 % test of the bench now sees at tt as well as at ff_hot. Whether the scatter is the simulator's or the NMOS switch's own has not been found, so the figure stands on the open list.
+**Stages on the clock.** The clean-clone run of 6f9521d took 161 CPU minutes, over the budget of 150, and the burst alone 20.1 minutes, over its 20. The channel's clock went through a clkbuf_2 and then the reference's inverter, two NORs and the inverter that drove the PMOS half of the first switch, so every edge rippled through five or six stages. The first switch is now an NMOS alone, since X sits at 0.8 V and the NMOS still has 0.2 V or more of overdrive at ss_cold, and the reference and the ramp take CLK without the buffer. At tt the channel bench fell from 52,893 to 46,066 time points and from 852 to 508 CPU seconds, and the burst from 1203 to 733 seconds (`signoff sim` of a8cfa93, with other runs on the machine). The cal bench at tt without mismatch still ends at code 22, with the slope after calibration at +0.36 % against +0.32 %, and the channel rows at tt moved by less than 0.4 % of slope, 0.05 mV and 2.8 ns. In the clean-clone run of 4a887ae every row stayed met, but the start-up bench's settling of the ramp current to 0.1 % now reads 11.5 and 11.9 us at tt against 4.2 and 7.1 us before. The current is within 0.15 % from 7 us on, and its four-period average scatters by about ±0.1 % from one period to the next, which the 0.1 % test of the bench now sees at tt as well as at ff_hot. The scatter is the simulator's: at reltol = 1e-5 the single-period averages of the present reference scatter by 0.03 % peak to peak at tt instead of 0.34 %, so the start-up bench runs at that tolerance (see the notes of the reference).
 
 **Long PWL sources.** The first spectra decks carried each Poisson train as one PWL source of up to 200,000 points, and a run of 2,000 pulses had not ended after 23 CPU minutes. ngspice searches a PWL source's points from the start at every evaluation, so the cost grows with the square of the train: a test deck with only a resistor on such a source took 9 minutes, against 10 s with XSPICE's file source, which reads its table in order. The spectra decks now read the train through a file source. The first trains also had time points closer than the printed precision, which ngspice reported as non-increasing, so the times are now written to 13 digits and points closer than 1 ps are merged.
 
@@ -306,7 +306,7 @@ The faults check of signoff plants each `[[fault]]` of a configuration in a copy
 | fault_layout | `signoff/pd_core.toml` | `input_pair_crossed.patch` | `input_pair()` of the layout script crosses the gates, so the units draining into F1 are gated by INN and those draining into F2 by H | lvs |
 | fault_circuit | `signoff/sahel_peak.toml` | `read_cleared_by_armed.patch` | the READ flip-flop of chan_ctrl takes a high D and is cleared by ARMED instead of FOUND, so a request made before the peak sets READ, and the end of that read resets the channel before the event is read | spec row early_read_lost |
 | fault_logic | `signoff/sahel_peak.toml` | `cycle_left_out_of_reset.patch` | the trial cycle count of sahel_cal is left out of its reset, so CAL_RUN is unknown after reset | spec row logic_reset |
-| fault_circuit_model | `signoff/sahel_peak.toml` | `ramp_diode_units.patch` | tac's reference diode is drawn with 51 units instead of 67, so every ramp unit carries a third more current | spec row model_ramp_lsb (the fitted trim LSB rises from 1.37 to 1.79 % at tt) |
+| fault_circuit_model | `signoff/sahel_peak.toml` | `replica_units.patch` | the replica of the ramp units in iref_sc is drawn with 13 units instead of 18, so every ramp unit carries 40 % more current | spec row model_ramp_lsb (the fitted trim LSB rises from 1.36 to 1.85 % at tt) |
 
 The layout patch changes one line of `input_pair()` with one line of context on each side, so it still applies when the sizes in `devices()` change. The copy rebuilds the GDS with `make layout`. The circuit patch needs no build, because the benches read chan_ctrl from `circuits/`.
 
@@ -383,7 +383,7 @@ The defaults of the peak part in the model file are the fits of `signoff sim sig
 
 The locked row model_agreement holds `model.peak_delta_mv` to ±1 mV at tt. Two rows of the project add to it: model_agreement_corners holds the same figure at every corner, and model_ramp_lsb holds the fitted trim LSB to at most 1.5 % of the nominal 0.5 V/us, so that the half-LSB cell centres the residual within the 0.75 % of the slope budget.
 
-The fault fault_circuit_model (`tests/faults/ramp_diode_units.patch`) draws the reference diode of the ramp mirror in tac with 51 units, the count of the fixed part, instead of 67. Every unit then carries a third more current. In a patched copy of the tree, `signoff sim signoff/sahel_peak.toml model --corner tt` gives ramp_lsb_pct = 1.790 % and misses model_ramp_lsb, while peak_delta_mv stays at +0.013 mV. The patch needs no build, because the bench reads tac from `circuits/`. As a fault reruns its row at every corner, it costs three runs of the model bench, about 6 CPU minutes.
+The fault fault_circuit_model (`tests/faults/replica_units.patch`) draws the replica of the ramp units in iref_sc, which sources X and so sets the unit current, with 13 units instead of 18. Every ramp unit then carries 18/13 of its current. In a patched copy of the tree, `signoff sim signoff/sahel_peak.toml model --corner tt` gives ramp_lsb_pct = 1.854 % and misses model_ramp_lsb, while peak_delta_mv stays at −0.003 mV. The patch needs no build, because the bench reads iref_sc from `circuits/`. The first version of this fault drew tac's reference diode with 51 units instead of 67, which moved nothing once the reference's follower held the gate line. As a fault reruns its row at every corner, it costs three runs of the model bench, about 6 CPU minutes.
 
 ### Design notes
 
