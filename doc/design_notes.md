@@ -95,9 +95,9 @@ The limit is the zero network of the reference loop (400 kOhm and 2 pF, 0.8 us).
 
 A working aid therefore needs both halves. The IREF half above can be one of them, because it is switched off with the aid signal and leaves only the off leakage of two small switches on IREF, but it has been run only in the start-up deck and not against the stability, calibration and channel rows. The loop half must slew PG fast and still settle to exactly the equilibrium of normal operation, for example with a slew assist that is off within a few tens of mV of VREF and a smaller Rc during the aid. Its timing must end about 1 us before reset, so that the mismatch of the extra units and of the copy of XMNO has decayed when calibration starts.
 
-**Reference loop through the gate line.** The fourth attempt replaced the loop, because its zero network and the IREF node were two slow poles, and no preset of either settled the ramp current to 0.1 % in 3 us. The reference now drives IREF, the gate line of the TAC mirror, itself and closes its loop through a replica of the ramp units. The OTA compares X with VREF on a 1.1 MOhm load, for a gain near 7. Its output G drives an NMOS follower (nfet_01v8_lvt with its body on its source, in an isolated p-well) that holds IREF against a 6 uA sink, so the 8 pF of the gate line has a pole near 3 MHz instead of the diode's C/gm of 0.45 us. Seventeen units of W = 0.5 um and L = 10 um, with their gates on IREF, source X, and two 30 fF capacitors in antiphase draw 2 C f X from it. X, with 8 pF, is then the only slow node. The loop crosses near 0.6 MHz with 67 to 71 degrees of margin at the three corners (AC analysis of a copy of the start-up deck with the loop broken at G and the switched capacitors replaced by 1.6 MOhm, schematic). The load step of the stability bench now barely moves the loop, so that bench reads an overshoot of 0.18 to 0.29 %.
+**Reference loop through the gate line.** The fourth attempt replaced the loop, because its zero network and the IREF node were two slow poles, and no preset of either settled the ramp current to 0.1 % in 3 us. The reference now drives IREF, the gate line of the TAC mirror, itself and closes its loop through a replica of the ramp units. The OTA compares X with VREF on a 1.1 MOhm load, for a gain near 7. Its output G drives an NMOS follower (nfet_01v8_lvt with its body on its source, in an isolated p-well) that holds IREF against a 6 uA sink, so the 8 pF of the gate line has a pole near 3 MHz instead of the diode's C/gm of 0.45 us. Eighteen units of W = 0.5 um and L = 10 um, with their gates on IREF, source X, and two 30 fF capacitors in antiphase draw 2 C f X from it. X, with 8 pF, is then the only slow node. The loop crosses near 0.6 MHz with 67 to 71 degrees of margin at the three corners (AC analysis of a copy of the start-up deck with the loop broken at G and the switched capacitors replaced by 1.6 MOhm, schematic). The load step of the stability bench now barely moves the loop, so that bench reads an overshoot of 0.18 to 0.29 %.
 
-The finite gain leaves X between 5 mV below and 45 mV above VREF, depending on the corner, and the untrimmed current follows it. The 17 replica units set the untrimmed slope near nominal (precal error -3.3 % at tt in the channel deck, against -8.2 % before). Because X has no DC load in an operating point, it would float up and leave the reference off at the start of a deck with a fixed supply. A clamp flag (HF) discharges X once the X side of the OTA carries 0.9 uA, 75 to 95 mV above VREF, which is beyond the offset of every corner.
+The finite gain leaves X between 5 mV below and 45 mV above VREF, depending on the corner, and the untrimmed current follows it. With 17 replica units the untrimmed slope came near nominal (precal error -3.3 % at tt in the channel deck), and the trim LSB with it close to 1/67 of the nominal slope, so the model bench fitted it at 1.48 % at ss_cold against the 1.5 % of its row. Eighteen units leave the untrimmed slope 5 to 9 % low (cal bench, no mismatch: -8.5 % at tt, -5.3 % at ss_cold, -8.5 % at ff_hot, codes 22, 19 and 22), and the LSB at 1.36 to 1.41 %. Because X has no DC load in an operating point, it would float up and leave the reference off at the start of a deck with a fixed supply. A clamp flag (HF) discharges X once the X side of the OTA carries 0.9 uA, 75 to 95 mV above VREF, which is beyond the offset of every corner.
 
 At start-up a second flag (LF) holds a 10 uA charger on X and pulls IREF down from VDD while X is more than about 70 mV below VREF. X overshoots by a few mV when LF releases, and only the switched capacitors bring it back, at about 70 mV/us. The mirrors that feed LF and HF from the diode of the OTA's X side are kept small (W = 0.5 um, L = 1 um). With the first sizes (W = 1 um, L = 2 um) the added clamp flag slowed that node, X overshot by 33 mV at ss_cold, and the settling after a 100 ns ramp grew from 2.7 to 3.3 us. The 1.3 MOhm load of the first version also left the loop ringing with a period near 1 us after start-up at ss_cold, and 1.1 MOhm settles it in 2.4 us instead of 2.9 us (copies of the start-up deck at reltol = 1e-5).
 
@@ -118,11 +118,11 @@ Four failures were met on the way:
 - The TAC's cascode gate PC starts near VDD after a fast supply ramp, and with 0.25 uA in XMNC it took up to 1.5 us at ss_cold to come down, while the cascodes starved the ramp. XMNC and XMPC now carry 1 uA in four fingers of the first sizes, so PC keeps its level and lands within about 0.5 us.
 - The period-to-period scatter of the ramp current, left open since the first switch became an NMOS alone, is the solver's. A copy of the start-up deck at reltol = 1e-5 shows a peak-to-peak scatter of the single-period averages of 0.03 % at tt, against 0.34 % at 1e-4, and the period average of IREF wanders by 14 uV instead of 0.2 mV. The start-up bench therefore runs at reltol = 1e-5, and with the new reference it takes 205 to 248 s of CPU a corner, against 70 to 80 s before.
 
-The TAC's diode (XMD and XMDC) no longer sets the gate line. It only loads the follower, so a change of its unit count no longer moves the ramp. With the untrimmed slope near nominal, the trim LSB is close to 1/67 of the nominal slope, and the model bench fits it at 1.48 % at ss_cold, against the 1.5 % of its row (`signoff sim` of the model bench, schematic).
+The TAC's diode (XMD and XMDC) no longer sets the gate line. It only loads the follower, so a change of its unit count no longer moves the ramp.
 
 The new parts cost supply current: the channel deck at tt draws 121.9 uA against 115.6 uA before, and the start-up deck 39.9 uA against 27.4 uA. The ripple on IREF is 0.9 mV peak to peak at tt, 0.7 mV at ss_cold and 1.2 mV at ff_hot, against 1.1 mV at tt before (copies of the start-up deck, schematic).
 
-**Half-LSB cell of the model bench at ss_cold.** The model bench fitted the half-LSB cell at 0.69 nA at ss_cold, against 7.3 and 8.7 nA at tt and ff_hot. Its ramp deck presets X and PG and measures its three ramps 2.2 to 5.6 us after the start, while the old reference was still settling there, by about 1 % over the three ramps. A copy of that deck with the old circuits fits 0.69 nA, as the bench does, and 7.54 nA with the ramps 12 us after the start. With the present reference the same copy, otherwise unchanged, fits 8.16 nA at ss_cold, and so does the model bench itself. The TAC's half-LSB cell is therefore sound. Note that the deck's preset of PG names a node that the reference no longer has, and ngspice ignores it.
+**Half-LSB cell of the model bench at ss_cold.** The model bench fitted the half-LSB cell at 0.69 nA at ss_cold, against 7.3 and 8.7 nA at tt and ff_hot. Its ramp deck presets X and PG and measures its three ramps 2.2 to 5.6 us after the start, while the old reference was still settling there, by about 1 % over the three ramps. A copy of that deck with the old circuits fits 0.69 nA, as the bench does, and 7.54 nA with the ramps 12 us after the start. With the present reference the same copy, otherwise unchanged, fits 8.16 nA at ss_cold, and so does the model bench itself. The TAC's half-LSB cell is therefore sound. The deck no longer presets the reference, which now starts from its operating point.
 
 **Latch clocked every cycle.** The cal comparator's latch evaluated at every falling edge of CLK, after calibration too, and its nodes alone cost about 70 time points at every clock edge of a calibrating deck. The latch clock is now a NOR of CLK with RUN, RST and HALF, so the latch evaluates once a trial, in the hold cycle, and stays in precharge while the ramp runs, while it is reset and once calibration is done. The NOR latch behind it holds CMP at a logic level throughout.
 
