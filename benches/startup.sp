@@ -46,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 
 * 10 us ramp
-tran 1n 23u 0 5n
+tran 1n 17u 0 5n
 let ramp = v(ramp)
 let ib_pd = i(vm_pd)
 let ib_pk = i(vm_pk)
@@ -60,7 +60,7 @@ wrdata startup.txt ramp ib_pd ib_pk ib_tac ib_ref idd clk iramp
 * 100 ns ramp
 alterparam tramp=100n
 reset
-tran 1n 13.1u 0 5n
+tran 1n 7.1u 0 5n
 let ramp = v(ramp)
 let ib_pd = i(vm_pd)
 let ib_pk = i(vm_pk)

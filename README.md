@@ -29,7 +29,7 @@ sahel_logic = sahel_cal (CLK, RST_N, CMP --> TRIM[4:0], CAL, CAL_RUN, CAL_RST, D
 | pd_core | circuits/pd_core.spice | pd_opamp, charging device M1, phase switches, keeper, C_H, write-loop compensation |
 | pk_comp | circuits/pk_comp.spice | five-transistor comparator against a replica of M1 at about 100 nA |
 | tac | circuits/tac.spice | 5-bit binary-weighted cascoded PMOS mirror, half-LSB cell, C_ramp, latched comparator |
-| iref_sc | circuits/iref_sc.spice | switched-capacitor reference, I = VREF f C_sc = 1.0 uA |
+| iref_sc | circuits/iref_sc.spice | switched-capacitor reference that drives the ramp's gate line through a follower and closes its loop through 18 replica units of the ramp cell, which carry 2 VREF f C_sc = 0.48 uA |
 | bias_gen | circuits/bias_gen.spice | self-biased generator with start-up |
 | chan_ctrl | circuits/chan_ctrl.spice | FOUND and READ flip-flops, the switch order (RC steps into kit buffers), ramp start and stop |
 | sahel_channel | circuits/sahel_channel.spice | the channel top, included by the decks |
