@@ -40,48 +40,48 @@ sahel_logic = sahel_cal (CLK, RST_N, CMP --> TRIM[4:0], CAL, CAL_RUN, CAL_RST, D
 
 ## Results
 
-The table below is the one that `signoff run signoff/sahel_peak.toml`, run by `make test` (`.ci/run`) on a clean clone of commit 4a887ae on 2026-12-21, left in `build/signoff/sahel_peak/spec/table.md`, with a column added for the source of each figure. Every bench that holds pd_core simulated its extracted layout (capacitance only) with the other blocks as transistors with junction areas and estimated wire loads, and the other benches simulated the schematic. The model rows compare the Verilog-A model, fitted at the run's corner, with those transistors, and the logic rows judge the RTL and its routed layout. signoff's status reads "on the schematic" for every transistor row because the other blocks are not drawn. The same run ended `signoff run signoff/pd_core.toml` in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and the read-phase margin of the core alone 70.6, 70.2 and 71.0 degrees at tt, ss_cold and ff_hot. `sahel_peak.toml` ended in SIGNOFF OPEN, with every failure on `signoff/pending`, and its faults check caught the three planted faults. A row that is missed stands in `signoff/pending` with its reason, and a stretch row gates nothing.
+The table below is the one that `signoff run signoff/sahel_peak.toml`, run by `make test` (`.ci/run`) on a clean clone of commit 94a3c08 on 2026-12-21, left in `build/signoff/sahel_peak/spec/table.md`, with a column added for the source of each figure. Every bench that holds pd_core simulated its extracted layout (capacitance only) with the other blocks as transistors with junction areas and estimated wire loads, and the other benches simulated the schematic. The model rows compare the Verilog-A model, fitted at the run's corner, with those transistors, and the logic rows judge the RTL and its routed layout. signoff's status reads "on the schematic" for every transistor row because the other blocks are not drawn. The same run ended `signoff run signoff/pd_core.toml` in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and the read-phase margin of the core alone 70.6, 70.2 and 71.0 degrees at tt, ss_cold and ff_hot. `sahel_peak.toml` ended in SIGNOFF OPEN, with every failure on `signoff/pending`, and its faults check caught the three planted faults. A row that is missed stands in `signoff/pending` with its reason, and a stretch row gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Peak error, 200 ns CR-RC2 pulse through 1 kOhm, read phase into 2 pF, untrimmed | at least -4, at most 4 | 4.6953 | mV | ss_cold amp=0.7 | -1.1408 | 4.6953 | missed on the schematic | extracted pd_core, other blocks schematic |
-| Peak error under mismatch, 0.5 V peak, 30 seeds at typical | at most 1.5 | 0.30083 | mV | tt, sigma of 30 samples | 0.30083 | 0.30083 | met on the schematic | extracted pd_core, other blocks schematic |
-| Droop of the held peak over a 10 us hold, 85 C, fast corner | at least -0.5, at most 0.5 | 0.10009 | mV | ff_hot amp=0.3 | 0.032427 | 0.10009 | met on the schematic | extracted pd_core, other blocks schematic |
-| Read-phase buffer phase margin into 2 pF | at least 55 | 70.279 | deg | ss_cold | 70.279 | 71.632 | met on the schematic | extracted pd_core, other blocks schematic |
-| Write-loop phase margin (op-amp, charging device, hold capacitor) at 0.1 uA, 1 uA and 10 uA charging current | at least 45 | 48.389 | deg | tt | 48.389 | 51.635 | met on the schematic | extracted pd_core, other blocks schematic |
-| Ramp slope after calibration, error from 0.5 V/us, whole channel on transistors | at least -2, at most 2 | 1.1307 | % | ss_cold | 0.38705 | 1.1307 | met on the schematic | extracted pd_core, other blocks schematic |
-| Ramp slope after calibration under mismatch, reference, TAC and calibration logic, 10 seeds at typical | at least -2, at most 2 | -1.0943 | % | tt sample 2 | -1.0943 | 0.099567 | met on the schematic | schematic |
+| Peak error, 200 ns CR-RC2 pulse through 1 kOhm, read phase into 2 pF, untrimmed | at least -4, at most 4 | 2.6804 | mV | ff_hot amp=0.7 | -1.4831 | 2.6804 | met on the schematic | extracted pd_core, other blocks schematic |
+| Peak error under mismatch, 0.5 V peak, 30 seeds at typical | at most 1.5 | 0.30715 | mV | tt, sigma of 30 samples | 0.30715 | 0.30715 | met on the schematic | extracted pd_core, other blocks schematic |
+| Droop of the held peak over a 10 us hold, 85 C, fast corner | at least -0.5, at most 0.5 | 0.079677 | mV | ff_hot amp=0.3 | 0.031045 | 0.079677 | met on the schematic | extracted pd_core, other blocks schematic |
+| Read-phase buffer phase margin into 2 pF | at least 55 | 70.281 | deg | ss_cold | 70.281 | 71.641 | met on the schematic | extracted pd_core, other blocks schematic |
+| Write-loop phase margin (op-amp, charging device, hold capacitor) at 0.1 uA, 1 uA and 10 uA charging current | at least 45 | 52.153 | deg | tt | 52.153 | 54.799 | met on the schematic | extracted pd_core, other blocks schematic |
+| Ramp slope after calibration, error from 0.5 V/us, whole channel on transistors | at least -2, at most 2 | 0.61513 | % | ff_hot | -0.11975 | 0.61513 | met on the schematic | extracted pd_core, other blocks schematic |
+| Ramp slope after calibration under mismatch, reference, TAC and calibration logic, 10 seeds at typical | at least -2, at most 2 | -0.88235 | % | tt sample 5 | -0.88235 | 0.63421 | met on the schematic | schematic |
 | Clock cycles from reset release to calibration done | at most 100 | 92 | cycles | tt | 92 | 92 | met on the schematic | extracted pd_core, other blocks schematic |
-| Ramp slope error before calibration (mid trim code), printed only | no limit | -8.2265 | % | tt | -10.448 | -8.2265 | measured on the schematic (stretch) | extracted pd_core, other blocks schematic |
-| Whole channel, one pulse after calibration: held amplitude error | at least -4, at most 4 | 1.881 | mV | ff_hot | -0.64165 | 1.881 | met on the schematic | extracted pd_core, other blocks schematic |
-| Whole channel, one pulse after calibration: time-of-occurrence error at 1 us from peak to read request | at least -50, at most 50 | 9.8469 | ns | ff_hot | 2.4363 | 9.8469 | met on the schematic | extracted pd_core, other blocks schematic |
-| Whole channel, burst of pulses at typical: held amplitude error of every pulse | at least -4, at most 4 | 1.7352 | mV | tt | 0.29534 | 1.7352 | met on the schematic | extracted pd_core, other blocks schematic |
-| Whole channel, burst of pulses at typical: time-of-occurrence error of every pulse | at least -50, at most 50 | 9.0076 | ns | tt | 3.5321 | 9.0076 | met on the schematic | extracted pd_core, other blocks schematic |
-| Supply current of the whole channel, averaged over a pulse cycle with the clock running | at most 300 | 115.73 | uA | tt | 115.73 | 115.73 | met on the schematic | extracted pd_core, other blocks schematic |
+| Ramp slope error before calibration (mid trim code), printed only | no limit | -8.4833 | % | tt | -8.5625 | -5.3019 | measured on the schematic (stretch) | extracted pd_core, other blocks schematic |
+| Whole channel, one pulse after calibration: held amplitude error | at least -4, at most 4 | 2.113 | mV | ff_hot | -0.98734 | 2.113 | met on the schematic | extracted pd_core, other blocks schematic |
+| Whole channel, one pulse after calibration: time-of-occurrence error at 1 us from peak to read request | at least -50, at most 50 | -11.551 | ns | ss_cold | -11.551 | 11.452 | met on the schematic | extracted pd_core, other blocks schematic |
+| Whole channel, burst of pulses at typical: held amplitude error of every pulse | at least -4, at most 4 | 1.7317 | mV | tt | 0.37434 | 1.7317 | met on the schematic | extracted pd_core, other blocks schematic |
+| Whole channel, burst of pulses at typical: time-of-occurrence error of every pulse | at least -50, at most 50 | 6.1103 | ns | tt | 0.7434 | 6.1103 | met on the schematic | extracted pd_core, other blocks schematic |
+| Supply current of the whole channel, averaged over a pulse cycle with the clock running | at most 300 | 122.29 | uA | tt | 122.29 | 122.29 | met on the schematic | extracted pd_core, other blocks schematic |
 | Bias generator start-up: settling after a 10 us supply ramp | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic | schematic |
-| Switched-capacitor reference loop: overshoot of its output current after a load step | at most 20 | 2.5036 | % | ss_cold | 0.10256 | 2.5036 | met on the schematic | schematic |
-| Verilog-A model against transistors on peak error, 0.5 V peak | at least -1, at most 1 | 0.0096993 | mV | tt | 0.0096993 | 0.0096993 | met on the schematic | model and extracted pd_core, other blocks schematic |
+| Switched-capacitor reference loop: overshoot of its output current after a load step | at most 20 | 0.3319 | % | ff_hot | 0.11358 | 0.3319 | met on the schematic | schematic |
+| Verilog-A model against transistors on peak error, 0.5 V peak | at least -1, at most 1 | -0.0032323 | mV | tt | -0.0032323 | -0.0032323 | met on the schematic | model and extracted pd_core, other blocks schematic |
 | Self-checking bench of the calibration logic against the model, through d_cosim | at most 0 | 0 | failures | tt | 0 | 0 | met | RTL against the model |
 | Reset test in Icarus: outputs left unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL (Icarus) |
 | Calibration logic through the stock OpenROAD flow: routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met | routed logic (OpenROAD, sky130hd) |
 | Setup slack at the slow and fast corners, 5% derate | at least 0 | 38.071 | ns | tt | 38.071 | 38.071 | met | routed logic (OpenROAD, sky130hd) |
 | Hold slack at the slow and fast corners, 5% derate | at least 0 | 0.156 | ns | tt | 0.156 | 0.156 | met | routed logic (OpenROAD, sky130hd) |
-| Peak error at 50 ns peaking | at least -6, at most 6 | -84.415 | mV | ss_cold amp=0.7 tpk=5e-08 | -84.415 | 2.4954 | missed on the schematic (stretch) | extracted pd_core, other blocks schematic |
-| Amplitude INL over 0.3 to 0.7 V at typical | at most 1 | 0.1995 | mV | tt | 0.1995 | 0.1995 | met on the schematic (stretch) | extracted pd_core, other blocks schematic |
+| Peak error at 50 ns peaking | at least -6, at most 6 | -74.796 | mV | ss_cold amp=0.7 tpk=5e-08 | -74.796 | 0.13655 | missed on the schematic (stretch) | extracted pd_core, other blocks schematic |
+| Amplitude INL over 0.3 to 0.7 V at typical | at most 1 | 0.2332 | mV | tt | 0.2332 | 0.2332 | met on the schematic (stretch) | extracted pd_core, other blocks schematic |
 | Test pulses across re-arming, 0.3 and 0.7 V: false events | at most 0 | 0 | events | tt amp=0.3 | 0 | 0 | met on the schematic | extracted pd_core, other blocks schematic |
-| Test pulses across re-arming, 0.3 and 0.7 V: worst held amplitude error of the events kept | at least -4, at most 4 | 4.8613 | mV | ss_cold amp=0.7 | -1.1656 | 4.8613 | missed on the schematic | extracted pd_core, other blocks schematic |
+| Test pulses across re-arming, 0.3 and 0.7 V: worst held amplitude error of the events kept | at least -4, at most 4 | 2.9986 | mV | ff_hot amp=0.7 | -1.5034 | 2.9986 | met on the schematic | extracted pd_core, other blocks schematic |
 | Read request 50 ns before a 0.7 V peak, and one shorter than a clock period: false events | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic | extracted pd_core, other blocks schematic |
 | Read request 50 ns before a 0.7 V peak, and one shorter than a clock period: events lost or left unread | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic | extracted pd_core, other blocks schematic |
-| Verilog-A model against transistors on peak error, 0.5 V peak, at every corner | at least -1, at most 1 | 2.7327 | mV | ss_cold | -0.11516 | 2.7327 | missed on the schematic | model and extracted pd_core, other blocks schematic |
-| Trim LSB of the ramp fitted by the model bench, as a share of the nominal 0.5 V/us: at most 1.5 %, so that the half-LSB cell centres the residual within 0.75 % | at most 1.5 | 1.3759 | % | ss_cold | 1.3554 | 1.3759 | met on the schematic | model fit to the schematic of iref_sc and tac |
+| Verilog-A model against transistors on peak error, 0.5 V peak, at every corner | at least -1, at most 1 | 1.2473 | mV | ss_cold | -0.11485 | 1.2473 | missed on the schematic | model and extracted pd_core, other blocks schematic |
+| Trim LSB of the ramp fitted by the model bench, as a share of the nominal 0.5 V/us: at most 1.5 %, so that the half-LSB cell centres the residual within 0.75 % | at most 1.5 | 1.4136 | % | ss_cold | 1.3653 | 1.4136 | met on the schematic | model fit to the schematic of iref_sc and tac |
 
 The time error grows with the delay from the peak to the read request, because the residual slope error scales with it. From the channel rows of the same run (time error at 1 us plus the slope error times the rest of the delay, extracted pd_core):
 
 | Corner | Slope error | Time error, read at 0.4 us | at 1 us | at 2.4 us (end of the TACOUT range) |
 |---|---|---|---|---|
-| tt | +0.91 % | +2.8 ns | +8.2 ns | +21.0 ns |
-| ss_cold | +1.13 % | -4.3 ns | +2.4 ns | +18.3 ns |
-| ff_hot | +0.39 % | +7.5 ns | +9.8 ns | +15.3 ns |
+| tt | +0.46 % | +1.3 ns | +4.0 ns | +10.4 ns |
+| ss_cold | -0.12 % | -10.8 ns | -11.6 ns | -13.2 ns |
+| ff_hot | +0.62 % | +7.8 ns | +11.5 ns | +20.1 ns |
 
 The two plots below come from the same run: the channel bench at tt (power-up, calibration, one 0.5 V pulse read 1 us after its peak), and the peak error of the peak bench at each corner. `tools/plots.py` draws them from the run's folder.
 
@@ -91,7 +91,7 @@ The two plots below come from the same run: the channel bench at tt (power-up, c
 
 ## Layout
 
-The peak-detector core (pd_opamp and pd_core_body) is drawn by `layout/pd_core.py`, a short klayout.db script that `make` runs into `build/layout/pd_core.gds`. It measures 300.9 by 83.5 um (25,123 um2, `pd_core.area_um2` of the clean-clone run named under Results). The input pair is common-centroid in two cross-coupled rows with dummies at the ends, in its own n-well tied to its source inside a ground ring. M1 and its diode copy are interleaved, the capacitors are MIM and the resistors high_po segments. H runs between two ground tracks. Every bench that holds pd_core simulates the extracted layout (capacitance only), and `signoff/pd_core.toml` checks DRC in KLayout and Magic, LVS and the read-phase margin of the core alone. `tools/layout_png.py` draws the picture below with the kit's layer colours.
+The peak-detector core (pd_opamp and pd_core_body) is drawn by `layout/pd_core.py`, a short klayout.db script that `make` runs into `build/layout/pd_core.gds`. It measures 300.9 by 79.6 um (23,934 um2, `pd_core.area_um2` of the clean-clone run named under Results). The input pair is common-centroid in two cross-coupled rows with dummies at the ends, in its own n-well tied to its source inside a ground ring. M1 and its diode copy are interleaved, the capacitors are MIM and the resistors high_po segments. H runs between two ground tracks. Every bench that holds pd_core simulates the extracted layout (capacitance only), and `signoff/pd_core.toml` checks DRC in KLayout and Magic, LVS and the read-phase margin of the core alone. `tools/layout_png.py` draws the picture below with the kit's layer colours.
 
 ![pd_core layout](doc/img/pd_core_layout.png)
 
@@ -112,7 +112,7 @@ The peak-detector core (pd_opamp and pd_core_body) is drawn by `layout/pd_core.p
 | CAL_DONE | digital out | calibration done |
 | CMP, TRIM[4:0], CAL, CAL_RUN, CAL_RST | internal | between the channel and the calibration logic |
 
-RST_N must stay low for at least 10 us after VDD is valid with CLK running, so that the bias generator and the reference have settled before calibration starts, and every testbench that calibrates releases reset at exactly this minimum. In the start-up bench of the clean-clone run named under Results (schematic, 10 us and 100 ns supply ramps at tt, ss_cold and ff_hot) the reference's ramp current, averaged over four clock periods, is within 0.15 % of its final value from 7 us after the supply on. The figure for 0.1 % reads 7.1 to 9.2 us at ss_cold and ff_hot but 11.5 and 11.9 us at tt, because the four-period average scatters by about ±0.1 % from one period to the next; this stands on the open list.
+RST_N must stay low for at least 3 us after VDD is valid with CLK running, so that the bias generator and the reference have settled before calibration starts, and every testbench that calibrates releases reset at exactly this minimum. In the start-up bench of the clean-clone run named under Results (schematic, 10 us and 100 ns supply ramps at tt, ss_cold and ff_hot) the reference's ramp current, averaged over four clock periods, is within 0.1 % of its final value 1.6 to 1.8 us after a 10 us ramp and 1.8 to 2.4 us after a 100 ns ramp. The reference drives the ramp's gate line through a follower and closes its loop through a replica of the ramp units, so the only slow node of its loop is the filter capacitance on X (see the design notes).
 
 ## Operation
 
@@ -127,7 +127,7 @@ Each pulse passes through four phases. The clocked decisions (the reset count, t
 
 A read request is accepted only while FOUND is high, so a request made before the peak is ignored on both edges. READ holds a request shorter than a clock period until the logic has seen it.
 
-The time of occurrence is the rise of RREQ minus TACOUT / (0.5 V/us) minus a fixed latency of 28 ns, the time from the true peak to the start of the ramp. The latency was set once from the channel bench at tt with a 0.5 V pulse and is used unchanged at every corner and amplitude. In the clean-clone run named under Results the channel bench measured it (`latency_ns`, extracted pd_core) at 27.1 ns at tt, 35.6 ns at ss_cold and 20.3 ns at ff_hot.
+The time of occurrence is the rise of RREQ minus TACOUT / (0.5 V/us) minus a fixed latency of 28 ns, the time from the true peak to the start of the ramp. The latency was set once from the channel bench at tt with a 0.5 V pulse and is used unchanged at every corner and amplitude. In the clean-clone run named under Results the channel bench measured it (`latency_ns`, extracted pd_core) at 27.7 ns at tt, 36.7 ns at ss_cold and 20.4 ns at ff_hot.
 
 ## Model, logic checks and spectra
 
@@ -153,4 +153,4 @@ The testbenches are plain ngspice decks in `benches/`. Their figures are compute
 
 ## Open items
 
-The rows and parts that are not met are listed, each with its reason, in `signoff/pending`, which `make test` prints. On the extracted core the peak error at ss_cold and 0.7 V (+4.70 mV) and the re-arming events there miss the specification's 4 mV, and at ss_cold the model's peak error differs from the transistors' by 2.7 mV at 0.5 V, against the 1 mV of the project's row at every corner (the specification's row at tt is met). A start-up aid for the reference, which would bring the reset minimum from 10 us to 3 us, was tried three times and is not in the design, and at tt the reference's current scatters by about ±0.1 % around its final value at the end of the 10 us reset. The doc folder holds the datasheet, the design review, the design notes (each failure met, with its cause and fix), the peak error broken down by source, the crossings of the ranges, the spectra of the model and the CPU time of the benches.
+The rows and parts that are not met are listed, each with its reason, in `signoff/pending`, which `make test` prints. Every row of the specification is met on the extracted core at the three corners. At ss_cold the model's peak error differs from the transistors' by 1.25 mV at 0.5 V, against the 1 mV of the project's row at every corner (the specification's row at tt is met). The clean-clone run named under Results used 151.2 CPU minutes against the budget of 150, and under mismatch at tt the calibration picked trim codes up to 30 of 31. The op-amp's gain, the spread of PK's trip time, the trim DNL and the 50 ns stretch row miss their design targets, and the crossings page has not been rerun for the present design. The doc folder holds the datasheet, the design review, the design notes (each failure met, with its cause and fix), the peak error broken down by source, the crossings of the ranges, the spectra of the model and the CPU time of the benches.
