@@ -90,12 +90,12 @@ The plan of the channel was reviewed against its requirements before design work
    * - R4
      - Calibration that starts before the bias and reference settle keeps a wrong MSB and reports done with the slope 10 % high.
      - serious
-     - Reset must be released no earlier than a minimum time after the supply is valid with the clock running (see the README).
-     - ``channel`` releases reset at exactly that minimum at every corner.
+     - Reset must be released no earlier than a minimum time after the supply is valid with the clock running, 3 us since the reference drives the ramp's gate line through a follower and settles within 2.4 us (see the README).
+     - ``channel`` and ``burst`` release reset at exactly that minimum, ``cal`` starts from a 100 ns supply ramp and releases it 3 us later, and ``startup`` prints the reference's settling after both ramps.
    * - R5
      - The whole test took about 330 CPU minutes (channel 45 minutes a run, burst 68), more than CI allows on two cores, and the extracted core adds to every run. The kit-cell controller was 560 of the 900 transistors, and each clock edge cost about 40 time points.
      - serious
-     - The clocked control is ``sahel_ctrl`` in the logic, chan_ctrl keeps only FOUND, READ and the switch order in about 100 transistors, the calibration latch is clocked only in the comparison cycle of a trial, the reference's phase generator has four cells, and the burst's pulses follow the re-arming by 0.8 to 1.1 us. Each change was measured on the channel deck first. The channel at tt takes under the 10 minutes of ``make``. A start-up aid for the reference, which would bring the reset minimum from 10 to 3 us, was tried three times and is not in the design (open).
+     - The clocked control is ``sahel_ctrl`` in the logic, chan_ctrl keeps only FOUND, READ and the switch order in about 100 transistors, the calibration latch is clocked only in the comparison cycle of a trial, the reference's phase generator has four cells, and the burst's pulses follow the re-arming by 0.8 to 1.1 us. Each change was measured on the channel deck first. The reference was rebuilt so that reset ends 3 us after the supply instead of 10 us. The clean-clone run of 94a3c08 used 151.2 CPU minutes, 1.2 over the budget, with unchanged benches running 15 to 30 % slower than in earlier runs (open).
      - ``doc/cpu_time.md``, with the profile of the channel deck and the CPU of every run of a clean-clone ``make test``.
    * - R6
      - The peak error rose by about 7 mV from 0.3 to 0.7 V at every corner and missed at 0.7 V at both extremes.

@@ -165,7 +165,7 @@ Each device is drawn in its own cell from the kit's layers. Gates run vertically
 
 To change a device, edit its line in `devices()`: width, length and number of fingers. Its place is its position in `UPPER` or `LOWER`, read left to right. The script stops with a message if a stub finds no free column or a port reaches no device.
 
-With commit 466c055, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on the extracted core: 25,123 um2, 1,171 fF of wiring capacitance, and a read-buffer phase margin of 70.6 deg at tt, 70.2 deg at ss_cold and 71.0 deg at ff_hot (worse of hold and read).
+In the clean-clone run of 94a3c08, `signoff run signoff/pd_core.toml` gives SIGNOFF PASS on the extracted core: 23,934 um2, 1,178 fF of wiring capacitance, and a worst read-buffer phase margin of 70.2 deg over the three corners (worse of hold and read). With commit 466c055 it gave 25,123 um2 and 1,171 fF.
 
 **Wire loads in the schematic.** LVS refuses a schematic with ideal capacitors, and circuits/pd_core.spice and circuits/pd_opamp.spice still carry the estimated wire loads for the channel benches. The build writes a copy without the `Cw_` lines, and `signoff/pd_core.toml` points LVS at it. The estimates are the total capacitance of each net in the extraction of the drawn core, so that the schematic and the extracted core agree.
 
