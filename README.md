@@ -153,4 +153,4 @@ The testbenches are plain ngspice decks in `benches/`. Their figures are compute
 
 ## Open items
 
-The rows and parts that are not met are listed, each with its reason, in `signoff/pending`, which `make test` prints. Every row of the specification is met on the extracted core at the three corners. At ss_cold the model's peak error differs from the transistors' by 1.25 mV at 0.5 V, against the 1 mV of the project's row at every corner (the specification's row at tt is met). The clean-clone run named under Results used 151.2 CPU minutes against the budget of 150, and under mismatch at tt the calibration picked trim codes up to 30 of 31. The op-amp's gain, the spread of PK's trip time, the trim DNL and the 50 ns stretch row miss their design targets, and the crossings page has not been rerun for the present design. The doc folder holds the datasheet, the design review, the design notes (each failure met, with its cause and fix), the peak error broken down by source, the crossings of the ranges, the spectra of the model and the CPU time of the benches.
+The rows and parts that are not met are listed, each with its reason, in `signoff/pending`, which `make test` prints. Every row of the specification is met on the extracted core at the three corners. At ss_cold the model's peak error differs from the transistors' by 1.25 mV at 0.5 V, against the 1 mV of the project's row at every corner (the specification's row at tt is met). The clean-clone run named under Results used 151.2 CPU minutes against the budget of 150, and under mismatch at tt the calibration picked trim codes up to 30 of 31. The op-amp's gain, the spread of PK's trip time, the trim DNL and the 50 ns stretch row miss their design targets. At the five crossings of the ranges every row is met (crossings page, run of 67d9ad5). The doc folder holds the datasheet, the design review, the design notes (each failure met, with its cause and fix), the peak error broken down by source, the crossings of the ranges, the spectra of the model and the CPU time of the benches.
