@@ -43,14 +43,15 @@ Ctrst trst 0 5f
 Cfound found 0 10f
 
 .tran 0.5n {tstop} 0 2n
-.save v(src) v(pdout) v(rreq) v(xpd.h) v(vth)
+.save v(src) v(pdout) v(rreq) v(xpd.h) v(xpd.d) v(vth)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let h = v(xpd.h)
-wrdata droop.dat v(pdout) v(rreq) h v(vth) v(src)
+let d = v(xpd.d)
+wrdata droop.dat v(pdout) v(rreq) h d v(vth) v(src)
 shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

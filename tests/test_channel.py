@@ -19,6 +19,7 @@ def test_channel_known_answers(tmp_path):
     assert result["time_error_ns"] == pytest.approx(-39.6 + 1e9 * LATENCY, abs=0.3)
     assert result["idd_ua"] == pytest.approx(100 + 200 * 0.5 / 3.0, rel=0.002)
     assert result["latency_ns"] == pytest.approx(20, abs=0.3)
+    assert result["latency_error_ns"] == pytest.approx(20 - 1e9 * LATENCY, abs=0.3)
     assert result["found_at_done"] == 0
     assert result["found_edges"] == 1
 
@@ -33,6 +34,24 @@ def test_channel_signs_follow_the_errors(tmp_path):
     assert result["amp_error_mv"] == pytest.approx(-3.0, abs=0.02)
     assert result["time_error_ns"] == pytest.approx(
         0.52e6 * 0.98e-6 / 0.5e6 * 1e9 + 1e9 * LATENCY - 1000, abs=0.3)
+
+
+@pytest.mark.parametrize("delay", [12e-9, 45e-9])
+def test_channel_latency_error_against_the_stated_latency(tmp_path, delay):
+    print(f"FOUND {1e9 * delay:.0f} ns after the peak")
+    time, columns = channel_record([(11.8e-6, 0.5, 0.5, delay, 1e-6, 0.5e6)])
+    write(tmp_path / "channel.dat", time, columns)
+    result = channel.figures(tmp_path, OPTIONS)
+    assert result["latency_error_ns"] == pytest.approx(1e9 * (delay - LATENCY), abs=0.3)
+
+
+def test_channel_latency_error_follows_the_stated_latency(tmp_path, monkeypatch):
+    print("stated latency 20 ns later")
+    time, columns = channel_record([(11.8e-6, 0.5, 0.5, 28e-9, 1e-6, 0.5e6)])
+    write(tmp_path / "channel.dat", time, columns)
+    monkeypatch.setattr(channel, "LATENCY", LATENCY + 20e-9)
+    result = channel.figures(tmp_path, OPTIONS)
+    assert result["latency_error_ns"] == pytest.approx(28 - 1e9 * LATENCY - 20, abs=0.3)
 
 
 def test_channel_fails_without_a_pulse(tmp_path):

@@ -62,6 +62,7 @@ def figures(run_dir, options):
         "amp_error_mv": pulse["amp_error_mv"],
         "time_error_ns": pulse["time_error_ns"],
         "latency_ns": 1e9 * (pulse["found_at"] - pulse["peak_time"]),
+        "latency_error_ns": 1e9 * (pulse["found_at"] - pulse["peak_time"] - LATENCY),
         "idd_ua": 1e6 * idd,
         "found_at_done": int(value_at(time, found, finish) > vdd / 2),
         "found_edges": count_in(logic_edges(time, found, vdd, "rise"), finish, time[-1]),
