@@ -2,7 +2,7 @@ Arm leakage bench: net current into the hold node in arm, with H forced near VTH
 
 * H is forced by a source and swept through VTH, so each operating point
 * gives the current that reaches C_H in arm, less what the keeper sinks. A
-* transient cannot see it, because 3 pA moves 2 pF by about 1 uV in 0.5 us,
+* transient cannot see it, because 1 pA moves 2 pF by 0.25 uV in 0.5 us, far
 * below the integration error at reltol = 1e-4.
 
 * supply and bias

@@ -183,6 +183,40 @@ In the clean-clone run of 94a3c08, `signoff run signoff/pd_core.toml` gives SIGN
 
 **Stub columns after a resize.** When M1, MD and the bias diode XNB0 were redrawn smaller, the lower row moved left against the upper one, and the script found no free stub column for RD_B over XRS. XNB0 is drawn as two fingers of 5 um, so that the rows keep their alignment.
 
+## Peak-detector rows
+
+Four rows of the project hold the parts of the peak detector that the specification's rows do not see: the guard of S_h in hold, the keeper in arm, the stated latency of the time stamp and the arming against PK. Each was shown failing once on a slip planted in a throw-away copy of the tree. The figures below come from `signoff sim` runs of the tree of commit 82de34a on the extracted pd_core, with the other blocks as schematic.
+
+**Guard of S_h in hold.** In hold, S_gd ties D to OUTA, so S_h has only the buffer's offset across it. The droop row cannot see the guard. With S_gd's gate tied to VSS in both the schematic and the layout script, the droop over 10 us at ff_hot moved from 0.080 to 0.116 mV at 0.3 V and from 0.031 to -0.004 mV at 0.7 V, while D floated on M1's off current to 358 and 360 mV above H. The droop bench therefore prints D - H (`hold_d_minus_h_mv`), the sample of largest magnitude over the same 10 us as the droop, and the row `hold_guard` holds it within ±10 mV. With the guard in place it reads +0.39 mV at 0.3 V and +0.04 mV at 0.7 V.
+
+**Keeper in arm.** In arm a few pA reach H, which move 2 pF by less than 1 uV in the 0.5 us before the pulse, below the transient's own error at reltol = 1e-4. The slope of H over that window, which the droop bench printed before, read 61.6 mV/ms at ff_hot and 0.3 V while H wandered by ±10 uV. The `arm_leak` bench holds pd_core in arm with static phase levels, forces H from 0.24 to 0.30 V with a source, and takes the net current onto C_H from the operating point at each level. It lowers gmin to 1e-15 S, because the default 1e-12 S across M1's drain junction alone feeds about 1.5 pA into H (the net current at VTH read 2.37 pA with it and 0.82 pA without). The row `arm_drift` divides the current with H 10 mV above VTH by the nominal 2 pF. It must lie between -50 mV/ms (a keeper of at most 100 pA) and 0 (H pulled back towards VTH). The keeper was taken out by tying XKS's gate to VSS.
+
+| Case (arm_leak bench) | Net current at VTH | at VTH + 10 mV | Drift at VTH + 10 mV |
+|---|---|---|---|
+| ff_hot | +0.82 pA | -2.84 pA | -1.42 mV/ms |
+| ff_hot, keeper out | +1.72 pA | +1.25 pA | +0.62 mV/ms |
+| tt | +0.014 pA | -0.006 pA | -0.003 mV/ms |
+| ss_cold | +0.006 pA | +0.006 pA | +0.003 mV/ms |
+
+The row runs at ff_hot alone. At ss_cold the keeper does not quite beat 6 fA, so H rises by about 1 mV in 0.3 s of idle arm, which no pulse notices.
+
+**Stated latency.** A time stamp subtracts a latency of 28 ns (`LATENCY` in `sahel/measure.py`) from the read time, and a latency stated 20 ns wrong leaves `channel_time` inside ±50 ns. The channel bench now prints the measured latency from the true peak to FOUND less the stated one (`latency_error_ns`), and the row `latency_error` holds it within ±5 ns at tt, where the latency was taken. One channel run at tt measured 27.72 ns, so the figure is -0.28 ns. With `LATENCY` at 48 ns in a copy of the measurement code, the post script on the same waveform gave -20.28 ns, while `channel_time` read +24.0 ns and passed.
+
+**Arming against PK.** Each test pulse of the re-arming bench crosses VTH 350, 250, 150, 100, 50, 0 or -100 ns before the clock edge that can arm the channel. The logic arms only after PK has been high for one whole clock period, and a live PK low clears the qualification at once. In the runs below PK fell 15 to 39 ns after the crossing (least at ff_hot and 0.7 V, most at ss_cold and 0.3 V), so the channel must keep the two pulses that cross at or after the arming edge, and must not arm on the five that cross 50 ns or more before it. The bench counts the test pulses kept and, for every test pulse whose arming is still in force when the pulse falls back through VTH, the delay from the crossing to that arming. The row `rearm_kept` requires exactly 2 kept, and `rearm_arming` requires the latest arming to come at most 25 ns after the crossing, halfway between the edges that the stimulus places at 0 and 50 ns. The fall of PK in the table was read from the same runs with `v(pk)` added to the saved vectors.
+
+| Corner, amplitude | PK's fall after the crossing | Latest arming after the crossing | Test pulses kept |
+|---|---|---|---|
+| tt, 0.3 V | 28.6 to 30.8 ns | +1.08 ns | 2 |
+| tt, 0.7 V | 17.9 to 18.7 ns | +1.46 ns | 2 |
+| ss_cold, 0.3 V | 37.6 to 39.1 ns | +1.17 ns | 2 |
+| ss_cold, 0.7 V | 23.3 to 24.2 ns | +1.54 ns | 2 |
+| ff_hot, 0.3 V | 24.2 to 27.1 ns | +1.03 ns | 2 |
+| ff_hot, 0.7 V | 15.0 to 15.8 ns | +1.41 ns | 2 |
+| tt, 0.3 V, synchronous clear | 28.5 to 30.8 ns | +100.87 ns | 4 |
+| tt, 0.7 V, synchronous clear | 17.5 to 18.7 ns | +101.36 ns | 4 |
+
+With the clear of PK made synchronous in `sahel_ctrl`, the stale qualification armed the channel at the edge after PK fell, on the pulses that cross 50 and 100 ns before the arming edge. At 0.7 V both were held within 1.3 mV of their peaks, so `rearm_false` and `rearm_error` passed. At 0.3 V the pulse armed 100 ns after its crossing was held 23.3 mV high, which `rearm_error` caught as well.
+
 ## Crossings
 
 The shortest benches are run once at the crossings of the supply, temperature, process and passive ranges by `make crossings`, on the extracted core. The figures are in the crossings results.
