@@ -185,7 +185,7 @@ In the clean-clone run of 94a3c08, `signoff run signoff/pd_core.toml` gives SIGN
 
 ## Peak-detector rows
 
-Four rows of the project hold the parts of the peak detector that the specification's rows do not see: the guard of S_h in hold, the keeper in arm, the stated latency of the time stamp and the arming against PK. Each was shown failing once on a slip planted in a throw-away copy of the tree. The figures below come from `signoff sim` runs of the tree of commit 82de34a on the extracted pd_core, with the other blocks as schematic.
+Five rows of the project hold four parts of the peak detector that the specification's rows do not see: the guard of S_h in hold, the keeper in arm, the stated latency of the time stamp and the arming against PK. Each was shown failing once on a slip planted in a throw-away copy of the tree. The figures below come from `signoff sim` runs of the tree of commit 82de34a on the extracted pd_core, with the other blocks as schematic.
 
 **Guard of S_h in hold.** In hold, S_gd ties D to OUTA, so S_h has only the buffer's offset across it. The droop row cannot see the guard. With S_gd's gate tied to VSS in both the schematic and the layout script, the droop over 10 us at ff_hot moved from 0.080 to 0.116 mV at 0.3 V and from 0.031 to -0.004 mV at 0.7 V, while D floated on M1's off current to 358 and 360 mV above H. The droop bench therefore prints D - H (`hold_d_minus_h_mv`), the sample of largest magnitude over the same 10 us as the droop, and the row `hold_guard` holds it within ±10 mV. With the guard in place it reads +0.39 mV at 0.3 V and +0.04 mV at 0.7 V.
 
