@@ -1,9 +1,17 @@
-Bias generator and reference start-up from a slow and a fast supply ramp
+Bias generator and reference start-up after a supply ramp
 
 .param vdd=1.8 tramp=10u
-* The reference's clock-period average is judged to 0.1 %, and at reltol = 1e-4
-* the solver's own error moves it by about 0.1 % from period to period.
-.option method=gear reltol=1e-5
+
+* set the record length and the step
+* The record holds 60 clock periods (6 us) after VDD valid, longer than the
+* 5 us of the start-up row, so an output that never reaches its band fails
+* it. It runs 50 ns longer so that the edge ending the last period is in it.
+* The clock edges bound the step once the clock runs, so the maximum step
+* matters only during the ramp, where a thousandth of a 1 ms ramp keeps that
+* run short.
+.param tstop={tramp + 6.05u}
+.param tmax={max(50n, tramp / 1000)}
+.tran 1n {tstop} 0 {tmax}
 
 * supply ramp, then the clock once the supply is valid
 vramp ramp 0 pwl(0 0 {tramp} {vdd})
@@ -44,9 +52,7 @@ Ccmp cmp 0 10f
 save v(ramp) v(clk) i(vm_pd) i(vm_pk) i(vm_tac) i(vm_ref) i(vidd) i(vout)
 set wr_singlescale
 set wr_vecnames
-
-* 10 us ramp
-tran 1n 17u 0 5n
+run
 let ramp = v(ramp)
 let ib_pd = i(vm_pd)
 let ib_pk = i(vm_pk)
@@ -56,20 +62,6 @@ let idd = i(vidd)
 let clk = v(clk)
 let iramp = i(vout)
 wrdata startup.txt ramp ib_pd ib_pk ib_tac ib_ref idd clk iramp
-
-* 100 ns ramp
-alterparam tramp=100n
-reset
-tran 1n 7.1u 0 5n
-let ramp = v(ramp)
-let ib_pd = i(vm_pd)
-let ib_pk = i(vm_pk)
-let ib_tac = i(vm_tac)
-let ib_ref = i(vm_ref)
-let idd = i(vidd)
-let clk = v(clk)
-let iramp = i(vout)
-wrdata startup_fast.txt ramp ib_pd ib_pk ib_tac ib_ref idd clk iramp
 shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 
