@@ -130,6 +130,49 @@ The new parts cost supply current: the channel deck at tt draws 121.9 uA against
 
 **Bias currents with clocked loads.** With the reference and the ramp as loads, the bias outputs carry a clock ripple of about 8 % peak to peak through the cascode outputs, so the start-up bench judges every current on its average over each clock period.
 
+## Start-up bench
+
+The start-up bench ramps the supply once a run and starts the 10 MHz clock when VDD is valid (the end of the ramp). The ramp time is the deck's parameter `tramp`: 10 us for the specification's row bias_startup, and 100 ns and 1 ms for the project's row startup_ramps, which holds the settling to 3 us, the reset minimum stated in the README. The bench averages each bias output (ib_pd, ib_pk, ib_tac, ib_ref) and the mid-code ramp current into the held TACOUT (`iramp`) over every clock period, and compares each average with the output's designed value at the run's corner. `settle_us` is the time from VDD valid to the end of the last period in which any output lay outside its band. The record ends 6 us after VDD valid, so an output that never reaches its band, or leaves it again, reads 6 us and fails both rows. Neither an operating point nor the record's own tail enters the figure, because a switched-capacitor loop has no DC operating point and a self-biased loop can settle in a wrong state.
+
+### Designed values
+
+The post script computes the designed values from the run's process, temperature and res and cap corners, which signoff passes in its environment, so the crossings of `make crossings` get their own values. A process or passive corner that the post script holds no value for fails the run.
+
+| Output | Designed value | Band |
+|---|---|---|
+| ib_pk, ib_tac, ib_ref | branch current I of the beta multiplier | ±30 % |
+| ib_pd | 2 I | ±30 % |
+| iramp | 67 / 18 · (10 um / 20 um) · 2 VREF f (C_sc + 2 fF) | ±20 % |
+
+The beta multiplier's XMN1 and the four units of XMN2 share their gate, so the source of XMN2 sits at I R = Ut (v(I / Is) − v(I / 4 Is)), with v(i) = 2 ln(exp(√i) − 1) from the EKV model, which holds from weak inversion (I R = Ut ln 4) to strong. R is the kit's high_po_0p35 of 55 um from its model card: the sheet and head resistance at the res corner, the width offset of the transistor corner, and the body's temperature coefficients about 30 C. It agrees with the kit's resistor in ngspice within 0.1 % at -20, 27 and 85 C. The specific current Is of nfet_01v8 at W = L = 2 um was fitted to the kit's model of one device at each transistor corner (EKV fit from 20 nA to 5 uA, VDS = 0.5 V, at -20, 27 and 85 C), and a power law of the absolute temperature with exponent 1.2 follows it within 3 %.
+
+The ramp current is the switched-capacitor current 2 VREF f C_sc, carried by the 18 replica units. A ramp unit of twice the replica's length carries half a replica unit's current, and the mid code steers the 51 fixed units and the 16 units of bit 4 to TACOUT. C_sc is the kit's MIM of 3.8 um at the cap corner (area capacitance and edge growth of its model card) plus the 2 fF wire load of the switched node, and f is measured from the record's clock.
+
+The bias band of ±30 % is the usual allowance for a resistor-set generator across corners. The equation leaves out the different drain voltages of XMN1 and XMN2 and of the two PMOS of the core, and the generator delivers 9 to 15 % more than it at every corner and crossing, which leaves at least 15 % of the band. The second state that the first start-up had at ss_cold (0.19 uA, described above) and the stuck generator of the slip below lie far outside it. The ramp band of ±20 % stays inside the trim range of about ±23 %, beyond which calibration cannot recover the slope. The ramp current lies 1 % below to 8 % above its designed value. The equation takes X at VREF, while the OTA's finite gain leaves it up to 45 mV (5.6 %) above.
+
+### Figures
+
+The runs below are `signoff sim` of the start-up bench on the schematic (tt, ss_cold and ff_hot) and of the crossings configuration (worst of the five crossings).
+
+| Corner | settle_us, 10 us ramp | 100 ns ramp | 1 ms ramp | Bias error | Ramp error |
+|---|---|---|---|---|---|
+| tt | 0.70 us | 0.80 us | 1.40 us | +10.8 % | +3.9 % |
+| ss_cold | 0.60 us | 1.10 us | 1.60 us | +9.9 % | +4.5 % |
+| ff_hot | 0.90 us | 0.80 us | 1.10 us | +12.5 % | +7.2 % |
+| crossings, worst | 0.80 us | 1.30 us | 1.60 us | +14.5 % | +8.1 % |
+
+The ramp current is the last output to enter its band after every ramp, since the switched capacitors draw current only once the clock runs. The bias outputs are within their bands at VDD valid after the 10 us and 1 ms ramps, and within 0.2 us of it after the 100 ns ramp.
+
+The bench no longer prints the reference's settling to 0.1 % of its final value (`iref_settle_us`). It was judged against the record's own tail and needed reltol = 1e-5 to rise above the solver's scatter, at about 7 CPU minutes for three corners. The 3 us reset minimum rests instead on the calibration rows, whose decks release reset exactly 3 us after VDD valid and hold the slope after calibration within ±2 %.
+
+`idd_ua` is now the time average of the supply current over the last ten clock periods, 24.5 uA at tt. The earlier figure of 39.7 uA was the plain mean of the time points over the last 2 us, which the short steps at every clock edge weight towards the switching current.
+
+### Slip and cost
+
+The fault `fault_startup` (`tests/faults/turn_off_left_out.patch`) leaves the start-up's turn-off device XMNK out of bias_gen, so XMNS keeps sinking from the PMOS diode. At tt the bias outputs then settle at 29.4 and 19.8 uA, the ramp current at 29.2 uA and the supply at 257 uA, and bias_startup reads 6.0 us against its 5 us at tt, ss_cold and ff_hot (`signoff sim` in a patched copy). The earlier bench read 0 us, met, on the same slip.
+
+The deck runs at the configuration's reltol = 1e-4 with one transient a run. The clock edges bound the time step once the clock runs, so the maximum step matters only during the ramp, where it is a thousandth of the ramp time (at least 50 ns), and the 1 ms ramp costs no more than the others. A run takes 13 to 26 s of CPU, so the nine runs of the two rows take about 3 minutes and the three runs of the fault about 1 minute, against 63 to 81 s a run for the earlier deck with its two transients at reltol = 1e-5 on the same machine (134 to 154 s in the clean-clone run of 94a3c08).
+
 ## Simulation time
 
 **Whole-channel runs.** The kit's standard cells of chan_ctrl (about 560 transistors) and the 10 MHz clock set the cost of the channel and burst benches: every clock edge takes about 40 time points, and every time point evaluates every device. Device bypass and a 10 ns maximum step, which removes most points between edges, cut the time. A looser reltol would halve it again, but it steps over latch decisions and flip-flop edges, so it is not used. The figures are in the CPU time notes.
