@@ -49,13 +49,13 @@ Xtac iref trim0 trim1 trim2 trim3 trim4 done run rst vref clk ib_tac tacout cmp 
 Ctacout tacout 0 0.2p
 
 .tran 1n {tstop} 0 5n
-.save v(clk) v(rst_n) v(done) v(cal_run) v(run) v(tacout) v(cmp) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+.save v(clk) v(rst_n) v(done) v(cal_run) v(run) v(tacout) v(cmp) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xtac.la) v(xtac.lb)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata cal.dat v(clk) v(rst_n) v(done) v(cal_run) v(run) v(tacout) v(cmp) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+wrdata cal.dat v(clk) v(rst_n) v(done) v(cal_run) v(run) v(tacout) v(cmp) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xtac.la) v(xtac.lb)
 shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

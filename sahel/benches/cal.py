@@ -2,9 +2,11 @@
 
 import pathlib
 
+import numpy as np
+
 from sahel.measure import (NOMINAL_SLOPE, count_in, first_logic_edge, logic_edges,
                            ramp_slope, supply)
-from sahel.waves import need, read_wrdata, value_at
+from sahel.waves import edges, need, read_wrdata, value_at
 
 TRIM_BITS = 5
 
@@ -31,11 +33,47 @@ def pulse(time, value, vdd, after):
     return start, stop
 
 
+def latch_timing(time, clk, cal_run, cmp, la, lb, vdd, release, finish):
+    """Worst margins of the cal latch's decisions over the trials of a search.
+
+    A trial's ramp stops when CAL_RUN falls, and the logic samples CMP at the
+    next rising edge of CLK. A decision is a split of the latch nodes LA and
+    LB past half supply, or an edge of CMP. Decisions up to half a period
+    after the sampling edge count against it. Returns the least time from the
+    last decision to the sampling edge, negative when the latch moves after
+    it, and the least time from the ramp's stop to the first decision.
+    """
+    rises = logic_edges(time, clk, vdd, "rise")
+    stops = logic_edges(time, cal_run, vdd, "fall")
+    stops = stops[(stops > release) & (stops < finish)]
+    if stops.size == 0:
+        raise ValueError("no trial ramp stops before DONE")
+    splits = edges(time, np.abs(np.asarray(la) - np.asarray(lb)), vdd / 2, "rise")
+    changes = np.concatenate([logic_edges(time, cmp, vdd, edge) for edge in ("rise", "fall")])
+    decisions = np.sort(np.concatenate([splits, changes]))
+
+    setups, delays = [], []
+    for stop in stops:
+        earlier, later = rises[rises <= stop], rises[rises > stop]
+        if earlier.size == 0 or later.size == 0:
+            raise ValueError(f"no clock edges round the trial that stops at {stop:.4g} s")
+        sample = later[0]
+        end = sample + 0.5 * (sample - earlier[-1])
+        made = splits[(splits > stop) & (splits < end)]
+        if made.size == 0:
+            raise ValueError(f"the latch made no decision in the trial that stops at {stop:.4g} s")
+        inside = decisions[(decisions > stop) & (decisions < end)]
+        setups.append(sample - inside[-1])
+        delays.append(made[0] - stop)
+    return min(setups), min(delays)
+
+
 def figures(run_dir, options):
     vdd = supply(options)
     vectors = read_wrdata(pathlib.Path(run_dir) / "cal.dat")
-    time, clk, rst_n, done, cal_run, run, tacout = need(
-        vectors, "time", "v(clk)", "v(rst_n)", "v(done)", "v(cal_run)", "v(run)", "v(tacout)")
+    time, clk, rst_n, done, cal_run, run, tacout, cmp, la, lb = need(
+        vectors, "time", "v(clk)", "v(rst_n)", "v(done)", "v(cal_run)", "v(run)", "v(tacout)",
+        "v(cmp)", "v(xtac.la)", "v(xtac.lb)")
 
     # count the search from reset release to DONE
     release = first_logic_edge(time, rst_n, vdd, "rise")
@@ -55,6 +93,9 @@ def figures(run_dir, options):
     last = ramp_slope(time, tacout, last_start, last_stop)
     last_code = trim_code(time, vectors, 0.5 * (last_start + last_stop), vdd)
 
+    # time the latch's decisions in every trial
+    setup, delay = latch_timing(time, clk, cal_run, cmp, la, lb, vdd, release, finish)
+
     # final ramp with the searched code and the half-LSB cell on
     ramp_start, ramp_stop = pulse(time, run, vdd, finish)
     middle = 0.5 * (ramp_start + ramp_stop)
@@ -69,4 +110,6 @@ def figures(run_dir, options):
         "precal_err_pct": 100 * (precal / NOMINAL_SLOPE - 1),
         "last_trial_err_pct": 100 * (last / NOMINAL_SLOPE - 1),
         "last_trial_code": last_code,
+        "latch_margin_ns": 1e9 * setup,
+        "latch_after_stop_ns": 1e9 * delay,
     }
