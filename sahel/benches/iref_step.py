@@ -14,9 +14,6 @@ PERIOD_CHANGE = 0.02
 LEVEL_PERIODS = 5
 SETTLE_BAND = 0.1
 
-# Periods of the level before the first switch of the code
-START_PERIODS = 8
-
 # Periods dropped after every switch of the code, and the fewest then averaged
 SWITCH_PERIODS = 1
 CODE_PERIODS = 3
@@ -108,7 +105,7 @@ def code_levels(time, trims, half, boundaries, averages, switches, vdd):
     levels = []
     for since in sorted(runs):
         code, on, indices = runs[since]
-        indices = indices[SWITCH_PERIODS:] if since else indices[-START_PERIODS:]
+        indices = indices[SWITCH_PERIODS:] if since else indices[-LEVEL_PERIODS:]
         if len(indices) < CODE_PERIODS:
             raise ValueError(f"code {code} lasts too few clock periods")
         kept = averages[indices]
