@@ -16,7 +16,7 @@ Rref vref_src vref 1k
 * clock at 10 MHz, then at 10.5 MHz from tup on
 * The switched capacitors are the loop's load, so the faster clock is a 5 %
 * load step. A step of VREF is no use here, because it reaches the gate line
-* through the OTA at once and first moves the ramp current by 30 to 50 times
+* through the OTA at once and first moves the ramp current by 40 to 50 times
 * its final change.
 Vclk_a clk_a 0 pulse(0 {vdd} 0 1n 1n 49n 100n {nup})
 Vclk_b clk_src clk_a pulse(0 {vdd} {tup} 1n 1n {tfast/2-2n} {tfast} 1000)

@@ -146,6 +146,91 @@ The new parts cost supply current: the channel deck at tt draws 121.9 uA against
 
 **Supply ramp of the channel bench.** The channel bench ramped the supply over 2 us before the 10 us of reset. It now ramps it in 100 ns, the fast case of the start-up bench, which saves 1.9 us of clocked simulation in each run. At ss_cold and ff_hot the rows moved by at most 0.06 % of slope, 0.02 mV of amplitude and 0.6 ns of time (ramp slope -0.05 and +0.88 %, amplitude -0.64 and +1.89 mV, time -8.9 and +14.9 ns, `signoff sim` of the channel bench against the clean-clone run of d19a04c).
 
+## Reference and ramp rows
+
+The stability bench of the reference (iref_step) now steps the load of the reference loop and then weighs the trim units, and the cal bench times every decision of the cal latch. The rows below, all but iref_stability, are the project's own. Each was run once on the design and once on a slip planted in a copy of the project, at the corners that it names. Every figure in this section comes from `signoff sim` on the schematic of iref_sc, tac and bias_gen, with the decks and figure code of 4cc5637, and the cal bench also runs the logic through d_cosim.
+
+| Row | Figure | Limit | Corners |
+|---|---|---|---|
+| iref_stability (specification) | `iref_step.overshoot_pct` | at most 20 % | all three |
+| iref_settle | `iref_step.settle_us` | at most 1 us | all three |
+| trim_weight | `iref_step.weight_error_lsb` | -0.3 to 0.3 LSB | all three |
+| trim_msb_dnl | `iref_step.msb_dnl_lsb` | -0.3 to 0.3 LSB | all three |
+| half_lsb_step | `iref_step.half_lsb` | 0.45 to 0.55 LSB | all three |
+| cal_latch_margin | `cal.latch_margin_ns` | at least 40 ns | tt, 10 mismatch seeds |
+
+### Load step of the reference
+
+The first stability bench switched all five trim bits together. The trim units hang behind their cascodes outside the loop, so the loop hardly saw the step, and iref_stability read 0.1 to 0.3 % whatever the loop's margin. With the OTA load XRG raised from 1.1 to 1.7 MOhm, a loop that rings on start-up, that bench still read 0.17 % at ss_cold.
+
+A step of VREF through its 1 kOhm source is no better. The OTA drives the gate line through the follower, so the ramp current follows VREF at once with the OTA's gain and only comes back as X catches up. In a trial deck a 4 % step of VREF lifted the period-averaged ramp current from 0.78 uA to 2.36 uA at tt on its way to 0.81 uA, about 50 times its final change (about 40 times at ss_cold), whatever the damping of the loop.
+
+The bench therefore steps the clock. The two switched capacitors are the loop's load on X, so a clock that goes from 10 to 10.5 MHz is a 5 % load step, made by the real switches and phase generator. The deck starts from its operating point, and the step comes 3.5 us later, once the reference has settled. The ramp current, with TACOUT held at 0.6 V, is averaged over each clock period. Over the next 2 us the bench takes the overshoot past the final value as a share of the step (row iref_stability), and the time from the step until every period average stays within 10 % of the step round the final value (row iref_settle). The reference must be within 0.1 % of its final current at the end of the 3 us reset minimum, which is three decades, so the row allows a third of that time for the first decade. The settling time is counted in whole periods of the faster clock (95.2 ns).
+
+To see the loop fail, set XRG in `circuits/iref_sc.spice` to `l=1700` in a copy of the project and run `signoff sim signoff/sahel_peak.toml iref_step --corner ss_cold` there. The loop gain then rises by about half, and the ramp current rings with a period near 1 us, ten clock periods, which the period averages follow.
+
+| Corner | Overshoot | Settling | XRG 1.7 MOhm: overshoot | XRG 1.7 MOhm: settling |
+|---|---|---|---|---|
+| tt | 3.7 % | 0.48 us | 24.8 % | 0.76 us |
+| ss_cold | 8.5 % | 0.57 us | 39.7 % | 1.33 us |
+| ff_hot | 2.0 % | 0.48 us | 8.4 % | 0.38 us |
+
+The variant fails iref_stability at tt and ss_cold and iref_settle at ss_cold. The current steps by 4.3 to 4.9 %. In the first two periods at the faster clock it moves the wrong way, by up to a sixth of the step at ss_cold, before the loop answers. Solver scatter leaves about 1 % of the step on the overshoot (2.5 to 3.7 % at tt in copies with unrelated slips in the TAC).
+
+### Trim weights and the half-LSB cell
+
+After the load step, the same deck switches the half-LSB cell on at code 0 for twelve periods and then holds codes 1, 2, 4, 8, 16 and 31 for five periods each. After each switch the first whole period is dropped and the rest are averaged, and code 0 is the last five periods before the first switch. The LSB is the current from code 0 to code 31 divided by 31. A bit's weight is the current that it adds to code 0, in LSB, and `weight_error_lsb` is the weight error of the worst bit, with its sign. The DNL at the MSB step is the weight of bit 4 less the weights of the other four, less one LSB. `half_lsb` is the step of the half-LSB cell, in LSB.
+
+An error in one bit's weight is the DNL at the major transition into that bit, so both trim rows hold the 0.3 LSB target of the trim units. The rows run without mismatch, where the weights must be exact to within the bench's own scatter. The half-LSB cell must centre the residual of the search, which the slope budget holds within ±0.75 % at an LSB of 1.5 %. That needs exactly half an LSB. The row allows 0.05 LSB either way, which moves the residual by 0.075 % at that LSB, out of the 0.25 % margin of the slope budget.
+
+| Corner | LSB | Worst weight error | MSB-step DNL | Half-LSB step |
+|---|---|---|---|---|
+| tt | 16.1 nA | +0.020 LSB | -0.024 LSB | 0.502 LSB |
+| ss_cold | 18.6 nA | -0.016 LSB | +0.014 LSB | 0.507 LSB |
+| ff_hot | 14.2 nA | +0.018 LSB | -0.029 LSB | 0.507 LSB |
+
+Each slip below is a change of `circuits/tac.spice` in a copy of the project.
+
+| Slip | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| two of the four units of bit 2 (XMU2_2, XMU2_3) drain into ND1, the node of bit 1 | trim_weight | -1.99 LSB | -1.94 LSB | +2.01 LSB |
+| one unit of bit 4 (XMU4_15) left out | trim_msb_dnl | -0.91 LSB | -0.90 LSB | -1.09 LSB |
+| an inverter on HALF before XGH, so the cell is on during the trials and off after them | half_lsb_step | -0.49 LSB | -0.50 LSB | -0.49 LSB |
+
+The miswired bits leave the MSB-step DNL where it was (+0.10, +0.17 and -0.04 LSB), because bit 4 and the sum of the other bits do not change. Bits 1 and 2 are off by nearly the same amount, so the sign of the worst one varies from corner to corner. The unit left out of bit 4 also fails trim_weight (-0.46 to -0.49 LSB).
+
+At reltol = 1e-4 the solver lets G and the gate line wander by about 0.1 mV from one clock period to the next, which moves a single period average of the ramp current by about 0.05 %, or 0.03 LSB. Averaging three periods a code, and ten for the half-LSB cell, leaves the bench a scatter of about 0.03 LSB on the MSB-step DNL (from the same 26 seeds run in two decks that differ only in their start, below). When a trial deck switched the half-LSB cell at code 31, its first two periods at ss_cold read up to 0.1 LSB below the later ones. The cell is therefore switched at code 0, where the current and its scatter are smallest, and held longest.
+
+### Trim DNL under mismatch
+
+The MSB-step DNL was run with 30 mismatch seeds at tt, outside CI:
+
+    signoff sim signoff/sahel_peak.toml iref_step --corner tt --samples 30
+
+No row of the bench has samples, so signoff runs the bench on 30 seeds and prints the spread of every figure. The 30 runs take about 15 CPU minutes. The deck was run in a copy whose supply ramps up in 100 ns, with the clock and RUN starting from the end of the ramp and the clock step still at 3.5 us, because from the operating point four of the 30 seeds (2, 14, 18 and 25) left the ramp current below 1 nA up to the step. In seed 2 the operating point leaves X at 1.797 V with the clamp flag HF low, although the X side of the OTA then carries the whole tail, which points at the mismatch of the flag's small mirror against its 0.9 uA threshold. The switched capacitors then take about 10 us to pull X down. After the supply ramp every seed started.
+
+| Figure, 30 seeds at tt | Mean | Sigma | Least | Greatest |
+|---|---|---|---|---|
+| MSB-step DNL | +0.018 LSB | 0.123 LSB | -0.173 LSB | +0.289 LSB |
+| Worst weight error | +0.024 LSB | 0.087 LSB | -0.095 LSB | +0.236 LSB |
+| Half-LSB step | 0.500 LSB | 0.019 LSB | 0.470 LSB | 0.557 LSB |
+
+One seed puts the half-LSB step at 0.557 LSB, outside the 0.45 to 0.55 LSB of its row, which runs without mismatch. Three sigma of the MSB-step DNL is 0.37 LSB (0.39 LSB with the mean), against the 0.3 LSB target of the trim units. The 26 seeds that started in both decks differ by 0.047 LSB sigma from one deck to the other, so the bench's own scatter is about 0.033 LSB a run, and the mismatch alone gives a sigma of 0.118 LSB, or 0.35 LSB at three sigma. This is close to the 0.38 LSB estimated from the 2.3 % sigma of a unit, and misses the target.
+
+Every trim unit and both units of the half-LSB cell are separate instances, so each draws its own mismatch. The fixed part (51 units), the TAC's diode (67 units), the cascodes and the replica in iref_sc (18 units) are written with `m`, and ngspice gives each of them one draw, as for a single device. The fixed part is in every code, so its draw cancels in every weight. The replica's draw scales the unit current, and with it every weight and the LSB, so it cancels in figures given in LSB. The diode and the cascodes set no current. The DNL figure is therefore not widened or narrowed by the shared draws, while the absolute currents, and the spread of the calibrated code, are.
+
+### Cal latch timing
+
+The cal latch decides at the falling edge of CLK in the hold cycle of each trial, and the logic samples CMP at the rising edge that ends it. The cal bench now saves the latch nodes (`v(xtac.la)`, `v(xtac.lb)`). For each of the five trials it takes every decision between the stop of the ramp (CAL_RUN falling) and half a period after the sampling edge. A decision is a split of LA and LB past half supply, or an edge of CMP. `latch_margin_ns` is the least time over the trials from the last decision to the sampling edge, negative when the latch moves after it, and `latch_after_stop_ns`, printed only, is the least time from the stop of the ramp to the first decision. The logic's timing constraints (`flow/sahel_logic.sdc`) give CMP an input delay of 60 ns after the edge before, so the row holds the margin at 40 ns.
+
+The row has the ten seeds at tt of ramp_slope_mismatch, so the two rows share their runs of the bench. Over those seeds the margin is 49.00 to 49.19 ns and the time after the stop 49.90 to 49.95 ns, with ramp_slope_mismatch at -0.88 to +0.63 % as before.
+
+To see it fail, clock the latch on the wrong edge: in a copy, feed XIC1 from an inverter on CLK, so that the latch evaluates while CLK is high. The latch then decides 0.7 ns after the ramp stops, and once more 0.55 ns after the sampling edge, because CLK rises there before CAL_RST stops the latch clock. With two seeds the margin reads -0.61 and -0.57 ns, and ramp_slope_mismatch still passes (-0.17 and -0.05 %).
+
+### Cost
+
+The iref_step deck runs 9.5 us instead of 7.5 us. At tt it took 11,714 time points against 8,791 and 22.7 CPU seconds against 19.7 (21.7 against 16.8 at ff_hot, 26.8 against 19.0 at ss_cold), run one after the other with other runs on the machine. The cal deck only saves two more nodes: 32,053 time points either way at tt, and 110.4 against 107.8 CPU seconds.
+
 ## Layout
 
 pd_core is drawn by `layout/pd_core.py`, a klayout.db script that `make layout` (part of `make build`) runs with `$PYTHON_EXE`. It writes `build/layout/pd_core.gds`, with pd_opamp and pd_core_body flat in one top cell, and `build/layout/pd_core.spice`, the two schematics without their estimated wire loads, which LVS compares against. `signoff run signoff/pd_core.toml` checks DRC in the kit's KLayout deck and in Magic, LVS, and the read-buffer phase margin on the extracted core alone.
