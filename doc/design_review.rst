@@ -56,7 +56,7 @@ The plan of the channel was reviewed against its requirements before design work
      - In arm, H floats up on M1's drain leakage until no pulse is found.
      - serious
      - A keeper of at most 100 pA holds H at VTH in arm and is off in hold and read.
-     - ``droop`` prints ``arm_drift_mv_per_ms`` and ``arm_offset_mv`` at ff_hot.
+     - ``arm_leak`` holds H near VTH in arm at ff_hot and row ``arm_drift`` holds the drift that the net current gives (between -50 and 0 mV/ms), and ``droop`` prints ``arm_offset_mv``.
    * - DR10
      - A peak deck that times the hold itself leaves out the charge that M1 adds until FOUND.
      - serious
@@ -90,8 +90,8 @@ The plan of the channel was reviewed against its requirements before design work
    * - R4
      - Calibration that starts before the bias and reference settle keeps a wrong MSB and reports done with the slope 10 % high.
      - serious
-     - Reset must be released no earlier than a minimum time after the supply is valid with the clock running, 3 us since the reference drives the ramp's gate line through a follower and settles within 2.4 us (see the README).
-     - ``channel`` and ``burst`` release reset at exactly that minimum, ``cal`` starts from a 100 ns supply ramp and releases it 3 us later, and ``startup`` prints the reference's settling after both ramps.
+     - Reset must be released no earlier than a minimum time after the supply is valid with the clock running, 3 us since the reference drives the ramp's gate line through a follower (see the README).
+     - ``channel`` and ``burst`` release reset at exactly that minimum, ``cal`` starts from a 100 ns supply ramp and releases it 3 us later, all with the slope rows after calibration, and row ``startup_ramps`` holds every bias output and the ramp current within its band of the designed value from 3 us after a 100 ns and a 1 ms supply ramp.
    * - R5
      - The whole test took about 330 CPU minutes (channel 45 minutes a run, burst 68), more than CI allows on two cores, and the extracted core adds to every run. The kit-cell controller was 560 of the 900 transistors, and each clock edge cost about 40 time points.
      - serious
@@ -116,7 +116,7 @@ The plan of the channel was reviewed against its requirements before design work
      - The start-up row read 0 us at every corner, because the bias settles during the 10 us supply ramp.
      - minor
      - The start-up bench also starts from a 100 ns ramp, and holds the reference and the ramp mirror as the bias generator's loads.
-     - ``startup`` prints ``fast_settle_us`` and the reference's settling after both ramps, at every corner.
+     - ``startup`` at every corner after a 10 us ramp (row ``bias_startup``) and after a 100 ns and a 1 ms ramp (row ``startup_ramps``), judged against the designed currents (R17).
    * - R10
      - An ignored early read request could clear an unread event, and a request shorter than a clock period was never seen.
      - serious
@@ -137,3 +137,23 @@ The plan of the channel was reviewed against its requirements before design work
      - minor
      - The datasheet adds the logic's current at 10 MHz from the power report of the OpenROAD flow, labelled as an estimate.
      - ``flow`` prints ``power_uw``, and the datasheet gives it as a separate estimated line.
+   * - R16
+     - The stability bench stepped the trim code, whose units hang behind cascodes outside the reference loop, so ``iref_stability`` read 0.1 to 0.5 % whatever the loop's margin. With the OTA load XRG at 1.7 MOhm the reference current rang on start-up at ss_cold, and the row read 0.17 %.
+     - serious
+     - The bench steps the loop's own load: the clock goes from 10 to 10.5 MHz, so the switched capacitors draw 5 % more, through the real switches. A step of VREF was not taken, because it reaches the gate line through the OTA at once and first moves the current by about 50 times its final change. Overshoot and settling are judged on clock-period averages of the ramp current.
+     - ``iref_step`` at every corner (rows ``iref_stability`` and ``iref_settle``). The 1.7 MOhm loop reads 24.8 % at tt and 39.7 % at ss_cold (design notes, reference and ramp rows).
+   * - R17
+     - The start-up bench judged each current against the last 2 us of its own record. With the start-up's turn-off device XMNK left out, the bias outputs settled at 29.4 and 19.8 uA instead of about 2 and 1 uA, and ``bias_startup`` read 0 us, met.
+     - serious
+     - Every bias output and the reference's ramp current is judged on clock-period averages against its designed value at the run's corner (±30 % for the bias, ±20 % for the ramp current), and the settling counts from VDD valid, after a 10 us, a 100 ns and a 1 ms supply ramp.
+     - ``startup`` at every corner (rows ``bias_startup`` and ``startup_ramps``), and the planted fault ``fault_startup``, which reads 6.0 us at every corner.
+   * - R25
+     - Slips planted one at a time passed every row: the hold guard S_gd left open, a stated latency 20 ns off, the clear of PK made synchronous, two units of one trim bit wired to another, the half-LSB cell inverted, and the cal latch clocked on the wrong edge.
+     - serious
+     - A row of the project for each: ``hold_guard`` (D - H in hold), ``arm_drift`` (net current into H in arm), ``latency_error``, ``rearm_arming`` and ``rearm_kept``, ``trim_weight`` and ``trim_msb_dnl``, ``half_lsb_step``, and ``cal_latch_margin``.
+     - each row shown failing once on its slip, and a slip named for every other row (design notes, rows and the slips that fail them).
+   * - A4
+     - A switched-capacitor reference has no DC operating point, so a start-up or stability check against ``.op`` or ``.ac`` judges a railed loop, and a dead reference that reads near zero can match it.
+     - serious
+     - Start-up is judged against the designed currents after a supply ramp, and stability on a transient load step with the real switches. No AC figure is a row.
+     - ``startup`` and ``iref_step``. From its operating point the stability deck starts with X at the rail in 4 of 30 mismatch seeds at tt, which is listed as open.

@@ -469,12 +469,75 @@ The faults check of signoff plants each `[[fault]]` of a configuration in a copy
 | fault_circuit | `signoff/sahel_peak.toml` | `read_cleared_by_armed.patch` | the READ flip-flop of chan_ctrl takes a high D and is cleared by ARMED instead of FOUND, so a request made before the peak sets READ, and the end of that read resets the channel before the event is read | spec row early_read_lost |
 | fault_logic | `signoff/sahel_peak.toml` | `cycle_left_out_of_reset.patch` | the trial cycle count of sahel_cal is left out of its reset, so CAL_RUN is unknown after reset | spec row logic_reset |
 | fault_circuit_model | `signoff/sahel_peak.toml` | `replica_units.patch` | the replica of the ramp units in iref_sc is drawn with 13 units instead of 18, so every ramp unit carries 40 % more current | spec row model_ramp_lsb (the fitted trim LSB rises from 1.36 to 1.85 % at tt) |
+| fault_startup | `signoff/sahel_peak.toml` | `turn_off_left_out.patch` | the start-up's turn-off device XMNK is left out of bias_gen, so the start-up never releases and the bias outputs settle near 29 and 20 uA | spec row bias_startup (6.0 us against 5 us at every corner) |
 
 The layout patch changes one line of `input_pair()` with one line of context on each side, so it still applies when the sizes in `devices()` change. The copy rebuilds the GDS with `make layout`. The circuit patch needs no build, because the benches read chan_ctrl from `circuits/`.
 
 With commit 17f93c4, `signoff run signoff/pd_core.toml --only faults` passes in 8 s: netgen reports XP1 and XP2 wired differently. On the schematic, the early-read bench of the same commit gives early_read_lost = 1 at tt, ss_cold and ff_hot with the circuit patch, and 0 without it.
 
 Note that `--only faults` on `signoff/sahel_peak.toml` first runs the whole spec check on the clean tree, because the fault compares against its result. That takes hours. In a full run the clean result is already there, and the fault costs only the three early-read runs, about 2 CPU minutes. To try the fault alone, run `signoff sim signoff/sahel_peak.toml early_read --corner tt` in a patched copy.
+
+## Rows and the slips that fail them
+
+Every row must be able to fail. The table names, for each row of both configurations, a slip that fails it, and the run that showed it. A slip marked "not run" is argued from the circuit and was not simulated. Where the row's bench holds pd_core, a slip in pd_core was planted in the schematic and run with `--schematic` against the schematic of the clean tree, since the benches otherwise read the core from its layout. Every run was `signoff sim` in a throw-away copy of the tree named, on the schematic of the other blocks.
+
+### Rows of the specification
+
+| Row | Slip | Figure on the slip | Run |
+|---|---|---|---|
+| peak_error | S_h's gate tied to VDD, so S_h stays on in hold and the buffer feeds its own input | +61.2 mV at tt, 0.5 V (clean tree +1.13 mV) | copy of ee92153, `--schematic` |
+| peak_sigma | the same slip: H then drifts at the op-amp's offset over R_on C_H | sigma 56.1 mV over 30 seeds at tt (clean tree 0.33 mV) | copy of ee92153, `--schematic` |
+| droop | a leak of more than 100 pA onto H in hold. No single slip that was planted reached it, because the kit's switches on H leak tens of pA at most at ff_hot. At 0.7 V the keeper left connected in hold gave -0.167 mV, S_r at minimum length +0.053 mV, S_r as an lvt device +0.087 mV and S_r ten times wider at minimum length +0.008 mV, against -0.057 mV for the clean tree (copies of 41dcfb7, `--schematic`), and S_gd left open moved it from 0.080 to 0.116 mV at 0.3 V on the extracted core (Peak-detector rows above) | within the row | |
+| read_pm | the dummy 2 pF on OUTA in hold (XSD1, XSD2, XCD1, XCD2) left out | 5.6, 1.2 and 18.4 deg at tt, ss_cold and ff_hot (clean tree 72.5 to 73.4 deg) | copy of ee92153, `--schematic` |
+| write_pm | the compensation resistor XRZ shorted, so the zero is lost | 8.2, 10.9 and 8.9 deg (clean tree 58.5 to 63.9 deg) | copy of ee92153, `--schematic` |
+| ramp_slope | the cal comparator's inputs swapped (XM1A on VREF, XM1B on TACOUT), so the search runs to code 0 | -33.1 % on the cal bench, which runs the same search | copy of ee92153, cal bench, 2 seeds at tt; channel not run |
+| ramp_slope_mismatch | the same slip | -33.1 and -32.5 % | as above |
+| cal_cycles | trials of 20 cycles instead of 18 in sahel_cal (LastCycle 19, RunEnd 18) | 102 cycles from the release of reset to DONE | copy of ee92153, cal bench at tt; the channel counts the same edges |
+| precal_error | none: a stretch row with no limit, printed only | | |
+| channel_amplitude | S_h's gate tied to VDD (as for peak_error) | not run on the channel bench; +61.2 mV on the peak bench, whose hold is shorter | |
+| channel_time | the cal comparator's inputs swapped: a slope 33 % low reads a read 1 us after the peak about 330 ns short | not run on the channel bench | |
+| burst_amplitude | S_h's gate tied to VDD | not run | |
+| burst_time | the cal comparator's inputs swapped | not run | |
+| supply_current | XMNK left out of bias_gen (fault_startup), which raises every bias current about 15 times | not run on the channel bench; the start-up bench's supply rose from 24.5 to 257 uA at tt | copy of 41dcfb7, start-up bench |
+| bias_startup | XMNK left out (fault_startup) | 6.0 us at tt, ss_cold and ff_hot (limit 5 us) | fault_startup in CI |
+| iref_stability | the OTA load XRG at 1.7 MOhm instead of 1.1 MOhm | 24.8 % at tt and 39.7 % at ss_cold (limit 20 %; clean tree 3.7 and 8.5 %) | Reference and ramp rows above |
+| model_agreement | the figure itself misses at ss_cold, where the model's peak error differs from the transistors' by +1.25 mV (row model_agreement_corners) | +1.25 mV | clean-clone run of 94a3c08 |
+| logic_bench | the search in sahel_cal clears the trial bit when CMP is low instead of high | 5 failures in 11 cases | copy of ee92153 |
+| logic_reset | the trial cycle count left out of the reset (fault_logic) | outputs left unknown | fault_logic in CI |
+| flow_violations | a die too small for the logic's cells and their routes | not run | |
+| flow_setup | the clock period of `flow/sahel_logic.sdc` written in the wrong unit (0.1 instead of 100 ns) | not run | |
+| flow_hold | the hold repair of the flow skipped, with 0.156 ns of hold slack after it today | not run, and not certain to fail | |
+| peak_error_50ns | none needed: the stretch row misses today (-74.8 mV at ss_cold) | | |
+| amplitude_inl | XRZ shorted (as for write_pm), so the write loop rings by an amount that depends on the pulse's slope | not run | |
+
+### Rows of the project
+
+| Row | Slip | Figure on the slip | Run |
+|---|---|---|---|
+| rearm_false | FOUND's clear released as soon as ARMED rises instead of after S_g has closed, so the return of OUTA to the rail sets FOUND (DR1) | not run | |
+| rearm_error | S_h as a regular NMOS, as before commit 318a326 | +4.5 to +4.9 mV at ss_cold and 0.7 V on the extracted core | clean-clone run of d19a04c (design review R12) |
+| rearm_arming | the clear of PK made synchronous in sahel_ctrl | +100.9 ns at tt, 0.3 V, and +101.4 ns at 0.7 V (limit 25 ns) | Peak-detector rows above |
+| rearm_kept | the same slip | 4 test pulses kept instead of 2 | as above |
+| early_read_false | FOUND's clear released as soon as ARMED rises (as for rearm_false) | not run | |
+| early_read_lost | READ taking a high D and cleared by ARMED (fault_circuit) | 1 lost event at every corner | fault_circuit in CI |
+| hold_guard | S_gd's gate tied to VSS | D - H 358 and 360 mV (limit ±10 mV) | Peak-detector rows above |
+| arm_drift | the keeper left out (XKS's gate tied to VSS) | +0.62 mV/ms (limit -50 to 0) | Peak-detector rows above |
+| latency_error | LATENCY stated as 48 ns | -20.28 ns (limit ±5 ns) | Peak-detector rows above |
+| model_agreement_corners | misses today at ss_cold | +1.25 mV | clean-clone run of 94a3c08 |
+| model_ramp_lsb | the replica drawn with 13 units (fault_circuit_model) | 1.854 % at tt (limit 1.5 %) | fault_circuit_model in CI |
+| startup_ramps | XMNK left out | 6.0 us after the 100 ns and the 1 ms ramp at tt (limit 3 us) | copy of 41dcfb7 |
+| iref_settle | XRG at 1.7 MOhm | 1.33 us at ss_cold (limit 1 us) | Reference and ramp rows above |
+| trim_weight | two units of bit 2 drained into bit 1's node | -1.99, -1.94 and +2.01 LSB (limit ±0.3) | Reference and ramp rows above |
+| trim_msb_dnl | one unit of bit 4 left out | -0.91, -0.90 and -1.09 LSB (limit ±0.3) | Reference and ramp rows above |
+| half_lsb_step | the half-LSB cell inverted, on during the trials and off after them | -0.49 to -0.50 LSB (limit 0.45 to 0.55) | Reference and ramp rows above |
+| cal_latch_margin | the cal latch clocked on the wrong edge of CLK | -0.61 and -0.57 ns over two seeds (limit 40 ns) | Reference and ramp rows above |
+
+### The drawn core
+
+| Check or row | Slip | Figure on the slip | Run |
+|---|---|---|---|
+| core_read_pm | the hold dummy left out of the layout and the schematic, as for read_pm | not run on the core alone; read_pm 5.6 to 18.4 deg | |
+| lvs | the input pair's gates crossed in the layout script (fault_layout) | netgen reports XP1 and XP2 wired differently | fault_layout in CI |
 
 ## Model
 
