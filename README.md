@@ -40,7 +40,7 @@ sahel_logic = sahel_cal (CLK, RST_N, CMP --> TRIM[4:0], CAL, CAL_RUN, CAL_RST, D
 
 ## Results
 
-The table below is the one that `signoff run signoff/sahel_peak.toml`, run by `make test` (`.ci/run`) on a clean clone of commit 94a3c08 on 2026-12-21, left in `build/signoff/sahel_peak/spec/table.md`, with a column added for the source of each figure. Every bench that holds pd_core simulated its extracted layout (capacitance only) with the other blocks as transistors with junction areas and estimated wire loads, and the other benches simulated the schematic. The model rows compare the Verilog-A model, fitted at the run's corner, with those transistors, and the logic rows judge the RTL and its routed layout. signoff's status reads "on the schematic" for every transistor row because the other blocks are not drawn. The same run ended `signoff run signoff/pd_core.toml` in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and the read-phase margin of the core alone 70.6, 70.2 and 71.0 degrees at tt, ss_cold and ff_hot. `sahel_peak.toml` ended in SIGNOFF OPEN, with every failure on `signoff/pending`, and its faults check caught the three planted faults. A row that is missed stands in `signoff/pending` with its reason, and a stretch row gates nothing.
+The table below is the one that `signoff run signoff/sahel_peak.toml`, run by `make test` (`.ci/run`) on a clean clone of commit f0bb625 on 2026-12-21, left in `build/signoff/sahel_peak/spec/table.md`, with a column added for the source of each figure. Every bench that holds pd_core simulated its extracted layout (capacitance only) with the other blocks as transistors with junction areas and estimated wire loads, and the other benches simulated the schematic. The model rows compare the Verilog-A model, fitted at the run's corner, with those transistors, and the logic rows judge the RTL and its routed layout. signoff's status reads "on the schematic" for every transistor row because the other blocks are not drawn. The same run ended `signoff run signoff/pd_core.toml` in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and the read-phase margin of the core alone 70.6, 70.2 and 71.0 degrees at tt, ss_cold and ff_hot. `sahel_peak.toml` ended in SIGNOFF OPEN, with its one failure (model_agreement_corners at ss_cold) on `signoff/pending`, and its faults check caught the four planted faults of the channel. Every row can fail: the design notes name, for each row, a slip that fails it and the run that showed it. A row that is missed stands in `signoff/pending` with its reason, and a stretch row gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -58,8 +58,8 @@ The table below is the one that `signoff run signoff/sahel_peak.toml`, run by `m
 | Whole channel, burst of pulses at typical: held amplitude error of every pulse | at least -4, at most 4 | 1.7317 | mV | tt | 0.37434 | 1.7317 | met on the schematic | extracted pd_core, other blocks schematic |
 | Whole channel, burst of pulses at typical: time-of-occurrence error of every pulse | at least -50, at most 50 | 6.1103 | ns | tt | 0.7434 | 6.1103 | met on the schematic | extracted pd_core, other blocks schematic |
 | Supply current of the whole channel, averaged over a pulse cycle with the clock running | at most 300 | 122.29 | uA | tt | 122.29 | 122.29 | met on the schematic | extracted pd_core, other blocks schematic |
-| Bias generator start-up: settling after a 10 us supply ramp | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic | schematic |
-| Switched-capacitor reference loop: overshoot of its output current after a load step | at most 20 | 0.3319 | % | ff_hot | 0.11358 | 0.3319 | met on the schematic | schematic |
+| Bias generator start-up: settling after a 10 us supply ramp | at most 5 | 0.90053 | us | ff_hot | 0.60051 | 0.90053 | met on the schematic | schematic |
+| Switched-capacitor reference loop: overshoot of its output current after a load step | at most 20 | 8.5373 | % | ss_cold | 1.9682 | 8.5373 | met on the schematic | schematic |
 | Verilog-A model against transistors on peak error, 0.5 V peak | at least -1, at most 1 | -0.0032323 | mV | tt | -0.0032323 | -0.0032323 | met on the schematic | model and extracted pd_core, other blocks schematic |
 | Self-checking bench of the calibration logic against the model, through d_cosim | at most 0 | 0 | failures | tt | 0 | 0 | met | RTL against the model |
 | Reset test in Icarus: outputs left unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL (Icarus) |
@@ -70,10 +70,21 @@ The table below is the one that `signoff run signoff/sahel_peak.toml`, run by `m
 | Amplitude INL over 0.3 to 0.7 V at typical | at most 1 | 0.2332 | mV | tt | 0.2332 | 0.2332 | met on the schematic (stretch) | extracted pd_core, other blocks schematic |
 | Test pulses across re-arming, 0.3 and 0.7 V: false events | at most 0 | 0 | events | tt amp=0.3 | 0 | 0 | met on the schematic | extracted pd_core, other blocks schematic |
 | Test pulses across re-arming, 0.3 and 0.7 V: worst held amplitude error of the events kept | at least -4, at most 4 | 2.9986 | mV | ff_hot amp=0.7 | -1.5034 | 2.9986 | met on the schematic | extracted pd_core, other blocks schematic |
+| Test pulses across re-arming, 0.3 and 0.7 V: latest arming on a test pulse after its crossing of VTH, which must come before PK falls | at most 25 | 1.5384 | ns | ss_cold amp=0.7 | 1.031 | 1.5384 | met on the schematic | extracted pd_core, other blocks schematic |
+| Test pulses across re-arming, 0.3 and 0.7 V: test pulses kept, exactly the two that cross VTH at or after the arming edge | at least 2, at most 2 | 2 | pulses | tt amp=0.3 | 2 | 2 | met on the schematic | extracted pd_core, other blocks schematic |
 | Read request 50 ns before a 0.7 V peak, and one shorter than a clock period: false events | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic | extracted pd_core, other blocks schematic |
 | Read request 50 ns before a 0.7 V peak, and one shorter than a clock period: events lost or left unread | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic | extracted pd_core, other blocks schematic |
+| Voltage across S_h in hold (D - H) over a 10 us hold, 85 C, fast corner | at least -10, at most 10 | 0.39215 | mV | ff_hot amp=0.3 | 0.039146 | 0.39215 | met on the schematic | extracted pd_core, other blocks schematic |
+| Drift of H in arm with H 10 mV above VTH, 85 C, fast corner: the keeper must pull H back, with at most 100 pA into 2 pF | at least -50, at most 0 | -1.4206 | mV/ms | ff_hot | -1.4206 | -1.4206 | met on the schematic | extracted pd_core, other blocks schematic |
+| Whole channel, one 0.5 V pulse at typical: measured latency from the true peak to FOUND, less the stated latency of the time stamp | at least -5, at most 5 | -0.27817 | ns | tt | -0.27817 | -0.27817 | met on the schematic | extracted pd_core, other blocks schematic |
 | Verilog-A model against transistors on peak error, 0.5 V peak, at every corner | at least -1, at most 1 | 1.2473 | mV | ss_cold | -0.11485 | 1.2473 | missed on the schematic | model and extracted pd_core, other blocks schematic |
 | Trim LSB of the ramp fitted by the model bench, as a share of the nominal 0.5 V/us: at most 1.5 %, so that the half-LSB cell centres the residual within 0.75 % | at most 1.5 | 1.4136 | % | ss_cold | 1.3653 | 1.4136 | met on the schematic | model fit to the schematic of iref_sc and tac |
+| Bias generator and reference start-up: settling to the designed currents after a 100 ns and a 1 ms supply ramp | at most 3 | 1.6005 | us | ss_cold tramp=0.001 | 0.80052 | 1.6005 | met on the schematic | schematic |
+| Switched-capacitor reference loop: settling of the ramp current into 10 % of a 5 % load step, at most 1 us, so that three decades fit the 3 us reset minimum | at most 1 | 0.5712 | us | ss_cold | 0.476 | 0.5712 | met on the schematic | schematic |
+| Trim bits against their binary weights, worst bit, LSB from codes 0 and 31: within the 0.3 LSB DNL target of the trim units | at least -0.3, at most 0.3 | 0.020296 | LSB | tt | -0.016236 | 0.020296 | met on the schematic | schematic |
+| Trim DNL at the MSB step, from the bit weights: within the 0.3 LSB target of the trim units | at least -0.3, at most 0.3 | -0.02861 | LSB | ff_hot | -0.02861 | 0.013676 | met on the schematic | schematic |
+| Half-LSB cell against the trim LSB: within 0.05 LSB of a half, so that at an LSB of 1.5 % it moves the 0.75 % residual of calibration by at most 0.075 % | at least 0.45, at most 0.55 | 0.50683 | LSB | ff_hot | 0.50224 | 0.50683 | met on the schematic | schematic |
+| Cal comparator latch: time from its decision to the clock edge at which the logic samples CMP, every trial, 10 seeds at typical: at least 40 ns, since the logic is timed with CMP valid 60 ns after the edge before | at least 40 | 49.003 | ns | tt sample 7 | 49.003 | 49.185 | met on the schematic | schematic, logic through d_cosim |
 
 The time error grows with the delay from the peak to the read request, because the residual slope error scales with it. From the channel rows of the same run (time error at 1 us plus the slope error times the rest of the delay, extracted pd_core):
 
@@ -112,7 +123,7 @@ The peak-detector core (pd_opamp and pd_core_body) is drawn by `layout/pd_core.p
 | CAL_DONE | digital out | calibration done |
 | CMP, TRIM[4:0], CAL, CAL_RUN, CAL_RST | internal | between the channel and the calibration logic |
 
-RST_N must stay low for at least 3 us after VDD is valid with CLK running, so that the bias generator and the reference have settled before calibration starts, and every testbench that calibrates releases reset at exactly this minimum. In the start-up bench of the clean-clone run named under Results (schematic, 10 us and 100 ns supply ramps at tt, ss_cold and ff_hot) the reference's ramp current, averaged over four clock periods, is within 0.1 % of its final value 1.6 to 1.8 us after a 10 us ramp and 1.8 to 2.4 us after a 100 ns ramp. The reference drives the ramp's gate line through a follower and closes its loop through a replica of the ramp units, so the only slow node of its loop is the filter capacitance on X (see the design notes).
+RST_N must stay low for at least 3 us after VDD is valid with CLK running, so that the bias generator and the reference have settled before calibration starts, and every testbench that calibrates releases reset at exactly this minimum. The slope rows after calibration are met at every corner with reset released there. The start-up bench judges every bias output and the reference's ramp current, averaged over each clock period, against its designed value at the run's corner (within 30 % for the bias and 20 % for the ramp current). In the clean-clone run named under Results (schematic, tt, ss_cold and ff_hot) every output was inside its band 0.6 to 0.9 us after VDD was valid following a 10 us supply ramp, and 0.8 to 1.6 us after a 100 ns and a 1 ms ramp. The reference drives the ramp's gate line through a follower and closes its loop through a replica of the ramp units, so the only slow node of its loop is the filter capacitance on X (see the design notes).
 
 ## Operation
 
@@ -127,7 +138,7 @@ Each pulse passes through four phases. The clocked decisions (the reset count, t
 
 A read request is accepted only while FOUND is high, so a request made before the peak is ignored on both edges. READ holds a request shorter than a clock period until the logic has seen it.
 
-The time of occurrence is the rise of RREQ minus TACOUT / (0.5 V/us) minus a fixed latency of 28 ns, the time from the true peak to the start of the ramp. The latency was set once from the channel bench at tt with a 0.5 V pulse and is used unchanged at every corner and amplitude. In the clean-clone run named under Results the channel bench measured it (`latency_ns`, extracted pd_core) at 27.7 ns at tt, 36.7 ns at ss_cold and 20.4 ns at ff_hot.
+The time of occurrence is the rise of RREQ minus TACOUT / (0.5 V/us) minus a fixed latency of 28 ns, the time from the true peak to the start of the ramp. The latency was set once from the channel bench at tt with a 0.5 V pulse and is used unchanged at every corner and amplitude. In the clean-clone run named under Results the channel bench measured it (`latency_ns`, extracted pd_core) at 27.7 ns at tt, 36.7 ns at ss_cold and 20.4 ns at ff_hot. The row latency_error holds the measured latency at tt within 5 ns of the stated one (-0.28 ns in that run), so a stated latency that drifts from the circuit fails it.
 
 ## Model, logic checks and spectra
 
@@ -153,4 +164,4 @@ The testbenches are plain ngspice decks in `benches/`. Their figures are compute
 
 ## Open items
 
-The rows and parts that are not met are listed, each with its reason, in `signoff/pending`, which `make test` prints. Every row of the specification is met on the extracted core at the three corners. At ss_cold the model's peak error differs from the transistors' by 1.25 mV at 0.5 V, against the 1 mV of the project's row at every corner (the specification's row at tt is met). The clean-clone run named under Results used 151.2 CPU minutes against the budget of 150, and under mismatch at tt the calibration picked trim codes up to 30 of 31. The op-amp's gain, the spread of PK's trip time, the trim DNL and the 50 ns stretch row miss their design targets. At the five crossings of the ranges every row is met (crossings page, run of 67d9ad5). The doc folder holds the datasheet, the design review, the design notes (each failure met, with its cause and fix), the peak error broken down by source, the crossings of the ranges, the spectra of the model and the CPU time of the benches.
+The rows and parts that are not met are listed, each with its reason, in `signoff/pending`, which `make test` prints. Every row of the specification is met on the extracted core at the three corners, and so is every row of the project but one. At ss_cold the model's peak error differs from the transistors' by 1.25 mV at 0.5 V, against the 1 mV of the project's row at every corner (the specification's row at tt is met). Under mismatch at tt the calibration picked trim codes 19 to 30 of 31. The op-amp's gain, the spread of PK's trip time, the trim DNL under mismatch (0.37 LSB at three sigma over 30 seeds, against 0.3) and the 50 ns stretch row miss their design targets. Two weaknesses found by the new benches are open as well. From its operating point the reference's stability deck starts with X at the rail in 4 of 30 mismatch seeds, although every seed starts after a supply ramp. At ss_cold the keeper does not hold H against the few fA that leak onto it in arm, so with no pulse H climbs by about 3 mV/s. The clean-clone run named under Results used 78.2 CPU minutes of simulation for the whole `make test`, within the budget of 150. CROSSINGS The doc folder holds the datasheet, the design review, the design notes (each failure met, with its cause and fix, and a slip that fails each row), the peak error broken down by source, the crossings of the ranges, the spectra of the model and the CPU time of the benches.

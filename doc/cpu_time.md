@@ -6,37 +6,39 @@ The budget is 150 CPU minutes for the whole `make test`, no single run over 20 C
 
 ## Clean-clone run
 
-The table comes from the `.ci/run` of commit 94a3c08 on a clean clone beside the project on 2026-12-21, with the extracted core in every bench that holds pd_core. Up to eight runs shared the machine's 8 cores, so a run's CPU is somewhat higher than it would be on an idle machine. The whole `.ci/run` took 29.6 minutes of wall time. A command bench (linearity, model, logic_bench, logic_reset, flow) prints the CPU of all the processes that it ran, and the table counts it once.
+The table comes from the `.ci/run` of commit f0bb625 on a clean clone beside the project on 2026-12-21, with the extracted core in every bench that holds pd_core. Up to eight runs shared the machine's 8 cores. The whole `.ci/run` took 16.6 minutes of wall time, and its processes 78.5 minutes of user and 2.1 minutes of system CPU, which includes the builds, the flow and the unit tests. A command bench (linearity, model, logic_bench, logic_reset, flow) prints the CPU of all the processes that it ran, and the table counts it once.
 
 | Configuration | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|---|
-| pd_core | read_pm | 3 | 2 to 4 s | 0.1 min |
-| sahel_peak/faults/fault_circuit/run | early_read | 3 | 54 to 61 s | 2.9 min |
-| sahel_peak/faults/fault_circuit_model/run | model | 3 | 107 to 110 s | 5.4 min |
+| pd_core | read_pm | 3 | 2 to 2 s | 0.1 min |
+| sahel_peak/faults/fault_circuit/run | early_read | 3 | 32 to 37 s | 1.8 min |
+| sahel_peak/faults/fault_circuit_model/run | model | 3 | 66 to 68 s | 3.4 min |
 | sahel_peak/faults/fault_logic/run | logic_reset | 1 | 0 to 0 s | 0.0 min |
-| sahel_peak | burst | 1 | 891 to 891 s | 14.8 min |
-| sahel_peak | cal | 10 | 182 to 207 s | 32.5 min |
-| sahel_peak | channel | 3 | 562 to 617 s | 29.6 min |
-| sahel_peak | droop | 2 | 42 to 47 s | 1.5 min |
-| sahel_peak | early_read | 3 | 62 to 68 s | 3.3 min |
-| sahel_peak | flow | 1 | 176 to 176 s | 2.9 min |
-| sahel_peak | iref_step | 3 | 37 to 41 s | 1.9 min |
-| sahel_peak | linearity | 1 | 181 to 181 s | 3.0 min |
-| sahel_peak | logic_bench | 1 | 46 to 46 s | 0.8 min |
+| sahel_peak/faults/fault_startup/run | startup | 3 | 20 to 23 s | 1.1 min |
+| sahel_peak | arm_leak | 1 | 1 to 1 s | 0.0 min |
+| sahel_peak | burst | 1 | 545 to 545 s | 9.1 min |
+| sahel_peak | cal | 10 | 87 to 109 s | 16.9 min |
+| sahel_peak | channel | 3 | 277 to 311 s | 14.5 min |
+| sahel_peak | droop | 2 | 21 to 21 s | 0.7 min |
+| sahel_peak | early_read | 3 | 24 to 27 s | 1.3 min |
+| sahel_peak | flow | 1 | 110 to 110 s | 1.8 min |
+| sahel_peak | iref_step | 3 | 23 to 27 s | 1.3 min |
+| sahel_peak | linearity | 1 | 93 to 93 s | 1.6 min |
+| sahel_peak | logic_bench | 1 | 27 to 27 s | 0.5 min |
 | sahel_peak | logic_reset | 1 | 0 to 0 s | 0.0 min |
-| sahel_peak | model | 3 | 102 to 117 s | 5.5 min |
-| sahel_peak | peak | 48 | 17 to 26 s | 17.7 min |
-| sahel_peak | read_pm | 3 | 3 to 4 s | 0.2 min |
-| sahel_peak | rearm | 6 | 195 to 237 s | 21.4 min |
-| sahel_peak | startup | 3 | 134 to 154 s | 7.2 min |
-| sahel_peak | write_pm | 3 | 6 to 9 s | 0.4 min |
-| all | | 102 | | 151.2 min |
+| sahel_peak | model | 3 | 52 to 58 s | 2.7 min |
+| sahel_peak | peak | 48 | 8 to 14 s | 9.0 min |
+| sahel_peak | read_pm | 3 | 1 to 2 s | 0.1 min |
+| sahel_peak | rearm | 6 | 89 to 109 s | 9.9 min |
+| sahel_peak | startup | 9 | 13 to 22 s | 2.4 min |
+| sahel_peak | write_pm | 3 | 3 to 4 s | 0.2 min |
+| sahel_peak.sim.channel | channel | 1 | not recorded | 0.0 min |
+| all | | 113 | | 78.2 min |
+1 runs printed no CPU time
 
-The whole test used 151.2 CPU minutes, 1.2 minutes over the 150 allowed, and this stands on the open list. The longest run (the burst) took 14.8 minutes, inside the 20 allowed, and the channel at tt 597.8 s with seven other runs on the machine. `make` was not timed alone for this commit.
+The whole test used 78.2 CPU minutes of simulation, within the 150 allowed. The longest run (the burst) took 9.1 minutes, within the 20 allowed, and the channel at tt 277 s. `make` alone (the channel at tt, after the build) took 4.9 minutes of wall time in the same clone after the run, while the crossings ran on other cores.
 
-Benches whose circuits and decks did not change ran 15 to 30 % slower than in the clean-clone run of 4a887ae (flow 176 against 153 s, logic_bench 46 against 38 s, linearity 181 against 170 s), so part of the rise is the machine's. The rest is the reference. With reset released 3 us after the supply instead of 10 us, the channel deck at tt needs about 34,000 time points instead of 46,000 (`signoff sim` of the channel bench), but the start-up bench now runs at reltol = 1e-5, since at 1e-4 the solver's own error moved the reference's period average by 0.1 %, and it cost 7.2 minutes against 4.6. Its two transients were cut from 13 us to 7 us after each supply ramp, because the reference now settles within 2.4 us. The cal bench now starts from a 100 ns supply ramp with no preset node (32.5 minutes for its ten seeds against 26.1). The clean-clone run of the commit before (c9c68f7), with the start-up bench's longer transients, used 158.2 CPU minutes.
-
-Earlier runs: 4a887ae used 130.0 CPU minutes, and 6f9521d 161 minutes with a burst of 20.1 minutes, before the reference's first switch lost its PMOS half and the channel's clock buffer went.
+The run of 94a3c08 used 151.2 CPU minutes, and unchanged benches ran about 1.9 times faster in this run (burst 545 against 891 s, channel at tt 277 against 598 s, cal 87 to 109 against 182 to 207 s). Most of the difference is therefore the machine's, which varied by 15 to 30 % between earlier runs as well. Eight runs at once cost about a fifth more CPU each than one run alone (a peak run at tt took 12.2 s alone and 14.3 to 15.5 s with five copies and other work beside it). Two benches changed their cost. The start-up bench runs one supply ramp a run at the configuration's reltol = 1e-4 instead of two ramps at 1e-5, so its nine runs and the three runs of its planted fault took 3.5 minutes, against 7.2 minutes for its three runs before. The stability bench of the reference (iref_step) runs 9.5 us instead of 7.5 us, for the load step and the trim weights, and took 23 to 27 s a run. The cal bench shares its ten runs between ramp_slope_mismatch and cal_latch_margin.
 
 ## Profile of the channel deck
 

@@ -116,7 +116,7 @@ Four failures were met on the way:
 - A PMOS diode load on the OTA output (pfet_01v8_lvt next to a current source) set G with little parasitic capacitance, but the OTA's offset then moved the diode's share of the current, and with it the gain, by ten times over the corners. The loop oscillated at ss_cold and was slow at ff_hot, so the resistor load came back.
 - Replica units of L = 20 um have a drain transcapacitance that puts a right-half-plane zero near 1 MHz, which cost 30 degrees at the crossover. Units of L = 5 um moved that zero out of the way, but tracked the 20 um units of the TAC only within 5 % over the corners. L = 10 um tracks them within 2 %.
 - The TAC's cascode gate PC starts near VDD after a fast supply ramp, and with 0.25 uA in XMNC it took up to 1.5 us at ss_cold to come down, while the cascodes starved the ramp. XMNC and XMPC now carry 1 uA in four fingers of the first sizes, so PC keeps its level and lands within about 0.5 us.
-- The period-to-period scatter of the ramp current, left open since the first switch became an NMOS alone, is the solver's. A copy of the start-up deck at reltol = 1e-5 shows a peak-to-peak scatter of the single-period averages of 0.03 % at tt, against 0.34 % at 1e-4, and the period average of IREF wanders by 14 uV instead of 0.2 mV. The start-up bench therefore runs at reltol = 1e-5, and with the new reference it takes 205 to 248 s of CPU a corner, against 70 to 80 s before.
+- The period-to-period scatter of the ramp current, left open since the first switch became an NMOS alone, is the solver's. A copy of the start-up deck at reltol = 1e-5 shows a peak-to-peak scatter of the single-period averages of 0.03 % at tt, against 0.34 % at 1e-4, and the period average of IREF wanders by 14 uV instead of 0.2 mV. The start-up bench therefore ran at reltol = 1e-5, and with the new reference it took 205 to 248 s of CPU a corner, against 70 to 80 s before. It has since returned to 1e-4, because it now judges the currents against bands of their designed values instead of 0.1 % of their own final values (see the start-up bench).
 
 The TAC's diode (XMD and XMDC) no longer sets the gate line. It only loads the follower, so a change of its unit count no longer moves the ramp.
 
