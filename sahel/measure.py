@@ -121,6 +121,15 @@ def mean_over(time, value, start, stop):
     return float(np.trapezoid(v, t) / (stop - start))
 
 
+def period_averages(time, value, boundaries):
+    """Average of a waveform over each interval between successive boundaries."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    at_boundaries = np.interp(boundaries, time, integral)
+    return np.diff(at_boundaries) / np.diff(boundaries)
+
+
 def count_in(times, start, stop):
     times = np.asarray(times)
     return int(np.count_nonzero((times > start) & (times < stop)))

@@ -4,7 +4,7 @@ import pathlib
 
 import numpy as np
 
-from sahel.measure import logic_edges, supply
+from sahel.measure import logic_edges, period_averages, supply
 from sahel.waves import need, read_wrdata
 
 # The stepped clock runs at least this share faster than the 10 MHz clock
@@ -24,15 +24,6 @@ CODE_SPREAD_LSB = 0.25
 TRIM_BITS = 5
 FULL_CODE = 2 ** TRIM_BITS - 1
 CODES = [0] + [1 << bit for bit in range(TRIM_BITS)] + [FULL_CODE]
-
-
-def period_averages(time, value, boundaries):
-    """Average of a waveform over each interval between successive boundaries."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    integral = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
-    at_boundaries = np.interp(boundaries, time, integral)
-    return np.diff(at_boundaries) / np.diff(boundaries)
 
 
 def clock_step(boundaries):

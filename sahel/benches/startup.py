@@ -6,6 +6,7 @@ import os
 import numpy as np
 from scipy.optimize import brentq
 
+from sahel.measure import period_averages
 from sahel.waves import need, read_wrdata
 
 BOLTZMANN = 1.380649e-23
@@ -180,13 +181,6 @@ def clock_periods(time, clk, start):
         raise ValueError(f"{max(boundaries.size - 1, 0)} clock periods after VDD valid, "
                          f"the record needs {RECORD_PERIODS}")
     return boundaries
-
-
-def period_averages(time, value, boundaries):
-    """Average of a waveform over each interval between successive boundaries."""
-    integral = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
-    at_boundaries = np.interp(boundaries, time, integral)
-    return np.diff(at_boundaries) / np.diff(boundaries)
 
 
 def settle_time(boundaries, averages, designed, tolerance, start):
