@@ -95,7 +95,7 @@ The plan of the channel was reviewed against its requirements before design work
    * - R5
      - The whole test took about 330 CPU minutes (channel 45 minutes a run, burst 68), more than CI allows on two cores, and the extracted core adds to every run. The kit-cell controller was 560 of the 900 transistors, and each clock edge cost about 40 time points.
      - serious
-     - The clocked control is ``sahel_ctrl`` in the logic, chan_ctrl keeps only FOUND, READ and the switch order in about 100 transistors, the calibration latch is clocked only in the comparison cycle of a trial, the reference's phase generator has four cells, and the burst's pulses follow the re-arming by 0.8 to 1.1 us. Each change was measured on the channel deck first. The reference was rebuilt so that reset ends 3 us after the supply instead of 10 us. The clean-clone run of 94a3c08 used 151.2 CPU minutes, 1.2 over the budget, with unchanged benches running 15 to 30 % slower than in earlier runs (open).
+     - The clocked control is ``sahel_ctrl`` in the logic, chan_ctrl keeps only FOUND, READ and the switch order in about 100 transistors, the calibration latch is clocked only in the comparison cycle of a trial, the reference's phase generator has four cells, and the burst's pulses follow the re-arming by 0.8 to 1.1 us. Each change was measured on the channel deck first. The reference was rebuilt so that reset ends 3 us after the supply instead of 10 us. The clean-clone run of 94a3c08 used 151.2 CPU minutes, 1.2 over the budget, with unchanged benches running 15 to 30 % slower than in earlier runs. The start-up bench has since dropped from 7.2 to 3.7 minutes with its planted fault, and the clean-clone run of c0504d6 used 70.0 CPU minutes, with the same benches about twice as fast as in the run of 94a3c08.
      - ``doc/cpu_time.md``, with the profile of the channel deck and the CPU of every run of a clean-clone ``make test``.
    * - R6
      - The peak error rose by about 7 mV from 0.3 to 0.7 V at every corner and missed at 0.7 V at both extremes.

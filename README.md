@@ -40,7 +40,7 @@ sahel_logic = sahel_cal (CLK, RST_N, CMP --> TRIM[4:0], CAL, CAL_RUN, CAL_RST, D
 
 ## Results
 
-The table below is the one that `signoff run signoff/sahel_peak.toml`, run by `make test` (`.ci/run`) on a clean clone of commit f0bb625 on 2026-12-21, left in `build/signoff/sahel_peak/spec/table.md`, with a column added for the source of each figure. Every bench that holds pd_core simulated its extracted layout (capacitance only) with the other blocks as transistors with junction areas and estimated wire loads, and the other benches simulated the schematic. The model rows compare the Verilog-A model, fitted at the run's corner, with those transistors, and the logic rows judge the RTL and its routed layout. signoff's status reads "on the schematic" for every transistor row because the other blocks are not drawn. The same run ended `signoff run signoff/pd_core.toml` in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and the read-phase margin of the core alone 70.6, 70.2 and 71.0 degrees at tt, ss_cold and ff_hot. `sahel_peak.toml` ended in SIGNOFF OPEN, with its one failure (model_agreement_corners at ss_cold) on `signoff/pending`, and its faults check caught the four planted faults of the channel. Every row can fail: the design notes name, for each row, a slip that fails it and the run that showed it. A row that is missed stands in `signoff/pending` with its reason, and a stretch row gates nothing.
+The table below is the one that `signoff run signoff/sahel_peak.toml`, run by `make test` (`.ci/run`) on a clean clone of commit c0504d6 on 2026-12-21, left in `build/signoff/sahel_peak/spec/table.md`, with a column added for the source of each figure. Every bench that holds pd_core simulated its extracted layout (capacitance only) with the other blocks as transistors with junction areas and estimated wire loads, and the other benches simulated the schematic. The model rows compare the Verilog-A model, fitted at the run's corner, with those transistors, and the logic rows judge the RTL and its routed layout. signoff's status reads "on the schematic" for every transistor row because the other blocks are not drawn. The same run ended `signoff run signoff/pd_core.toml` in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and the read-phase margin of the core alone 70.6, 70.2 and 71.0 degrees at tt, ss_cold and ff_hot. `sahel_peak.toml` ended in SIGNOFF OPEN, with its one failure (model_agreement_corners at ss_cold) on `signoff/pending`, and its faults check caught the four planted faults of the channel. Every row can fail: the design notes name, for each row, a slip that fails it and the run that showed it. A row that is missed stands in `signoff/pending` with its reason, and a stretch row gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -164,4 +164,4 @@ The testbenches are plain ngspice decks in `benches/`. Their figures are compute
 
 ## Open items
 
-The rows and parts that are not met are listed, each with its reason, in `signoff/pending`, which `make test` prints. Every row of the specification is met on the extracted core at the three corners, and so is every row of the project but one. At ss_cold the model's peak error differs from the transistors' by 1.25 mV at 0.5 V, against the 1 mV of the project's row at every corner (the specification's row at tt is met). Under mismatch at tt the calibration picked trim codes 19 to 30 of 31. The op-amp's gain, the spread of PK's trip time, the trim DNL under mismatch (0.37 LSB at three sigma over 30 seeds, against 0.3) and the 50 ns stretch row miss their design targets. Two weaknesses found by the new benches are open as well. From its operating point the reference's stability deck starts with X at the rail in 4 of 30 mismatch seeds, although every seed starts after a supply ramp. At ss_cold the keeper does not hold H against the few fA that leak onto it in arm, so with no pulse H climbs by about 3 mV/s. The clean-clone run named under Results used 78.2 CPU minutes of simulation for the whole `make test`, within the budget of 150. At the five crossings of the ranges every row that the shortest benches hold is met, the new start-up and reference rows among them (crossings page, run of 8be096d). The doc folder holds the datasheet, the design review, the design notes (each failure met, with its cause and fix, and a slip that fails each row), the peak error broken down by source, the crossings of the ranges, the spectra of the model and the CPU time of the benches.
+The rows and parts that are not met are listed, each with its reason, in `signoff/pending`, which `make test` prints. Every row of the specification is met on the extracted core at the three corners, and so is every row of the project but one. At ss_cold the model's peak error differs from the transistors' by 1.25 mV at 0.5 V, against the 1 mV of the project's row at every corner (the specification's row at tt is met). Under mismatch at tt the calibration picked trim codes 19 to 30 of 31. The op-amp's gain, the spread of PK's trip time, the trim DNL under mismatch (0.37 LSB at three sigma over 30 seeds, against 0.3) and the 50 ns stretch row miss their design targets. Two weaknesses found by the new benches are open as well. From its operating point the reference's stability deck starts with X at the rail in 4 of 30 mismatch seeds, although every seed starts after a supply ramp. At ss_cold the keeper does not hold H against the few fA that leak onto it in arm, so with no pulse H climbs by about 3 mV/s. The clean-clone run named under Results used 70.0 CPU minutes of simulation for the whole `make test`, within the budget of 150, and 13.4 minutes of wall time on 8 cores. At the five crossings of the ranges every row that the shortest benches hold is met, the new start-up and reference rows among them (crossings page, run of 8be096d). The doc folder holds the datasheet, the design review, the design notes (each failure met, with its cause and fix, and a slip that fails each row), the peak error broken down by source, the crossings of the ranges, the spectra of the model and the CPU time of the benches.

@@ -6,39 +6,37 @@ The budget is 150 CPU minutes for the whole `make test`, no single run over 20 C
 
 ## Clean-clone run
 
-The table comes from the `.ci/run` of commit f0bb625 on a clean clone beside the project on 2026-12-21, with the extracted core in every bench that holds pd_core. Up to eight runs shared the machine's 8 cores. The whole `.ci/run` took 16.6 minutes of wall time, and its processes 78.5 minutes of user and 2.1 minutes of system CPU, which includes the builds, the flow and the unit tests. A command bench (linearity, model, logic_bench, logic_reset, flow) prints the CPU of all the processes that it ran, and the table counts it once.
+The table comes from the `.ci/run` of commit c0504d6 on a clean clone beside the project on 2026-12-21, with the extracted core in every bench that holds pd_core. Up to eight runs shared the machine's 8 cores. The whole `.ci/run` took 13.4 minutes of wall time, and its processes 70.4 minutes of user and 1.9 minutes of system CPU, which includes the builds, the flow and the unit tests. A command bench (linearity, model, logic_bench, logic_reset, flow) prints the CPU of all the processes that it ran, and the table counts it once.
 
 | Configuration | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|---|
 | pd_core | read_pm | 3 | 2 to 2 s | 0.1 min |
-| sahel_peak/faults/fault_circuit/run | early_read | 3 | 32 to 37 s | 1.8 min |
-| sahel_peak/faults/fault_circuit_model/run | model | 3 | 66 to 68 s | 3.4 min |
+| sahel_peak/faults/fault_circuit/run | early_read | 3 | 25 to 30 s | 1.4 min |
+| sahel_peak/faults/fault_circuit_model/run | model | 3 | 43 to 55 s | 2.5 min |
 | sahel_peak/faults/fault_logic/run | logic_reset | 1 | 0 to 0 s | 0.0 min |
-| sahel_peak/faults/fault_startup/run | startup | 3 | 20 to 23 s | 1.1 min |
+| sahel_peak/faults/fault_startup/run | startup | 3 | 16 to 20 s | 0.9 min |
 | sahel_peak | arm_leak | 1 | 1 to 1 s | 0.0 min |
-| sahel_peak | burst | 1 | 545 to 545 s | 9.1 min |
-| sahel_peak | cal | 10 | 87 to 109 s | 16.9 min |
-| sahel_peak | channel | 3 | 277 to 311 s | 14.5 min |
-| sahel_peak | droop | 2 | 21 to 21 s | 0.7 min |
-| sahel_peak | early_read | 3 | 24 to 27 s | 1.3 min |
-| sahel_peak | flow | 1 | 110 to 110 s | 1.8 min |
-| sahel_peak | iref_step | 3 | 23 to 27 s | 1.3 min |
-| sahel_peak | linearity | 1 | 93 to 93 s | 1.6 min |
-| sahel_peak | logic_bench | 1 | 27 to 27 s | 0.5 min |
+| sahel_peak | burst | 1 | 410 to 410 s | 6.8 min |
+| sahel_peak | cal | 10 | 83 to 94 s | 14.8 min |
+| sahel_peak | channel | 3 | 230 to 272 s | 12.2 min |
+| sahel_peak | droop | 2 | 23 to 24 s | 0.8 min |
+| sahel_peak | early_read | 3 | 30 to 31 s | 1.5 min |
+| sahel_peak | flow | 1 | 107 to 107 s | 1.8 min |
+| sahel_peak | iref_step | 3 | 23 to 24 s | 1.2 min |
+| sahel_peak | linearity | 1 | 88 to 88 s | 1.5 min |
+| sahel_peak | logic_bench | 1 | 26 to 26 s | 0.4 min |
 | sahel_peak | logic_reset | 1 | 0 to 0 s | 0.0 min |
-| sahel_peak | model | 3 | 52 to 58 s | 2.7 min |
-| sahel_peak | peak | 48 | 8 to 14 s | 9.0 min |
-| sahel_peak | read_pm | 3 | 1 to 2 s | 0.1 min |
-| sahel_peak | rearm | 6 | 89 to 109 s | 9.9 min |
-| sahel_peak | startup | 9 | 13 to 22 s | 2.4 min |
+| sahel_peak | model | 3 | 57 to 59 s | 2.9 min |
+| sahel_peak | peak | 48 | 9 to 14 s | 8.7 min |
+| sahel_peak | read_pm | 3 | 2 to 2 s | 0.1 min |
+| sahel_peak | rearm | 6 | 86 to 99 s | 9.3 min |
+| sahel_peak | startup | 9 | 16 to 21 s | 2.8 min |
 | sahel_peak | write_pm | 3 | 3 to 4 s | 0.2 min |
-| sahel_peak.sim.channel | channel | 1 | not recorded | 0.0 min |
-| all | | 113 | | 78.2 min |
-1 runs printed no CPU time
+| all | | 112 | | 70.0 min |
 
-The whole test used 78.2 CPU minutes of simulation, within the 150 allowed. The longest run (the burst) took 9.1 minutes, within the 20 allowed, and the channel at tt 277 s. `make` alone (the channel at tt, after the build) took 4.9 minutes of wall time in the same clone after the run, while the crossings ran on other cores.
+The whole test used 70.0 CPU minutes of simulation, within the 150 allowed. The longest run (the burst) took 6.8 minutes, within the 20 allowed, and the channel at tt 230 s. `make` alone (the channel at tt, after the build) took 4.9 minutes of wall time in the clone of f0bb625 after its own clean-clone run, while the crossings ran on other cores. The blocks and the channel deck are the same in c0504d6.
 
-The run of 94a3c08 used 151.2 CPU minutes, and unchanged benches ran about 1.9 times faster in this run (burst 545 against 891 s, channel at tt 277 against 598 s, cal 87 to 109 against 182 to 207 s). Most of the difference is therefore the machine's, which varied by 15 to 30 % between earlier runs as well. Eight runs at once cost about a fifth more CPU each than one run alone (a peak run at tt took 12.2 s alone and 14.3 to 15.5 s with five copies and other work beside it). Two benches changed their cost. The start-up bench runs one supply ramp a run at the configuration's reltol = 1e-4 instead of two ramps at 1e-5, so its nine runs and the three runs of its planted fault took 3.5 minutes, against 7.2 minutes for its three runs before. The stability bench of the reference (iref_step) runs 9.5 us instead of 7.5 us, for the load step and the trim weights, and took 23 to 27 s a run. The cal bench shares its ten runs between ramp_slope_mismatch and cal_latch_margin.
+The run of 94a3c08 used 151.2 CPU minutes, and unchanged benches ran about twice as fast in this run (burst 410 against 891 s, channel at tt 230 against 598 s, cal 83 to 94 against 182 to 207 s). Most of the difference is therefore the machine's, which varied by 15 to 30 % between earlier runs as well, and the clean-clone run of f0bb625, with the same benches, used 78.2 minutes. Eight runs at once cost about a fifth more CPU each than one run alone (a peak run at tt took 12.2 s alone and 14.3 to 15.5 s with five copies and other work beside it). Two benches changed their cost. The start-up bench runs one supply ramp a run at the configuration's reltol = 1e-4 instead of two ramps at 1e-5, so its nine runs and the three runs of its planted fault took 3.7 minutes, against 7.2 minutes for its three runs before. The stability bench of the reference (iref_step) runs 9.5 us instead of 7.5 us, for the load step and the trim weights, and took 23 to 24 s a run. The cal bench shares its ten runs between ramp_slope_mismatch and cal_latch_margin.
 
 ## Profile of the channel deck
 

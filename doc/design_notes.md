@@ -501,7 +501,7 @@ Every row must be able to fail. The table names, for each row of both configurat
 | supply_current | XMNK left out of bias_gen (fault_startup), which raises every bias current about 15 times | not run on the channel bench; the start-up bench's supply rose from 24.5 to 257 uA at tt | copy of 41dcfb7, start-up bench |
 | bias_startup | XMNK left out (fault_startup) | 6.0 us at tt, ss_cold and ff_hot (limit 5 us) | fault_startup in CI |
 | iref_stability | the OTA load XRG at 1.7 MOhm instead of 1.1 MOhm | 24.8 % at tt and 39.7 % at ss_cold (limit 20 %; clean tree 3.7 and 8.5 %) | Reference and ramp rows above |
-| model_agreement | the figure itself misses at ss_cold, where the model's peak error differs from the transistors' by +1.25 mV (row model_agreement_corners) | +1.25 mV | clean-clone run of 94a3c08 |
+| model_agreement | the figure itself misses at ss_cold, where the model's peak error differs from the transistors' by +1.25 mV (row model_agreement_corners) | +1.25 mV | clean-clone run of c0504d6 |
 | logic_bench | the search in sahel_cal clears the trial bit when CMP is low instead of high | 5 failures in 11 cases | copy of ee92153 |
 | logic_reset | the trial cycle count left out of the reset (fault_logic) | outputs left unknown | fault_logic in CI |
 | flow_violations | a die too small for the logic's cells and their routes | not run | |
@@ -523,7 +523,7 @@ Every row must be able to fail. The table names, for each row of both configurat
 | hold_guard | S_gd's gate tied to VSS | D - H 358 and 360 mV (limit ±10 mV) | Peak-detector rows above |
 | arm_drift | the keeper left out (XKS's gate tied to VSS) | +0.62 mV/ms (limit -50 to 0) | Peak-detector rows above |
 | latency_error | LATENCY stated as 48 ns | -20.28 ns (limit ±5 ns) | Peak-detector rows above |
-| model_agreement_corners | misses today at ss_cold | +1.25 mV | clean-clone run of 94a3c08 |
+| model_agreement_corners | misses today at ss_cold | +1.25 mV | clean-clone run of c0504d6 |
 | model_ramp_lsb | the replica drawn with 13 units (fault_circuit_model) | 1.854 % at tt (limit 1.5 %) | fault_circuit_model in CI |
 | startup_ramps | XMNK left out | 6.0 us after the 100 ns and the 1 ms ramp at tt (limit 3 us) | copy of 41dcfb7 |
 | iref_settle | XRG at 1.7 MOhm | 1.33 us at ss_cold (limit 1 us) | Reference and ramp rows above |
