@@ -9,8 +9,8 @@ XMNT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 * OTA comparing X with VREF
 * The resistor load gives a gain near 7 with no pole of its own below a few
 * MHz, so X carries the only slow pole of the loop. The finite gain leaves X
-* between 5 mV below and 45 mV above VREF, depending on the corner, which
-* calibration trims out.
+* between 5 mV below and 45 mV above VREF, depending on the corner. Calibration
+* trims it out at the temperature of calibration only.
 XMNA DA X TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate size, offset only moves the untrimmed slope
 XMNR G VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPA DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, so the flags follow X quickly

@@ -152,6 +152,11 @@ The plan of the channel was reviewed against its requirements before design work
      - serious
      - A row of the project for each: ``hold_guard`` (D - H in hold), ``arm_drift`` (net current into H in arm), ``latency_error``, ``rearm_arming`` and ``rearm_kept``, ``trim_weight`` and ``trim_msb_dnl``, ``half_lsb_step``, and ``cal_latch_margin``.
      - each row shown failing once on its slip, and a slip named for every other row (design notes, rows and the slips that fail them).
+   * - R26
+     - The datasheet allowed PDOUT loads below 2 pF and did not say that the trim holds only near its calibration temperature.
+     - minor
+     - Load given as exactly 2 pF, and recalibration by RST_N after a temperature change.
+     - none (datasheet)
    * - A4
      - A switched-capacitor reference has no DC operating point, so a start-up or stability check against ``.op`` or ``.ac`` judges a railed loop, and a dead reference that reads near zero can match it.
      - serious

@@ -15,7 +15,7 @@ The peak detector uses one op-amp in two phases. While the pulse rises, the op-a
 | VTH, arming threshold and reset level of H | | 0.25 | | V |
 | VREF, calibration reference | | 0.8 | | V |
 | CLK | | 10 | | MHz |
-| Load on PDOUT in read | | | 2 | pF |
+| Load on PDOUT in read | 2 | | 2 | pF |
 | Load on TACOUT | | | 0.2 | pF |
 
 ## Ports
@@ -38,7 +38,7 @@ The logic (`sahel_logic`, in `rtl/`) sits in your digital part and connects to t
 
 ## Using the channel
 
-**Power-up and calibration.** Hold RST_N low for at least 3 us after VDD is valid, with CLK running, so that the bias generator and the switched-capacitor reference have settled. When RST_N rises, the logic runs a successive-approximation search of the 5-bit trim code: five trials, each of which resets the ramp, runs it for 16 clock periods and compares it with VREF. CAL_DONE rises 92 clock cycles (9.2 us) after the release, and the half-LSB cell is then switched on. A pulse that arrives during calibration is ignored.
+**Power-up and calibration.** Hold RST_N low for at least 3 us after VDD is valid, with CLK running, so that the bias generator and the switched-capacitor reference have settled. When RST_N rises, the logic runs a successive-approximation search of the 5-bit trim code: five trials, each of which resets the ramp, runs it for 16 clock periods and compares it with VREF. CAL_DONE rises 92 clock cycles (9.2 us) after the release, and the half-LSB cell is then switched on. A pulse that arrives during calibration is ignored. The trim is found at the temperature of the last reset and does not follow later changes of temperature. A part calibrated at one end of the temperature range and run at the other misses the ±2 % limit of the ramp slope. To recalibrate after a change of temperature, pulse RST_N low again.
 
 **Arming.** After calibration and after every read, the channel stays in reset for at least two clock periods, and arms when the comparator output PK has been high for one whole period. A pulse tail that is still above VTH keeps the channel in reset, so it is never held as a peak.
 
@@ -48,7 +48,7 @@ t = t(RREQ rising) - TACOUT / (0.5 V/us) - 28 ns
 
 The latency of 28 ns was measured once at tt with a 0.5 V pulse and is used unchanged at every corner and amplitude. The table below gives the remaining time error.
 
-**Read.** Raise RREQ while FOUND is high. A request made before FOUND is ignored on both edges, so it never clears an event. PDOUT settles into 2 pF within 400 ns of the rising edge of RREQ, and TACOUT holds from that edge. The read ends when the logic sees RREQ low at two clock edges after the read began, so a request shorter than a clock period is still served. The channel then resets and re-arms within about 0.6 us. Read within 2.4 us of the peak, the end of TACOUT's range.
+**Read.** Raise RREQ while FOUND is high. A request made before FOUND is ignored on both edges, so it never clears an event. PDOUT settles into 2 pF within 400 ns of the rising edge of RREQ, and TACOUT holds from that edge. The read buffer has no compensation of its own and is stable only with 2 pF on PDOUT. With no load or a smaller one it oscillates, so add capacitance at PDOUT to make a lighter load up to 2 pF. The read ends when the logic sees RREQ low at two clock edges after the read began, so a request shorter than a clock period is still served. The channel then resets and re-arms within about 0.6 us. Read within 2.4 us of the peak, the end of TACOUT's range.
 
 ## Performance
 
